@@ -1,0 +1,43 @@
+PYTHON_BIN ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SIGNOFF ?= signoff
+GDS := build/gds/vref_pnp_array.gds
+
+.PHONY: all env netlists layout signoff check-rings pytest test clean
+
+all: netlists layout signoff
+
+env: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BIN) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+netlists: env
+	$(PYTHON) -m modalvref netlist
+
+layout: env
+	$(PYTHON) -m modalvref layout
+
+# reads the built layout as it is, so that a planted fault is seen
+check-rings:
+	$(PYTHON) -m modalvref ringcheck --gds $(GDS) --cell vref_pnp_array
+
+signoff: netlists layout
+	$(SIGNOFF) run signoff/vref.toml
+
+pytest: env
+	$(PYTHON) -m pytest -q tests
+
+test: netlists layout
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	$(SIGNOFF) run signoff/vref.toml || status=1; \
+	echo "open items (signoff/pending):"; \
+	grep -v '^#' signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

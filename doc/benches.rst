@@ -1,0 +1,101 @@
+Testbenches
+===========
+
+The testbenches of ``vref_bandgap`` and ``vref_bias`` are plain ngspice decks
+in ``benches/``, one for each kind of figure. The same decks are run by the
+sizing tool, under a header of its own, and by ``signoff run`` on the
+extracted netlists at the corners tt, ss, ff, sf and fs, with the temperatures
+and supply ends that each specification row adds. None of these testbenches
+is written yet, so none of the figures below has been produced.
+
+Common set-up
+-------------
+
+Every deck starts with a title line and instantiates the cell by name. The
+rest of the set-up is shared:
+
+* VDD is fed from ``{vdd}``.
+* VDD_START and VSS_START are tied through sources of their own, so the
+  start-up current can be measured on the extracted netlist.
+* VREF is loaded with 10 pF unless a row sets the load (``{cload}``).
+* IBIAS is loaded with the input of the bias block or an equivalent NMOS diode
+  to VSS, so the supply current includes the 2 I of M13.
+* Figures are printed as ``name = value``.
+
+Guard
+-----
+
+A circuit that rests in one of its zero states must miss a row, not pass it.
+Every bench (DC, AC, noise and transient) prints its figures as nan unless
+VREF lies between 1.0 V and 1.3 V at every point of a DC sweep, at the
+operating point of an AC or noise run, and at the end of a transient.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 56
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - op
+     - operating point
+     - ``vref`` (V), ``idd_ua`` (VDD and VDD_START together)
+   * - temp
+     - ``.dc temp`` from 0 C to 100 C
+     - ``vref_pp_mv``
+   * - line
+     - ``.dc`` of VDD
+     - ``dvref_line_mv`` (1.6 V to 1.95 V), ``dvref_low_mv`` (1.8 V down to
+       1.4 V)
+   * - noise
+     - ``.noise``
+     - ``vn_100hz_uv`` (uV/rtHz at 100 Hz)
+   * - psrr
+     - ``.ac`` with the AC source on VDD
+     - ``psrr_1khz_db``
+   * - startup
+     - ``.tran``, VDD ramps from 0 V in 10 us
+     - ``t_settle_us``, ``isu_na`` (current in VDD_START and VSS_START after
+       settling)
+   * - rout
+     - ``.tran``, 0.2 uA load step on VREF with load ``{cload}``
+     - ``rout_ohm``, ``overshoot_pct``
+   * - loop
+     - ``.dc`` of the broken outer loop
+     - return ratio and V(P) at the crossing, number of crossings
+   * - mc
+     - operating point over mismatch samples (40 fixed seeds in CI)
+     - ``vref``
+   * - bias
+     - ``.dc`` of each output, with the reference instantiated
+     - ``isink_ua``, ``isource_ua``, ``ratio_error_pct``, ``droop_pct``,
+       ``rout_sink_mohm``
+
+Settling time
+~~~~~~~~~~~~~
+
+``t_settle_us`` counts from the start of the VDD ramp until VREF stays within
+1% of its final value. The transient must run long enough for the reference
+to start at its slowest corner, because the final value is taken from the end
+of the run and must pass the guard.
+
+Overshoot
+~~~~~~~~~
+
+``overshoot_pct`` is the first swing past the settled value to the opposite
+side, divided by the deviation of the first peak from the settled value. The
+25% limit of the stability row therefore corresponds to a damping of about
+0.4.
+
+Loop crossings
+~~~~~~~~~~~~~~
+
+The loop bench breaks the outer loop, injects a current and counts the points
+where the return ratio T crosses 1. A sizing passes only with one clean
+crossing with dT/dI < 0 and M4 saturated, at every corner and at 0 C, 27 C
+and 100 C. The weak-inversion screen of the design equations is not enough,
+because a fold in T(I) can pass it (the design review of the plan, finding
+DR-10).
