@@ -12,14 +12,15 @@ Common set-up
 -------------
 
 Every deck starts with a title line and instantiates the cell by name. The
-rest of the set-up is shared:
+rest of the set-up is the same for every bench:
 
 * VDD is fed from ``{vdd}``.
 * VDD_START and VSS_START are tied through sources of their own, so the
   start-up current can be measured on the extracted netlist.
 * VREF is loaded with 10 pF unless a row sets the load (``{cload}``).
 * IBIAS is loaded with the input of the bias block or an equivalent NMOS diode
-  to VSS, so the supply current includes the 2 I of M13.
+  to VSS, so the supply current includes the 2 I of M13 (design review, second
+  review of the plan, case 4).
 * Figures are printed as ``name = value``.
 
 Guard
@@ -28,7 +29,8 @@ Guard
 A circuit that rests in one of its zero states must miss a row, not pass it.
 Every bench (DC, AC, noise and transient) prints its figures as nan unless
 VREF lies between 1.0 V and 1.3 V at every point of a DC sweep, at the
-operating point of an AC or noise run, and at the end of a transient.
+operating point of an AC or noise run, and at the end of a transient (design
+review, finding DR-6, and second review of the plan, case 1).
 
 Benches
 -------
@@ -78,9 +80,9 @@ Settling time
 ~~~~~~~~~~~~~
 
 ``t_settle_us`` counts from the start of the VDD ramp until VREF stays within
-1% of its final value. The transient must run long enough for the reference
-to start at its slowest corner, because the final value is taken from the end
-of the run and must pass the guard.
+1% of its final value. The final value is taken at the end of the run and is
+checked by the guard, so the transient must run long enough for a slow
+start-up to finish inside it.
 
 Overshoot
 ~~~~~~~~~
