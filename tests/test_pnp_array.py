@@ -35,6 +35,10 @@ def test_centroids_agree(built, sizing):
     q1, q2 = check.centroid(roles, "q1"), check.centroid(roles, "q2")
     assert abs(q1[0] - q2[0]) < 1 and abs(q1[1] - q2[1]) < 1
 
+    # by hand: q2 columns 2+3+4, 1+2+4+5, 2+3+4 over 10 units, rows 3x1 + 4x2 + 3x3 over 10
+    assert q1 == (3.0, 2.0)
+    assert q2 == (30 / 10, 20 / 10)
+
 
 def test_unit_counts_equal_record(built, sizing):
     roles = check.units(built, CELL, sizing.pnp.layout)
