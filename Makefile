@@ -34,6 +34,7 @@ pytest: env
 test: netlists layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory check-rings || status=1; \
 	$(SIGNOFF) run signoff/vref.toml || status=1; \
 	echo "open items (signoff/pending):"; \
 	grep -v '^#' signoff/pending; \

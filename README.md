@@ -9,7 +9,7 @@ The tool is the Python package `modalvref`. One sizing record, `design/vref_band
 | Command | What it does |
 |---|---|
 | `make` | installs the Python dependencies into `.venv`, writes the netlists, builds the layouts and runs the sign-off of the cells that exist |
-| `make test` | builds every netlist and layout from source, runs pytest, runs `signoff run signoff/vref.toml` whole and prints `signoff/pending` |
+| `make test` | builds every netlist and layout from source, runs pytest and the guard-ring check, runs `signoff run signoff/vref.toml` whole and prints `signoff/pending` |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -21,7 +21,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, LVS
 
 | Cell | State |
 |---|---|
-| `vref_pnp_array` | common-centroid array of Q1 and the ten Q2 units, with a ring of dummy units and a substrate guard ring; passes DRC, LVS and extraction |
+| `vref_pnp_array` | common-centroid array of Q1 and the ten Q2 units, with a ring of dummy units and a substrate guard ring; DRC, LVS and extraction pass in the run of runs/ci_wall_time.md |
 | `vref_bandgap` | not built yet |
 | `vref_bias` | not built yet |
 
