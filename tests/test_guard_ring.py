@@ -55,11 +55,15 @@ def test_gap_of_one_grid_step_fails(copy, sizing):
     assert any("not closed" in fault for fault in faults)
 
 
-def test_ring_without_contacts_fails(copy, sizing):
-    def strip(layout, top):
+def _clear(name):
+    def change(layout, top):
         for instance in _segments(layout, top):
-            instance.cell.shapes(layout.layer(*LAYERS["licon"])).clear()
-    _edit(copy, strip)
+            instance.cell.shapes(layout.layer(*LAYERS[name])).clear()
+    return change
+
+
+def test_ring_without_contacts_fails(copy, sizing):
+    _edit(copy, _clear("licon"))
     faults = guard_ring.check(copy, CELL, sizing)
     assert faults == [f"ring pnp_substrate of {CELL}: not contacted, no licon lies on the ring"]
 
@@ -95,10 +99,7 @@ def test_ring_width_just_past_record(built, sizing, width, fails):
 
 
 def test_contacts_without_li_fail(copy, sizing):
-    def strip(layout, top):
-        for instance in _segments(layout, top):
-            instance.cell.shapes(layout.layer(*LAYERS["li1"])).clear()
-    _edit(copy, strip)
+    _edit(copy, _clear("li1"))
     faults = guard_ring.check(copy, CELL, sizing)
     assert any("licons without li1" in fault for fault in faults)
 

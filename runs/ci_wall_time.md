@@ -9,4 +9,4 @@
 
 The runs were made on 2026-12-25 with `time` around the command. The clone was made with `git clone` from the working repository into a new folder, and `.ci/run` was started under `env -i` with only PATH, HOME, PDK_ROOT, PDK, FLOW_HOME, PYTHON_EXE and LANG set. The verdict of every run was SIGNOFF OPEN: drc, lvs, pex and faults passed for `vref_pnp_array`, and spec was open on the pending list. The lock check can only run beside the locked files, so it was N/A in the clones and passed in the working repository.
 
-At this commit only `vref_pnp_array` is laid out and no bench is simulated, so the figure is far below the budget of 60 minutes and says nothing yet about the roughly 205 bench runs of the full reference. The record is to be renewed with the first run that simulates the benches.
+At these commits only `vref_pnp_array` is laid out and no bench is simulated, so the figure is far below the budget of 60 minutes and says nothing yet about the roughly 205 bench runs of the full reference. The record is to be renewed with the first run that simulates the benches.
