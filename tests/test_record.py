@@ -29,3 +29,12 @@ def test_garbled_record_fails_naming_the_field(case, field):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(record.RecordError, match="no such sizing record"):
         record.load(tmp_path / "none.toml")
+
+
+def test_cases_are_current():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_cases", CASES / "records" / "make_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for name, text in module.cases():
+        assert (CASES / "records" / f"{name}.toml").read_text() == text, name

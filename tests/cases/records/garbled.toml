@@ -1,5 +1,4 @@
-# sizing record of the reference, read by the netlist writer and the layout generators
-
+# written by tests/cases/records/make_cases.py from design/vref_bandgap.toml (garbled)
 kit = "sky130A"
 
 [pnp]
