@@ -1,6 +1,7 @@
 import shutil
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from modalvref import RECORD, record
@@ -26,3 +27,10 @@ def copy(built, tmp_path):
     target = tmp_path / "vref_pnp_array.gds"
     shutil.copy(built, target)
     return target
+
+
+def edit_gds(path, cell, change):
+    layout = db.Layout()
+    layout.read(str(path))
+    change(layout, layout.cell(cell))
+    layout.write(str(path))

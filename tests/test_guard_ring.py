@@ -4,15 +4,13 @@ import pytest
 from modalvref import record
 from modalvref.checks import guard_ring
 from modalvref.layout.sky130a import LAYERS
+from conftest import edit_gds
 
 CELL = "vref_pnp_array"
 
 
 def _edit(path, change):
-    layout = db.Layout()
-    layout.read(str(path))
-    change(layout, layout.cell(CELL))
-    layout.write(str(path))
+    edit_gds(path, CELL, change)
 
 
 def _segments(layout, top):

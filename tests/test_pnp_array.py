@@ -3,21 +3,24 @@ import pytest
 
 from modalvref.checks import pnp_array as check
 from modalvref.layout import pnp_array
+from modalvref.layout.sky130a import TECH
+from conftest import edit_gds
 
 CELL = "vref_pnp_array"
 
 
+PITCH = TECH["pnp"]["pitch"]
+
+
+def _unit(top, sizing, place):
+    for instance in top.each_inst():
+        if instance.cell.name == sizing.pnp.layout and (instance.trans.disp.x, instance.trans.disp.y) == (place[0] * PITCH, place[1] * PITCH):
+            return instance
+    raise AssertionError(f"no unit at {place}")
+
+
 def _drop_unit(path, sizing, place):
-    layout = db.Layout()
-    layout.read(str(path))
-    pitch = 3980
-    for instance in layout.cell(CELL).each_inst():
-        if instance.cell.name == sizing.pnp.layout and (instance.trans.disp.x, instance.trans.disp.y) == (place[0] * pitch, place[1] * pitch):
-            instance.delete()
-            break
-    else:
-        raise AssertionError(f"no unit at {place}")
-    layout.write(str(path))
+    edit_gds(path, CELL, lambda layout, top: _unit(top, sizing, place).delete())
 
 
 def test_plan_rows(sizing):
@@ -59,16 +62,16 @@ def test_one_dummy_short_fails(copy, sizing):
     assert any("dummy ring incomplete at [(6, 4)]" in fault for fault in faults)
 
 
-@pytest.mark.parametrize("shift, fails", [((0.9, 0.0), False), ((1.0, 0.0), True), ((0.0, 1.0), True), ((0.2, 0.95), False)])
-def test_centroid_tolerance_is_one_step(sizing, shift, fails, monkeypatch):
+# moving one of the ten q2 units by (dx, dy) places moves the q2 centroid by a tenth of that
+@pytest.mark.parametrize("unit, moved, fails", [
+    ((1, 2), (10, 2), False),
+    ((1, 2), (11, 2), True),
+    ((3, 1), (3, 11), True),
+    ((2, 1), (4, 10), False),
+])
+def test_centroid_tolerance_is_one_step(sizing, unit, moved, fails):
     roles = pnp_array.plan(sizing.pnp)
-    real = check.centroid
-
-    def moved(values, role):
-        x, y = real(values, role)
-        return (x + shift[0], y + shift[1]) if role == "q1" else (x, y)
-
-    monkeypatch.setattr(check, "centroid", moved)
+    roles[unit], roles[moved] = "dummy", "q2"
     faults = check.judge(roles, sizing.pnp)
     assert any("centroid" in fault for fault in faults) == fails
 
@@ -82,3 +85,16 @@ def test_q1_moved_one_place_fails(sizing):
 def test_missing_gds_and_cell_fail(tmp_path, built, sizing):
     assert check.check(tmp_path / "none.gds", CELL, sizing) == [f"no GDS file {tmp_path / 'none.gds'}"]
     assert "top cell nocell is not in" in check.check(built, "nocell", sizing)[0]
+
+
+def test_garbled_gds_fails(tmp_path, sizing):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a layout")
+    assert "cannot be read" in check.check(path, CELL, sizing)[0]
+
+
+def test_stacked_unit_fails(copy, sizing):
+    def stack(layout, top):
+        top.insert(db.CellInstArray(_unit(top, sizing, (0, 0)).cell_index, db.Trans(0, 0)))
+    edit_gds(copy, CELL, stack)
+    assert check.check(copy, CELL, sizing) == ["two units are placed at (0, 0)"]

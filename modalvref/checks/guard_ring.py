@@ -1,8 +1,7 @@
-from pathlib import Path
-
 import klayout.db as db
 
 from ..layout.sky130a import LAYERS
+from . import InputError, open_top
 
 KIT_CELLS = "sky130_fd_pr__*"
 
@@ -84,20 +83,13 @@ def check_ring(layout, top, ring):
 
 def check(gds, cell, record):
     """faults of every ring that the record asks for in cell; an empty list passes"""
-    path = Path(gds)
-    if not path.is_file():
-        return [f"no GDS file {path}"]
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        return [f"{path} cannot be read: {error}"]
-    if not layout.has_cell(cell):
-        return [f"top cell {cell} is not in {path}"]
+        layout, top = open_top(gds, cell)
+    except InputError as error:
+        return [str(error)]
     rings = [ring for ring in record.rings if ring.cell == cell]
     if not rings:
         return [f"the record asks for no ring in {cell}, so there is nothing to check"]
-    top = layout.cell(cell)
     faults = []
     for ring in rings:
         faults += check_ring(layout, top, ring)

@@ -1,9 +1,9 @@
 from collections import Counter
-from pathlib import Path
 
 import klayout.db as db
 
 from ..layout.sky130a import LAYERS, TECH
+from . import InputError, open_top
 
 CONDUCTORS = ["li1", "mcon", "met1", "via1", "met2"]
 NETS = {"R": "q1", "S": "q2", "VSS": "dummy"}
@@ -27,14 +27,7 @@ def _extract(layout, top):
 
 def units(gds, cell, device):
     """role of every placed unit of device, keyed by its (column, row) on the unit pitch"""
-    path = Path(gds)
-    if not path.is_file():
-        raise FileNotFoundError(f"no GDS file {path}")
-    layout = db.Layout()
-    layout.read(str(path))
-    if not layout.has_cell(cell):
-        raise KeyError(f"top cell {cell} is not in {path}")
-    top = layout.cell(cell)
+    layout, top = open_top(gds, cell)
     l2n, layers = _extract(layout, top)
     pitch = TECH["pnp"]["pitch"]
     middle = pitch // 2
@@ -46,14 +39,17 @@ def units(gds, cell, device):
             continue
         x, y = instance.trans.disp.x, instance.trans.disp.y
         if x % pitch or y % pitch:
-            raise ValueError(f"unit at ({x}, {y}) nm is off the {pitch} nm placement grid")
+            raise InputError(f"unit at ({x}, {y}) nm is off the {pitch} nm placement grid")
+        place = (x // pitch, y // pitch)
+        if place in roles:
+            raise InputError(f"two units are placed at {place}")
         emitter = l2n.probe_net(layers["met1"], db.DPoint((x + middle) * layout.dbu, (y + middle) * layout.dbu))
         base_net = l2n.probe_net(layers["li1"], db.DPoint((x + base) * layout.dbu, (y + middle) * layout.dbu))
         name = emitter.expanded_name() if emitter else ""
         role = NETS.get(name, "open")
         if role == "dummy" and (base_net is None or base_net.cluster_id != emitter.cluster_id):
             role = "open"
-        roles[(x // pitch, y // pitch)] = role
+        roles[place] = role
     return roles
 
 
@@ -69,8 +65,8 @@ def check(gds, cell, record):
     pnp = record.pnp
     try:
         roles = units(gds, cell, pnp.layout)
-    except (FileNotFoundError, KeyError, ValueError) as error:
-        return [str(error.args[0])]
+    except InputError as error:
+        return [str(error)]
     return judge(roles, pnp)
 
 

@@ -21,11 +21,9 @@ def _layer(layout, name, purpose="drawing"):
     return layout.layer(*LAYERS[key])
 
 
-def _box(layout, xy, hext=0, vext=0):
-    (x0, y0), (x1, y1) = sorted(map(tuple, xy))
-    x0, x1 = min(x0, x1), max(x0, x1)
-    y0, y1 = min(y0, y1), max(y0, y1)
-    return db.Box(int(x0 - hext), int(y0 - vext), int(x1 + hext), int(y1 + vext))
+def _box(xy, hext=0, vext=0):
+    (x0, y0), (x1, y1) = xy
+    return db.Box(int(min(x0, x1) - hext), int(min(y0, y1) - vext), int(max(x0, x1) + hext), int(max(y0, y1) + vext))
 
 
 class Writer:
@@ -71,10 +69,10 @@ class Writer:
             trans = db.Trans(rotation, mirror, x, y)
             top.insert(db.CellInstArray(child.cell_index(), trans))
         for rect in design.rects.values():
-            box = _box(self.layout, rect.xy, rect.hextension, rect.vextension)
+            box = _box(rect.xy, rect.hextension, rect.vextension)
             top.shapes(_layer(self.layout, rect.layer[0])).insert(box)
         for pin in design.pins.values():
-            box = _box(self.layout, pin.xy)
+            box = _box(pin.xy)
             metal = pin.layer[0]
             top.shapes(_layer(self.layout, metal)).insert(box)
             top.shapes(_layer(self.layout, metal, "pin")).insert(box)

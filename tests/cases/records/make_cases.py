@@ -1,5 +1,4 @@
 # writes the garbled sizing records of test_record.py, each the design record with one field broken
-import sys
 from pathlib import Path
 
 HERE = Path(__file__).parent
@@ -29,4 +28,3 @@ def cases():
 if __name__ == "__main__":
     for name, text in cases():
         (HERE / f"{name}.toml").write_text(text)
-    sys.exit(0)
