@@ -6,6 +6,7 @@
 | `signoff run signoff/vref.toml` alone in the same clone, after `.ci/run` | 0924d1b | 8 | 8.6 s |
 | `.ci/run` on a clean clone, HOME an empty folder, pip cache empty | 1b6d08d | 8 | 39 s |
 | `signoff run signoff/vref.toml` in the working repository, beside the locked files | 1b6d08d | 8 | 7.9 s |
+| `.ci/run` on a clean clone, HOME an empty folder, pip cache empty | da2fbe0 | 8 | 44 s |
 
 The runs were made on 2026-12-25 with `time` around the command. The clone was made with `git clone` from the working repository into a new folder, and `.ci/run` was started under `env -i` with only PATH, HOME, PDK_ROOT, PDK, FLOW_HOME, PYTHON_EXE and LANG set. The verdict of every run was SIGNOFF OPEN: drc, lvs, pex and faults passed for `vref_pnp_array`, and spec was open on the pending list. The lock check can only run beside the locked files, so it was N/A in the clones and passed in the working repository.
 
