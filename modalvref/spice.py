@@ -1,0 +1,124 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+
+# a line that makes the run's figures worthless
+_FAULT = re.compile(
+    r"(^|\s)(error|fatal)\s*:|^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|could not find a valid modelname|unable to open|no convergence|"
+    r"too (few|many) parameters for subcircuit|^\s*undefined parameter|unknown subckt|"
+    r"is not a valid .* line|\bmeas(ure)?\b.*\bfailed|^\s*\w+\s*=\s*failed\s*$|"
+    r"is not available or has zero length", re.I)
+_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_root(kit="sky130A", pdk_root=None):
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    if not (root / LIBRARY).is_file():
+        raise SpiceError(f"no model library {LIBRARY} under {root}")
+    return root
+
+
+def header(corner, temp, vdd=None, kit="sky130A", pdk_root=None):
+    """model, temperature and supply lines of a deck at one corner"""
+    if corner not in CORNERS:
+        raise SpiceError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    lines = [f".lib {kit_root(kit, pdk_root) / LIBRARY} {corner}", f".temp {temp:g}"]
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:g}")
+    return "\n".join(lines) + "\n"
+
+
+def faults(log):
+    return [line.strip()[:200] for line in log.splitlines() if _FAULT.search(line)]
+
+
+def run(deck, folder, name="run", timeout=900):
+    """run one deck in batch mode in its own folder on one thread; returns the log, raises SpiceError on any fault"""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not installed")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{path}: ngspice did not finish in {timeout} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = faults(log)
+    if done.returncode != 0:
+        found.append(f"exit code {done.returncode}")
+    if found:
+        raise SpiceError(f"{path}: {'; '.join(found[:3])}")
+    return log
+
+
+def run_all(decks, folder, jobs=None, timeout=900):
+    """run {name: deck} side by side, each in a folder of its own; returns {name: log}"""
+    folder = Path(folder)
+    jobs = max(1, jobs or os.cpu_count() or 1)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(run, deck, folder / name, name, timeout) for name, deck in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def values(log):
+    """{name: value} of the 'name = number' lines of a log; a line that does not parse as a number gives nan"""
+    found = {}
+    for line in log.splitlines():
+        match = _VALUE.match(line)
+        if not match:
+            continue
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            found[match[1].lower()] = math.nan
+    return found
+
+
+def need(found, names, where="ngspice"):
+    """the named values, each a finite number; a missing or non-finite one raises SpiceError"""
+    picked = {}
+    for name in names:
+        value = found.get(name.lower())
+        if value is None:
+            raise SpiceError(f"{where} printed no value of {name}")
+        if not math.isfinite(value):
+            raise SpiceError(f"{where} printed {name} = {value}")
+        picked[name] = value
+    return picked
+
+
+def table(path):
+    """the columns of a wrdata file as lists of floats; wrdata writes the scale before each vector"""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: {line.strip()[:80]!r} is not a row of numbers") from None
+    if not rows or len({len(row) for row in rows}) != 1:
+        raise SpiceError(f"{path}: empty or ragged")
+    return [list(column) for column in zip(*rows)]

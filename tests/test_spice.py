@@ -1,0 +1,79 @@
+import math
+
+import pytest
+
+from modalvref import spice
+
+FAILED_RUN = """No. of Data Rows : 11
+Error: measure  t1  when(WHEN) : out of interval
+Warning from checkvalid: vector t1 is not available or has zero length.
+ meas dc t1 when v(a)=5 failed!
+doing analysis at temp = 27 Error: no such vector as v(nosuch).
+"""
+
+
+def test_faults_of_a_failed_measure():
+    found = spice.faults(FAILED_RUN)
+    assert len(found) == 4
+    assert any("no such vector" in line for line in found)
+
+
+def test_clean_log_has_no_fault():
+    assert spice.faults("Circuit: * bench\nvref = 1.0883e+00\nNote: Simulation executed from .control section\n") == []
+
+
+def test_values_of_printed_lines():
+    found = spice.values("vref = 1.088e+00\ni_core_ua = nan\nv(r) = 0.77\nnote: x\nidd_ua = 7,2\n")
+    assert found["vref"] == 1.088
+    assert math.isnan(found["i_core_ua"])
+    assert math.isnan(found["idd_ua"])
+    assert "v(r)" not in found
+
+
+@pytest.mark.parametrize("found, message", [
+    ({"vref": 1.0}, "printed no value of idd_ua"),
+    ({"vref": 1.0, "idd_ua": math.nan}, "printed idd_ua = nan"),
+    ({"vref": 1.0, "idd_ua": math.inf}, "printed idd_ua = inf"),
+])
+def test_need_refuses_missing_and_non_finite(found, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.need(found, ["vref", "idd_ua"])
+
+
+def test_header_refuses_an_unknown_corner():
+    with pytest.raises(spice.SpiceError, match="nokit"):
+        spice.header("nokit", 27)
+
+
+def test_kit_root_refuses_an_unknown_kit():
+    with pytest.raises(spice.SpiceError, match="nokit"):
+        spice.kit_root("nokit")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1 2\n3 4 5\n", "ragged"),
+    ("1 2\n3 x\n", "not a row of numbers"),
+    ("", "empty"),
+])
+def test_garbled_wrdata_fails(tmp_path, text, message):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.table(path)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="wrote no"):
+        spice.table(tmp_path / "none.txt")
+
+
+def test_run_fails_on_an_error_line(tmp_path):
+    deck = "* broken deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet z = nosuch * 2\nprint z\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path)
+
+
+def test_run_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice.shutil, "which", lambda name: None)
+    with pytest.raises(spice.SpiceError, match="not installed"):
+        spice.run("* deck\n.end\n", tmp_path)
