@@ -2,12 +2,61 @@ from pathlib import Path
 
 from . import ROOT
 
+PORTS = "VDD VSS VREF IBIAS VDD_START VSS_START"
+
+# drain, gate, source and body of every device, after the architecture's device table
+CONNECTIONS = {
+    "M1": ("N", "P", "R", "R"),
+    "M2": ("P", "P", "S", "S"),
+    "M3": ("N", "N", "VSS", "VSS"),
+    "M4": ("P", "N", "VSS", "VSS"),
+    "M5": ("X", "N", "VSS", "VSS"),
+    "M6": ("G", "N", "VSS", "VSS"),
+    "M7": ("VREF", "X", "VSS", "VSS"),
+    "M8": ("X", "P", "VREF", "VREF"),
+    "M9": ("G", "G", "VDD", "VDD"),
+    "M10": ("S", "G", "VDD", "VDD"),
+    "M11": ("R", "G", "VDD", "VDD"),
+    "M12": ("VREF", "G", "VDD", "VDD"),
+    "M13": ("IBIAS", "G", "VDD", "VDD"),
+}
+
+
+def _source(record):
+    path = record.path.resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else record.path
+
+
+def device_lines(name, device, drain, gate, source, body):
+    """a single unit is one kit device with m=; a stack is repeated chain by chain, as it is drawn"""
+    unit = device.unit
+    size = f"w={unit.w:g} l={unit.l:g}"
+    if unit.stack == 1:
+        return [f"x{name.lower()} {drain} {gate} {source} {body} {unit.device} {size} m={device.count}"]
+    lines = []
+    for chain in range(device.count):
+        nodes = [source] + [f"{name.lower()}_{chain}_{link}" for link in range(1, unit.stack)] + [drain]
+        for link in range(unit.stack):
+            lines.append(f"x{name.lower()}_{chain}_{link} {nodes[link + 1]} {gate} {nodes[link]} {body} {unit.device} {size}")
+    return lines
+
+
+def bandgap(record):
+    lines = [
+        f"* vref_bandgap, written by modalvref.netlist from {_source(record)}; do not edit",
+        f".subckt vref_bandgap {PORTS}",
+        "xpnp R S VSS vref_pnp_array",
+    ]
+    for name, connection in CONNECTIONS.items():
+        lines += device_lines(name, record.devices[name], *connection)
+    lines.append(".ends vref_bandgap")
+    return "\n".join(lines) + "\n"
+
 
 def pnp_array(record):
     pnp = record.pnp
-    source = record.path.resolve().relative_to(ROOT) if record.path.resolve().is_relative_to(ROOT) else record.path
     lines = [
-        f"* vref_pnp_array, written by modalvref.netlist from {source}; do not edit",
+        f"* vref_pnp_array, written by modalvref.netlist from {_source(record)}; do not edit",
         ".subckt vref_pnp_array R S VSS",
     ]
 
@@ -20,7 +69,7 @@ def pnp_array(record):
     return "\n".join(lines) + "\n"
 
 
-WRITERS = {"vref_pnp_array": pnp_array}
+WRITERS = {"vref_pnp_array": pnp_array, "vref_bandgap": bandgap}
 
 
 def write(record, folder):

@@ -37,16 +37,57 @@ class Pnp:
 
 
 @dataclass(frozen=True)
+class Unit:
+    name: str
+    device: str
+    w: float
+    l: float
+    stack: int
+
+    @property
+    def polarity(self):
+        return "p" if "pfet" in self.device else "n"
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    unit: Unit
+    count: int
+
+
+@dataclass(frozen=True)
+class Ratios:
+    ai: float
+    n: float
+    m: float
+    r: float
+
+
+@dataclass(frozen=True)
 class Record:
     path: Path
     kit: str
     pdk_root: Path
     pnp: Pnp
     rings: tuple
+    units: dict
+    devices: dict
+    reason: str
 
     @property
     def kit_path(self):
         return self.pdk_root / self.kit
+
+    def count(self, name):
+        return self.devices[name].count
+
+    @property
+    def ratios(self):
+        """Ai = M4 / M3, n = M2 / M1, m = M5 / M3 and r = M8 / M1, in units"""
+        count = self.count
+        return Ratios(count("M4") / count("M3"), count("M2") / count("M1"),
+                      count("M5") / count("M3"), count("M8") / count("M1"))
 
 
 def _need(table, key, kind, where):
@@ -119,6 +160,82 @@ def _ring(table, index):
     return Ring(name, cell, kind, encloses, width)
 
 
+DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13")
+
+# devices that must be built from one unit, after the architecture's device table
+SHARED = (("M1", "M2", "M8"), ("M3", "M4", "M5", "M6"), ("M9", "M10", "M11", "M12", "M13"))
+POLARITY = {"M1": "pfet", "M3": "nfet", "M7": "nfet", "M9": "pfet"}
+
+
+def _unit(table, name, kit_path):
+    where = f"unit.{name}"
+    if not isinstance(table, dict):
+        raise RecordError(f"{where} must be a table")
+    unknown = set(table) - {"device", "w", "l", "stack"}
+    if unknown:
+        raise RecordError(f"{where}: unknown field {sorted(unknown)[0]!r}")
+    device = _need(table, "device", str, where)
+    w = _need(table, "w", float, where)
+    l = _need(table, "l", float, where)
+    stack = table.get("stack", 1)
+    if isinstance(stack, bool) or not isinstance(stack, int) or not 1 <= stack <= 3:
+        raise RecordError(f"{where}: field 'stack' must be 1, 2 or 3, not {stack!r}")
+    model = kit_path / "libs.ref" / "sky130_fd_pr" / "spice" / f"{device}.pm3.spice"
+    if not device.startswith("sky130_fd_pr__") or ("fet" not in device) or not model.is_file():
+        raise RecordError(f"{where}: field 'device' names {device!r}, which is not a MOS device of {kit_path}")
+    if not (0.15 <= l <= 20 and 0.42 <= w <= 100):
+        raise RecordError(f"{where}: W = {w} um and L = {l} um lie outside the kit's sizes")
+    return Unit(name, device, w, l, stack)
+
+
+def _devices(data, units, where):
+    table = data.get("devices")
+    if not isinstance(table, dict):
+        raise RecordError(f"{where}: table 'devices' is missing")
+    unknown = set(table) - set(DEVICES)
+    if unknown:
+        raise RecordError(f"{where}: devices.{sorted(unknown)[0]} is not a device of the reference")
+    devices = {}
+    for name in DEVICES:
+        if name not in table:
+            raise RecordError(f"{where}: devices.{name} is missing")
+        entry = table[name]
+        if not isinstance(entry, dict):
+            raise RecordError(f"devices.{name} must be a table")
+        unit = _need(entry, "unit", str, f"devices.{name}")
+        if unit not in units:
+            raise RecordError(f"devices.{name}: unit {unit!r} is not defined")
+        count = _need(entry, "count", int, f"devices.{name}")
+        if count < 1:
+            raise RecordError(f"devices.{name}: field 'count' must be 1 or more, not {count}")
+        devices[name] = Device(name, units[unit], count)
+
+    for group in SHARED:
+        if len({devices[name].unit.name for name in group}) != 1:
+            raise RecordError(f"devices {', '.join(group)} must share one unit")
+    for name, polarity in POLARITY.items():
+        device = devices[name].unit.device
+        if not device.startswith(f"sky130_fd_pr__{polarity}"):
+            raise RecordError(f"devices.{name}: unit {devices[name].unit.name} is a {device}, not a {polarity}")
+    if devices["M1"].unit.device != "sky130_fd_pr__pfet_01v8_lvt":
+        raise RecordError("devices.M1: the conveyor unit must be sky130_fd_pr__pfet_01v8_lvt")
+
+    # whole-unit mirror: M9 : M10 : M11 : M12 = 1 : (1 + Ai) : 11 : 10, M13 = 2, M6 = M3
+    count = {name: device.count for name, device in devices.items()}
+    if count["M6"] != count["M3"]:
+        raise RecordError(f"devices.M6 has {count['M6']} units, M3 has {count['M3']}; M9 must carry I")
+    checks = (("M10", count["M9"] * (count["M3"] + count["M4"]), count["M3"], "1 + Ai"),
+              ("M11", 11 * count["M9"], 1, "11"), ("M12", 10 * count["M9"], 1, "10"), ("M13", 2 * count["M9"], 1, "2"))
+    for name, numerator, denominator, ratio in checks:
+        if count[name] * denominator != numerator:
+            raise RecordError(f"devices.{name} has {count[name]} units, which is not {ratio} times M9 in whole units")
+    if not count["M4"] < count["M3"]:
+        raise RecordError("devices.M4 must have fewer units than M3 (Ai < 1)")
+    if not count["M5"] < 10 * count["M3"]:
+        raise RecordError("devices.M5 must have fewer than ten times the units of M3, so M7 carries current")
+    return devices
+
+
 def load(path, pdk_root=None):
     path = Path(path)
     if not path.is_file():
@@ -138,4 +255,15 @@ def load(path, pdk_root=None):
     rings = tuple(_ring(table, index) for index, table in enumerate(data.get("ring", [])))
     if not rings:
         raise RecordError(f"{path}: no [[ring]] is given")
-    return Record(path, kit, pdk_root, pnp, rings)
+    tables = data.get("unit")
+    if not isinstance(tables, dict) or not tables:
+        raise RecordError(f"{path}: no [unit.NAME] is given")
+    units = {name: _unit(table, name, pdk_root / kit) for name, table in tables.items()}
+    devices = _devices(data, units, str(path))
+    core = data.get("core")
+    if not isinstance(core, dict):
+        raise RecordError(f"{path}: table 'core' is missing")
+    reason = _need(core, "reason", str, "core").strip()
+    if not reason:
+        raise RecordError("core: field 'reason' is empty")
+    return Record(path, kit, pdk_root, pnp, rings, units, devices, reason)

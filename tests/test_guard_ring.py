@@ -1,7 +1,8 @@
+import dataclasses
+
 import klayout.db as db
 import pytest
 
-from modalvref import record
 from modalvref.checks import guard_ring
 from modalvref.layout.sky130a import LAYERS
 from conftest import edit_gds
@@ -90,8 +91,7 @@ def test_contact_gap_just_inside_and_past_reach(copy, sizing, count, fails):
 @pytest.mark.parametrize("width, fails", [(0.68, False), (0.69, True)])
 def test_ring_width_just_past_record(built, sizing, width, fails):
     ring = sizing.rings[0]
-    wider = record.Record(sizing.path, sizing.kit, sizing.pdk_root, sizing.pnp,
-                          (record.Ring(ring.name, ring.cell, ring.kind, ring.encloses, width),))
+    wider = dataclasses.replace(sizing, rings=(dataclasses.replace(ring, width_um=width),))
     faults = guard_ring.check(built, CELL, wider)
     assert any("narrower than" in fault for fault in faults) == fails
 

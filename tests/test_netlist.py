@@ -14,3 +14,45 @@ def test_pnp_array_netlist(sizing):
     assert emitters.count("S") == 10
     assert all(fields[1:3] == ["VSS", "VSS"] for fields in devices)
     assert not any("m=" in line for line in lines)
+
+
+def test_committed_bandgap_netlist_is_the_written_one(sizing):
+    assert (ROOT / "netlists" / "vref_bandgap.spice").read_text() == netlist.bandgap(sizing)
+
+
+def _devices(sizing):
+    lines = netlist.bandgap(sizing).splitlines()
+    assert "written by modalvref.netlist" in lines[0]
+    assert lines[1] == ".subckt vref_bandgap VDD VSS VREF IBIAS VDD_START VSS_START"
+    return [line.split() for line in lines if line.startswith("xm")]
+
+
+def test_bandgap_units_and_connections(sizing):
+    devices = _devices(sizing)
+
+    # kit devices of each device: a stack has one per link and chain, a single device gives m=
+    kit_devices = {}
+    for fields in devices:
+        name = fields[0][1:].split("_")[0].upper()
+        multiple = next((int(field[2:]) for field in fields if field.startswith("m=")), 1)
+        kit_devices[name] = kit_devices.get(name, 0) + multiple
+    assert kit_devices == {name: device.count * device.unit.stack for name, device in sizing.devices.items()}
+
+    # the conveyor pair and the follower sit in wells of their own at R, S and VREF
+    bodies = {fields[0][1:].split("_")[0]: fields[4] for fields in devices}
+    assert (bodies["m1"], bodies["m2"], bodies["m8"]) == ("R", "S", "VREF")
+
+
+def test_stack_is_a_chain_from_source_to_drain(sizing):
+    chain = [fields for fields in _devices(sizing) if fields[0].startswith("xm1_0_")]
+    assert len(chain) == sizing.devices["M1"].unit.stack
+    assert chain[0][3] == "R" and chain[-1][1] == "N"
+    for lower, upper in zip(chain, chain[1:]):
+        assert upper[3] == lower[1]
+    assert all(fields[2] == "P" for fields in chain)
+
+
+def test_own_cells_are_repeated_not_multiplied(sizing):
+    lines = netlist.bandgap(sizing).splitlines()
+    own = [line for line in lines if "vref_pnp_array" in line and line.startswith("x")]
+    assert own == ["xpnp R S VSS vref_pnp_array"]

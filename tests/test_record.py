@@ -9,6 +9,9 @@ def test_record_loads():
     assert (sizing.pnp.q1, sizing.pnp.q2, sizing.pnp.dummies) == (1, 10, 24)
     assert (sizing.pnp.columns, sizing.pnp.rows) == (7, 5)
     assert sizing.pnp.reason
+    ratios = sizing.ratios
+    assert (ratios.ai, ratios.n, ratios.m, ratios.r) == (0.5, 2.5, 5.0, 0.5)
+    assert sizing.devices["M8"].unit is sizing.devices["M1"].unit
 
 
 @pytest.mark.parametrize("case, field", [
@@ -20,6 +23,17 @@ def test_record_loads():
     ("dummies_one_short", "field 'dummies' is 23"),
     ("ring_width_missing", "'width_um' is missing"),
     ("garbled", "Invalid value"),
+    ("m4_missing", "devices.M4 is missing"),
+    ("m10_off_ratio", "devices.M10 has 4 units"),
+    ("m6_not_m3", "devices.M6 has 9 units"),
+    ("m8_own_unit", "M1, M2, M8 must share one unit"),
+    ("unit_undefined", "unit 'nokit' is not defined"),
+    ("unit_device_nokit", "field 'device' names 'nokit'"),
+    ("stack_four", "'stack' must be 1, 2 or 3"),
+    ("count_zero", "'count' must be 1 or more"),
+    ("m5_all_of_m7", "M5 must have fewer than ten times"),
+    ("core_missing", "table 'core' is missing"),
+    ("shunt_as_pmos", "devices.M7: unit shunt is a sky130_fd_pr__pfet_01v8, not a nfet"),
 ])
 def test_garbled_record_fails_naming_the_field(case, field):
     with pytest.raises(record.RecordError, match=field):

@@ -13,6 +13,17 @@ EDITS = {
     "dummies_one_short": ("dummies = 24\n", "dummies = 23\n"),
     "ring_width_missing": ("width_um = 0.68\n", ""),
     "garbled": ("q1 = 1\n", "q1 = \n"),
+    "m4_missing": ('M4 = {unit = "sink", count = 5}\n', ""),
+    "m10_off_ratio": ('M10 = {unit = "source", count = 3}', 'M10 = {unit = "source", count = 4}'),
+    "m6_not_m3": ('M6 = {unit = "sink", count = 10}', 'M6 = {unit = "sink", count = 9}'),
+    "m8_own_unit": ('M8 = {unit = "conveyor", count = 1}', 'M8 = {unit = "source", count = 1}'),
+    "unit_undefined": ('M7 = {unit = "shunt", count = 2}', 'M7 = {unit = "nokit", count = 2}'),
+    "unit_device_nokit": ('[unit.shunt]\ndevice = "sky130_fd_pr__nfet_01v8"', '[unit.shunt]\ndevice = "nokit"'),
+    "stack_four": ("stack = 3\n", "stack = 4\n"),
+    "count_zero": ('M7 = {unit = "shunt", count = 2}', 'M7 = {unit = "shunt", count = 0}'),
+    "m5_all_of_m7": ('M5 = {unit = "sink", count = 50}', 'M5 = {unit = "sink", count = 100}'),
+    "core_missing": ("[core]\n", "[notes]\n"),
+    "shunt_as_pmos": ('[unit.shunt]\ndevice = "sky130_fd_pr__nfet_01v8"', '[unit.shunt]\ndevice = "sky130_fd_pr__pfet_01v8"'),
 }
 
 
