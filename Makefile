@@ -4,9 +4,9 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 GDS := build/gds/vref_pnp_array.gds
 
-.PHONY: all env netlists layout signoff check-rings pytest test clean
+.PHONY: all env netlists layout size compare signoff check-rings pytest test clean
 
-all: netlists layout signoff
+all: netlists layout size signoff
 
 env: $(VENV)/.installed
 
@@ -20,6 +20,13 @@ netlists: env
 
 layout: env
 	$(PYTHON) -m modalvref layout
+
+# a short margin is a listed miss of the sizing, so it is printed and does not stop the main job
+size: env
+	-$(PYTHON) -m modalvref size
+
+compare: netlists
+	$(PYTHON) -m modalvref compare
 
 # reads the built layout as it is, so that a planted fault is seen
 check-rings:

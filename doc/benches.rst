@@ -5,8 +5,9 @@ The testbenches of ``vref_bandgap`` and ``vref_bias`` are plain ngspice decks
 in ``benches/``, one for each kind of figure. The same decks are run by the
 sizing tool, under a header of its own, and by ``signoff run`` on the
 extracted netlists at the corners tt, ss, ff, sf and fs, with the temperatures
-and supply ends that each specification row adds. None of these testbenches
-is written yet, so none of the figures below has been produced.
+and supply ends that each specification row adds. None of the benches of the
+table below is written yet. The only deck so far is ``core_op``, which the
+sizing tool alone runs (see the end of this page).
 
 Common set-up
 -------------
@@ -101,3 +102,16 @@ crossing with dT/dI < 0 and M4 saturated, at every corner and at 0 C, 27 C
 and 100 C. The weak-inversion screen of the design equations is not enough,
 because a fold in T(I) can pass it (the design review of the plan, finding
 DR-10).
+
+Tool benches
+------------
+
+``core_op`` is the operating point of the schematic for the prediction
+comparison of ``doc/sizing.rst``. It has the common set-up and the guard, and
+prints ``vref``, ``i_core_ua`` (the current of M3, the core current I),
+``idd_ua`` and the core nodes ``v_r``, ``v_s``, ``v_p``, ``v_n``, ``v_x`` and
+``v_g``. Until the start-up path is drawn it places the operating point in the
+live state with node sets, so it is not a ``[[bench]]`` of the sign-off. The
+tool runs it under a header of its own: the model library at the corner, the
+temperature, ``.param vdd`` and the netlists of ``vref_pnp_array`` and
+``vref_bandgap``.

@@ -35,7 +35,11 @@ covered yet names the pending row that tracks it.
        devices) is a sizing variable, and n is sized from P at ss and sf at
        100 C. A conveyor with M3 and M4 at equal drain voltage is the
        fallback.
-     - Not covered yet (``modal:review:DR-1``).
+     - ``modal-vref size`` prints P and the margin of M4 (H-M2) at every
+       corner and at 0 C, 27 C and 100 C, marks a margin under 50 mV and
+       exits with 1, with test cases at 49 mV and 51 mV. V(P) at the
+       crossing of the loop bench is not built yet
+       (``modal:review:DR-1``).
    * - DR-2
      - The kit does not give the ratio-only gain. M1 runs in moderate
        inversion and M8 at about ten times its current density, so the gain
@@ -80,7 +84,13 @@ covered yet names the pending row that tracks it.
        square-law devices within 0.1%. Predictions come from a loop solver
        on tables of the kit's devices. The closed forms serve the worked
        example and the first guess.
-     - Not covered yet (``modal:review:DR-5``).
+     - The derived gain form against a level-1 core in ngspice within 0.1%
+       (``tests/test_level1.py``), the tabulated PTAT voltage within 1 mV of
+       an ngspice operating point (``tests/test_tables.py``), and the
+       predicted VREF and core current against ngspice on the schematic at tt
+       and 27 C within 1% and 10% (``tests/test_compare.py``). The noise part
+       of the prediction waits for the noise budget
+       (``modal:review:DR-5``).
    * - DR-6
      - A DC bench can pass on the zero-current state. A ``.dc temp`` run
        without a start-up path settled in the dead state at tt, ss and sf and

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import RECORD, ROOT, netlist, record
+from . import RECORD, ROOT, netlist, record, spice
 from .layout.gds import LayoutError
 
 
@@ -15,6 +15,10 @@ def main(argv=None):
     ring = commands.add_parser("ringcheck", help="check the guard rings of a built layout")
     ring.add_argument("--gds", required=True)
     ring.add_argument("--cell", required=True)
+    commands.add_parser("size", help="solve the recorded sizing on the kit tables at every corner and temperature")
+    compare = commands.add_parser("compare", help="hold the predicted operating point against ngspice at tt and 27 C")
+    compare.add_argument("--folder", default=str(ROOT / "build" / "compare"))
+    commands.add_parser("paper", help="print the paper's Table I beside the recorded sizing")
     args = parser.parse_args(argv)
 
     try:
@@ -34,10 +38,45 @@ def main(argv=None):
             if faults:
                 return 1
             print(f"ringcheck: every ring of {args.cell} is present, closed and contacted")
-    except (record.RecordError, LayoutError) as error:
+        elif args.command in ("size", "compare", "paper"):
+            return analysis(args.command, sizing, args)
+    except (record.RecordError, LayoutError, spice.SpiceError) as error:
         print(f"modalvref: {error}", file=sys.stderr)
         return 2
     return 0
+
+
+def analysis(command, sizing, args):
+    from . import compare, paper, size, solver, tables
+    try:
+        kit = tables.load()
+        if command == "size":
+            ratios = sizing.ratios
+            print(f"{sizing.path.name}: Ai = {ratios.ai:g}, n = {ratios.n:g}, m = {ratios.m:g}, r = {ratios.r:g}")
+            points = solver.sweep(sizing, kit)
+            lines, short = size.table(points)
+            print("\n".join(lines))
+            name, corner, temp, margin = size.worst(points)
+            print(f"smallest margin: {name} {margin * 1e3:.1f} mV at {corner}, {temp:g} C")
+            spans = size.drift(points)
+            print("VREF span over 0, 27 and 100 C (mV): " + ", ".join(
+                f"{corner} {'-' if span is None else f'{span:.1f}'}" for corner, span in spans.items()))
+            slope, margin = size.weak_inversion(sizing, kit)
+            verdict = "passes" if margin > 0 else "fails"
+            print(f"weak-inversion screen at tt, 27 C: ns = {slope:.3f}, ln(J1/J2) - ns ln(n/Ai) = {margin:.3f} ({verdict})")
+            return 1 if short else 0
+        if command == "compare":
+            found = compare.run(sizing, args.folder, kit)
+            print("\n".join(compare.report(found)))
+            return 0 if all(row.passes is not False for row in found) else 1
+        point = solver.solve(sizing, kit)
+        column = size.sizes(sizing)
+        column["I"] = point.current * 1e6
+        print("\n".join(paper.comparison(column)))
+        return 0
+    except (solver.SolverError, tables.TableError) as error:
+        print(f"modalvref: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

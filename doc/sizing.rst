@@ -1,0 +1,127 @@
+Sizing
+======
+
+The reference is sized from one record, ``design/vref_bandgap.toml``. The
+record gives every device of ``vref_bandgap`` as a whole number of units of a
+few unit devices, and the ratios of the design equations follow from the
+counts: Ai = M4 / M3, n = M2 / M1, m = M5 / M3 and r = M8 / M1. The netlist
+writer builds ``netlists/vref_bandgap.spice`` from the same record.
+
+Design equations
+----------------
+
+``modalvref.equations`` holds the equations of the current-conveyor bandgap
+paper as sympy expressions, evaluated with numpy. They give the worked example
+and a first guess. They are not held to the stated tolerances, because the kit
+does not follow the square law at the currents of this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Quantity
+     - Expression
+     - Source
+   * - PTAT voltage
+     - Vptat = Vt ln(area ratio x current ratio)
+     - paper, eq. (3)
+   * - conveyor factor
+     - alpha = 1 - sqrt(Ai / n), keff = k / alpha^2, I = keff Vptat^2
+     - paper, eq. (6)
+   * - gain
+     - A = (sqrt(m / r) - sqrt(Ai / n)) / alpha, VREF = VBE2 + A Vptat
+     - derived from eq. (4) to (8)
+   * - gain as printed
+     - (sqrt(m / r) - 1 / sqrt(n)) / alpha
+     - paper, eq. (7), shown for comparison only
+   * - NIC stability
+     - r1 > Ai r2, that is I > 4 k Vt^2 (Ai - 0.1)^2 / alpha^2
+     - paper, eq. (9) to (12)
+   * - weak-inversion screen
+     - ns ln(n / Ai) < ln(J1 / J2)
+     - this design
+   * - outer loop
+     - 11 gn / (gn + gd), gn = 2 sqrt(k I), gd = 10 I / Vt
+     - paper, section V
+
+The derived gain and the printed one agree only at Ai = 1. The derived form is
+confirmed by a second simulation: ``modalvref.level1`` writes the whole core
+with level-1 square-law devices (no body effect, no channel-length modulation)
+and diodes for Q1 and Q2, and ``tests/test_level1.py`` holds the simulated gain
+(V(VREF) - V(S)) / (V(R) - V(S)) within 0.1% of the derived form at two
+sizings, where the printed form misses by 2.4% and 3.8%.
+
+``modal-vref paper`` prints the sizes of the paper's Table I and its 0.56 uA
+beside the recorded sizing and the current that the loop solver predicts at
+tt and 27 C. The two columns are printed for comparison and are not a pass
+mark.
+
+Loop solver
+-----------
+
+``modalvref.solver`` finds the DC operating point of the whole reference on
+the device tables of the kit (``doc/tables.rst``) at one corner, temperature
+and supply. It breaks the outer loop at the current I in M1 and M3. For a
+given I it solves the diode M3 (node N), the mirror M6 and M9 (node G), Q1 fed
+by M11 (node R), and the conveyor M4, M2 and Q2 fed by M10 (nodes P and S),
+each device at its own drain voltage. The current that M1 then returns, over
+I, is the return ratio. The live state is the crossing where the return ratio
+falls through 1, found on a scan of I from 2 nA to 4 uA and refined by
+root-finding. The follower (M5, M8, M7 and M12, nodes X and VREF) is solved
+last, since it does not act on the loop. M13 is loaded by a diode of twenty
+units of M3's unit, as in the testbenches.
+
+A sizing whose return ratio never falls through 1 on the scan has no
+operating point, and the solver raises an error. More than one crossing is
+reported beside the point. The check of one clean crossing on the transistor
+netlist is the loop bench's, not the solver's.
+
+Headroom
+--------
+
+The margins of the architecture's headroom section are computed from the
+solved node voltages and the saturation voltages of the tables (2 I / gm of
+the unit, diode-connected). A margin must be at least 50 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Margin
+     - Expression
+     - Meaning
+   * - H-M3
+     - VBE1 - VGS3 - VSDsat1
+     - M1 saturated above the diode M3
+   * - H-M2
+     - V(P) - VDSsat4
+     - M4 saturated below the diode M2
+   * - H-M5 low
+     - V(X) - VDSsat5
+     - M5 saturated
+   * - H-M5 high
+     - VREF - V(X) - VSDsat8
+     - M8 saturated
+   * - H-VDD
+     - VDD - max(VREF + VSDsat12, VBE1 + VSDsat11, VBE2 + VSDsat10, VSG9 + VDSsat6)
+     - the PMOS mirror and M6 saturated
+
+``modal-vref size`` solves the recorded sizing at the five corners and at
+0 C, 27 C and 100 C with VDD at 1.8 V. It prints I, VREF, P, the supply
+current and every margin, marks each margin under 50 mV with ``<``, and names
+the smallest margin. It also prints the span of VREF over the three
+temperatures of each corner, which is only a rough view of the drift row, and
+the weak-inversion screen at tt and 27 C. It exits with 1 when a margin is
+short or a point has no solution.
+
+Prediction against ngspice
+--------------------------
+
+``modal-vref compare`` solves the recorded sizing at tt, 27 C and 1.8 V and
+runs the bench ``benches/core_op.sp`` on the schematic at the same point. The
+bench has the common set-up of ``doc/benches.rst``, and prints the node
+voltages, the current of M3 (I) and the supply current. No start-up path is
+drawn yet, so the bench places the operating point in the live state with
+node sets. The stated tolerances are 1% on VREF, 10% on I and 25% on the
+noise density at 100 Hz. The noise is not predicted yet, because the noise
+budget is not written.

@@ -1,0 +1,32 @@
+from pathlib import Path
+
+from . import ROOT, spice
+
+BENCHES = ROOT / "benches"
+NETLISTS = ROOT / "netlists"
+CELLS = ("vref_pnp_array", "vref_bandgap")
+
+
+def deck(name, corner, temp, vdd, netlists=NETLISTS, benches=BENCHES):
+    """a bench of benches/ under the tool's own header: models, temperature, supply and the cells' netlists"""
+    path = Path(benches) / f"{name}.sp"
+    if not path.is_file():
+        raise spice.SpiceError(f"no bench {path}")
+    title, _, body = path.read_text().partition("\n")
+    if not title.startswith("*"):
+        raise spice.SpiceError(f"{path}: the first line must be a title line starting with '*'")
+    includes = []
+    for cell in CELLS:
+        netlist = Path(netlists) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise spice.SpiceError(f"no netlist {netlist}")
+        includes.append(f".include {netlist.resolve()}")
+    return "\n".join([title, spice.header(corner, temp, vdd).rstrip(), *includes, body])
+
+
+def run(name, folder, corner="tt", temp=27.0, vdd=1.8, figures=(), **paths):
+    """run one bench; returns its printed figures, and raises SpiceError on a fault or a missing figure"""
+    log = spice.run(deck(name, corner, temp, vdd, **paths), folder, name)
+    found = spice.values(log)
+    spice.need(found, figures, f"bench {name} at {corner}, {temp:g} C, {vdd:g} V")
+    return found

@@ -1,0 +1,55 @@
+import pytest
+
+from modalvref import size, solver
+
+
+def _point(corner, temp, vref=1.1, margins=None):
+    margins = margins or {name: 0.2 for name in size.MARGINS}
+    return solver.Point(corner, temp, 1.8, 2.5e-7, {"VREF": vref, "P": 0.3}, {}, margins, [], -1.0, 7e-6)
+
+
+@pytest.mark.parametrize("margin, marked", [(0.049, True), (0.051, False), (0.050, False)])
+def test_margin_under_target_is_marked(margin, marked):
+    margins = {name: 0.2 for name in size.MARGINS}
+    margins["H-M2"] = margin
+    lines, short = size.table({("sf", 100.0): _point("sf", 100.0, margins=margins)})
+    assert short == int(marked)
+    assert lines[1].count("<") == int(marked)
+
+
+def test_every_margin_is_judged():
+    for name in size.MARGINS:
+        margins = {other: 0.2 for other in size.MARGINS}
+        margins[name] = 0.01
+        _, short = size.table({("tt", 27.0): _point("tt", 27.0, margins=margins)})
+        assert short == 1, name
+
+
+def test_unsolved_point_counts_as_short():
+    lines, short = size.table({("ss", 0.0): solver.SolverError("no crossing")})
+    assert short == 1
+    assert "no operating point" in lines[1]
+
+
+@pytest.mark.parametrize("order", [(1.10, 1.13, 1.12), (1.13, 1.10, 1.12), (1.12, 1.13, 1.10)])
+def test_drift_is_the_span_in_any_order(order):
+    points = {("tt", temp): _point("tt", temp, vref) for temp, vref in zip((0.0, 27.0, 100.0), order)}
+    assert size.drift(points)["tt"] == pytest.approx(30.0)
+
+
+def test_drift_of_a_corner_with_an_unsolved_point_is_none():
+    points = {("ff", 0.0): _point("ff", 0.0), ("ff", 100.0): solver.SolverError("no crossing")}
+    assert size.drift(points)["ff"] is None
+
+
+def test_worst_margin_in_any_order():
+    low = {name: 0.2 for name in size.MARGINS}
+    low["H-M2"] = 0.03
+    for order in ((("sf", 100.0), ("tt", 27.0)), (("tt", 27.0), ("sf", 100.0))):
+        points = {key: _point(*key, margins=low if key == ("sf", 100.0) else None) for key in order}
+        assert size.worst(points) == ("H-M2", "sf", 100.0, 0.03)
+
+
+def test_worst_of_unsolved_points_is_an_error():
+    with pytest.raises(solver.SolverError):
+        size.worst({("tt", 27.0): solver.SolverError("no crossing")})

@@ -2,14 +2,18 @@
 
 modal-vref sizes, lays out and signs off a resistorless bandgap reference without an op-amp on SKY130 (sky130A), with the bias block that sits beside it. The reference (`vref_bandgap`) turns the PTAT voltage of two substrate PNP junctions into a current with a PMOS current conveyor, and turns that current back into a voltage with a super source follower, after the current-conveyor bandgap paper. The bias block (`vref_bias`) copies the reference's current into cascoded sinks and sources.
 
-The tool is the Python package `modalvref`. One sizing record, `design/vref_bandgap.toml`, is the single source of every netlist and layout. Layouts are placed with laygo2 on the project's own template and grid set for sky130A and written to GDS with klayout.db.
+The tool is the Python package `modalvref`. One sizing record, `design/vref_bandgap.toml`, is the single source of every netlist and layout. It gives every device of the reference as a whole number of units. The design equations of the paper are held as sympy expressions, and the operating point of the whole reference is predicted by a loop solver on tables of the kit's own devices, made by ngspice sweeps and committed in `modalvref/tables/sky130A/`. Layouts are placed with laygo2 on the project's own template and grid set for sky130A and written to GDS with klayout.db.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python dependencies into `.venv`, writes the netlists, builds the layouts and runs the sign-off of the cells that exist |
+| `make` | installs the Python dependencies into `.venv`, writes the netlists, builds the layouts, prints the sizing report and runs the sign-off of the cells that exist |
 | `make test` | builds every netlist and layout from source, runs pytest and the guard-ring check, runs `signoff run signoff/vref.toml` whole and prints `signoff/pending` |
+| `.venv/bin/modal-vref size` | solves the recorded sizing at the five corners and at 0 C, 27 C and 100 C, and prints I, VREF, P and every headroom margin, marking each margin under 50 mV |
+| `.venv/bin/modal-vref compare` | holds the predicted VREF and core current against ngspice on the schematic at tt and 27 C |
+| `.venv/bin/modal-vref paper` | prints the paper's Table I sizes and 0.56 uA beside the recorded sizing |
+| `.venv/bin/python -m modalvref.tables.sweep` | remakes the kit device tables (about 90 s on five cores) |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -22,7 +26,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, LVS
 | Cell | State |
 |---|---|
 | `vref_pnp_array` | common-centroid array of Q1 and the ten Q2 units, with a ring of dummy units and a substrate guard ring; DRC, LVS and extraction pass in the run of runs/ci_wall_time.md |
-| `vref_bandgap` | not built yet |
+| `vref_bandgap` | schematic written from the sizing record (`netlists/vref_bandgap.spice`), without the start-up path; not laid out yet |
 | `vref_bias` | not built yet |
 
-The design review table is in `doc/design_review.rst` and the bench definitions in `doc/benches.rst`.
+The design review table is in `doc/design_review.rst`, the bench definitions in `doc/benches.rst`, the design equations, loop solver and headroom margins in `doc/sizing.rst`, and the device tables in `doc/tables.rst`.
