@@ -125,3 +125,15 @@ drawn yet, so the bench places the operating point in the live state with
 node sets. The stated tolerances are 1% on VREF, 10% on I and 25% on the
 noise density at 100 Hz. The noise is not predicted yet, because the noise
 budget is not written.
+
+First sizing
+------------
+
+The record holds a first sizing, made before the feasibility study: the
+conveyor unit is a stack of three lvt devices of W = 0.42 um and L = 0.35 um,
+with Ai = 0.5, n = 2.5, m = 5 and r = 0.5. In the run of
+``runs/prediction.md`` (commit 484a89b) the prediction at tt and 27 C gave
+VREF = 1.0883 V and I = 0.2477 uA, and ngspice gave the same figures within
+0.01%. H-M3 and H-M5 high are short at 100 C at every corner and at fs and
+27 C, because M1 and M8 run at a high current density when hot, and both are
+listed on ``signoff/pending``.
