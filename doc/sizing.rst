@@ -134,6 +134,6 @@ conveyor unit is a stack of three lvt devices of W = 0.42 um and L = 0.35 um,
 with Ai = 0.5, n = 2.5, m = 5 and r = 0.5. In the run of
 ``runs/prediction.md`` (commit 484a89b) the prediction at tt and 27 C gave
 VREF = 1.0883 V and I = 0.2477 uA, and ngspice gave the same figures within
-0.01%. H-M3 and H-M5 high are short at 100 C at every corner and at fs and
+0.02%. H-M3 and H-M5 high are short at 100 C at every corner and at fs and
 27 C, because M1 and M8 run at a high current density when hot, and both are
 listed on ``signoff/pending``.
