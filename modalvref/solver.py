@@ -20,6 +20,10 @@ class SolverError(RuntimeError):
     pass
 
 
+class Starved(Exception):
+    pass
+
+
 @dataclass
 class Point:
     corner: str
@@ -37,9 +41,6 @@ class Point:
     @property
     def vref(self):
         return self.nodes["VREF"]
-
-    def short(self, target=equations.MARGIN_TARGET):
-        return [name for name, margin in self.margins.items() if not equations.meets(margin, target)]
 
 
 def crossings(ratios):
@@ -60,6 +61,17 @@ def crossings(ratios):
             found.append((index, "falling" if low > 0 else "rising"))
         index = ahead
     return found
+
+
+def settle(step, start, what, tolerance=1e-8, limit=60):
+    """fixed point of step from start; one that does not settle within the limit raises SolverError"""
+    value = start
+    for _ in range(limit):
+        following = step(value)
+        if abs(following - value) < tolerance:
+            return following
+        value = following
+    raise SolverError(f"{what} does not settle in {limit} steps")
 
 
 def root_log(function, low, high, what, points=41):
@@ -120,43 +132,40 @@ class Core:
     def core(self, current):
         n = self.diode("M3", current)
 
-        current6 = current
-        for _ in range(60):
-            vsg = self.diode("M9", current6)
-            following = self.current("M6", n, self.vdd - vsg)
-            if abs(following - current6) < current * 1e-10:
-                break
-            current6 = following
-        else:
-            raise SolverError(f"M6 and M9 do not settle at I = {current:.3g} A")
+        where = f"at I = {current:.3g} A"
+        current6 = settle(lambda value: self.current("M6", n, self.vdd - self.diode("M9", value)), current,
+                          f"M6 and M9 {where}", current * 1e-10)
+        vsg = self.diode("M9", current6)
         g = self.vdd - vsg
 
-        r = self.vbe(self.q1, 10 * current)
-        for _ in range(40):
+        def into_q1(r):
             current11 = self.current("M11", vsg, self.vdd - r)
             if current11 <= current:
-                raise SolverError(f"Q1 has no current at I = {current:.3g} A")
-            following = self.vbe(self.q1, current11 - current)
-            if abs(following - r) < 1e-8:
-                break
-            r = following
+                raise SolverError(f"Q1 has no current {where}")
+            return self.vbe(self.q1, current11 - current)
+
+        r = settle(into_q1, self.vbe(self.q1, 10 * current), f"node R {where}")
+        current11 = self.current("M11", vsg, self.vdd - r)
 
         state = {}
 
         def conveyor(p):
             current4 = self.current("M4", n, p)
-            s = p + 0.4
-            for _ in range(40):
-                current10 = self.current("M10", vsg, self.vdd - s)
-                into_q2 = current10 - current4
-                if into_q2 <= self.q2[1] * 1e-10:
-                    return -1.0
-                following = self.vbe(self.q2, into_q2)
-                if abs(following - s) < 1e-8:
-                    break
-                s = following
+
+            def into_q2(s):
+                feed = self.current("M10", vsg, self.vdd - s) - current4
+                if feed <= self.q2[1] * 1e-10:
+                    raise Starved
+                return self.vbe(self.q2, feed)
+
+            # a P so high that M4 takes all that M10 gives leaves Q2 without current, which
+            # counts as P being too high
+            try:
+                s = settle(into_q2, p + 0.4, f"node S {where}")
+            except Starved:
+                return -1.0
             vsg2 = self.diode("M2", current4)
-            state.update(s=s, current4=current4, current10=current10)
+            state.update(s=s, current4=current4, current10=self.current("M10", vsg, self.vdd - s))
             return s - vsg2 - p
 
         high = self.vbe(self.q2, current) - 0.05
@@ -178,14 +187,13 @@ class Core:
         state = {}
 
         def balance(current7):
-            vref = p + 0.5
-            for _ in range(60):
+            def through_m8(vref):
                 x = self.vgs("M7", current7, vref)
-                current5 = self.current("M5", n, x)
-                following = p + self.vgs("M8", current5, max(vref - x, VDS_FLOOR))
-                if abs(following - vref) < 1e-8:
-                    break
-                vref = following
+                return p + self.vgs("M8", self.current("M5", n, x), max(vref - x, VDS_FLOOR))
+
+            vref = settle(through_m8, p + 0.5, f"VREF at {current7:.3g} A in M7")
+            x = self.vgs("M7", current7, vref)
+            current5 = self.current("M5", n, x)
             current12 = self.current("M12", vsg, self.vdd - vref)
             state.update(x=x, vref=vref, current5=current5, current7=current7, current12=current12)
             return current12 - current5 - current7
@@ -260,8 +268,11 @@ def sweep(record, kit=None, corners=None, temperatures=TEMPERATURES, vdd=1.8):
     found = {}
     for corner in corners or ("tt", "ss", "ff", "sf", "fs"):
         for temp in temperatures:
+            core = Core(record, kit, corner, temp, vdd)
             try:
-                found[corner, temp] = solve(record, kit, corner, temp, vdd)
+                found[corner, temp] = core.solve()
             except SolverError as error:
                 found[corner, temp] = error
+            except tables.TableError as error:
+                found[corner, temp] = SolverError(f"{corner}, {temp:g} C: {error}")
     return found

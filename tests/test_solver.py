@@ -78,3 +78,20 @@ def test_committed_sizing_keeps_every_margin(sizing, kit):
     from modalvref import size
     _, short = size.table(solver.sweep(sizing, kit))
     assert short == 0
+
+
+def test_settle_finds_a_fixed_point_and_refuses_a_cycle():
+    assert solver.settle(lambda value: 0.5 * value + 1, 0.0, "half") == pytest.approx(2.0, abs=1e-7)
+    with pytest.raises(solver.SolverError, match="does not settle"):
+        solver.settle(lambda value: -value, 1.0, "flip")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_root_log_in_both_senses(sign):
+    root = solver.root_log(lambda current: sign * math.log(current / 3e-7), 1e-9, 1e-5, "probe")
+    assert root == pytest.approx(3e-7, rel=1e-6)
+
+
+def test_root_log_without_a_sign_change_fails():
+    with pytest.raises(solver.SolverError, match="no balance"):
+        solver.root_log(lambda current: 1.0, 1e-9, 1e-5, "probe")
