@@ -61,9 +61,14 @@ def analysis(command, sizing, args):
             spans = size.drift(points)
             print("VREF span over 0, 27 and 100 C (mV): " + ", ".join(
                 f"{corner} {'-' if span is None else f'{span:.1f}'}" for corner, span in spans.items()))
-            slope, margin = size.weak_inversion(sizing, kit)
-            verdict = "passes" if margin > 0 else "fails"
-            print(f"weak-inversion screen at tt, 27 C: ns = {slope:.3f}, ln(J1/J2) - ns ln(n/Ai) = {margin:.3f} ({verdict})")
+            typical = points["tt", 27.0]
+            if isinstance(typical, Exception):
+                print("weak-inversion screen at tt, 27 C: not computed, no operating point")
+            else:
+                slope, margin = size.weak_inversion(sizing, kit, typical)
+                verdict = "passes" if margin > 0 else "fails"
+                print(f"weak-inversion screen at tt, 27 C: ns = {slope:.3f}, "
+                      f"ln(J1/J2) - ns ln(n/Ai) = {margin:.3f} ({verdict})")
             return 1 if short else 0
         if command == "compare":
             found = compare.run(sizing, args.folder, kit)

@@ -44,10 +44,6 @@ class Unit:
     l: float
     stack: int
 
-    @property
-    def polarity(self):
-        return "p" if "pfet" in self.device else "n"
-
 
 @dataclass(frozen=True)
 class Device:

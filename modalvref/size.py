@@ -66,11 +66,10 @@ def drift(points):
     return spans
 
 
-def weak_inversion(record, kit, corner="tt", temp=27.0):
-    """the screen ns ln(n / Ai) < ln(J1 / J2), with ns of the conveyor unit at M2's current density"""
-    point = solver.solve(record, kit, corner, temp)
+def weak_inversion(record, kit, point):
+    """the screen ns ln(n / Ai) < ln(J1 / J2), with ns of the conveyor unit at M2's current density in a solved point"""
     unit = record.devices["M2"].unit
     table_unit = kit.mos(unit.device, w=unit.w, l=unit.l, stack=unit.stack)
-    slope = table_unit.slope(point.currents["M4"] / record.count("M2"), corner, temp)
+    slope = table_unit.slope(point.currents["M4"] / record.count("M2"), point.corner, point.temp)
     ratios = record.ratios
     return slope, equations.weak_inversion_margin(slope, ratios.n, ratios.ai)

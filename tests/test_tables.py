@@ -280,10 +280,11 @@ def _edit(path, number, change):
 
 
 def _first_row(path):
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.startswith("#") and line[0].isdigit():
-            return number
-    raise AssertionError(f"no data row in {path}")
+    """line number of the first data row, after the comment lines and the column line"""
+    rows = [number for number, line in enumerate(path.read_text().splitlines(), 1) if not line.startswith("#")]
+    if len(rows) < 2:
+        raise AssertionError(f"no data row in {path}")
+    return rows[1]
 
 
 def test_missing_folder(tmp_path):
@@ -316,8 +317,7 @@ def test_short_line(tmp_path):
 
 def test_nan_in_a_table(tmp_path):
     path = _copy(tmp_path) / "pnp.csv"
-    number = next(number for number, line in enumerate(path.read_text().splitlines(), 1)
-                  if line.startswith("sky130"))
+    number = _first_row(path)
     _edit(path, number, lambda line: line.rsplit(",", 1)[0] + ",nan")
     with pytest.raises(TableError, match="not a finite number"):
         tables.load(path.parent)
@@ -325,8 +325,7 @@ def test_nan_in_a_table(tmp_path):
 
 def test_missing_row(tmp_path):
     path = _copy(tmp_path) / "noise.csv"
-    number = next(number for number, line in enumerate(path.read_text().splitlines(), 1)
-                  if line.startswith("sky130"))
+    number = _first_row(path)
     _edit(path, number, lambda line: "# " + line)
     with pytest.raises(TableError, match="noise.csv"):
         tables.load(path.parent)

@@ -7,11 +7,13 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from .. import equations
+
 FOLDER = Path(__file__).parent / "sky130A"
 FIRST_LINE = "# written by modalvref/tables/sweep.py from the sky130A models under $PDK_ROOT; do not edit"
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
+BOLTZMANN = float(equations.BOLTZMANN)
+CHARGE = float(equations.CHARGE)
 KELVIN = 273.15
 LN10 = math.log(10)
 
