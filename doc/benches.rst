@@ -5,9 +5,10 @@ The testbenches of ``vref_bandgap`` and ``vref_bias`` are plain ngspice decks
 in ``benches/``, one for each kind of figure. The same decks are run by the
 sizing tool, under a header of its own, and by ``signoff run`` on the
 extracted netlists at the corners tt, ss, ff, sf and fs, with the temperatures
-and supply ends that each specification row adds. None of the benches of the
-table below is written yet. The only deck so far is ``core_op``, which the
-sizing tool alone runs (see the end of this page).
+and supply ends that each specification row adds. Of the benches of the table
+below only ``noise`` is written so far, and it is a ``[[bench]]`` of the
+sign-off. The tool benches ``core_op`` and ``core_ac`` are run by the sizing
+tool alone (see the end of this page).
 
 Common set-up
 -------------
@@ -77,6 +78,18 @@ Benches
      - ``isink_ua``, ``isource_ua``, ``ratio_error_pct``, ``droop_pct``,
        ``rout_sink_mohm``
 
+Noise
+~~~~~
+
+``noise`` runs ``.noise`` of V(VREF) against the AC source on VDD from 10 Hz to
+1 kHz with one point a decade and prints ``vn_100hz_uv``, the total output
+density at 100 Hz. The guard reads VREF at the operating point before the
+noise run. The bench also writes the noise plot, with the contribution of
+every device, to ``noise_devices.raw`` in its run folder, where the noise
+budget comparison reads it. Until the start-up path is drawn, node sets place
+the operating point in the live state, and the deck says so in its second
+line.
+
 Settling time
 ~~~~~~~~~~~~~
 
@@ -107,7 +120,7 @@ Tool benches
 ------------
 
 ``core_op`` is the operating point of the schematic for the prediction
-comparison of ``doc/sizing.rst``. It has the common set-up and the guard, and
+comparison (Sizing, section Prediction against ngspice). It has the common set-up and the guard, and
 prints ``vref``, ``i_core_ua`` (the current of M3, the core current I),
 ``idd_ua`` and the core nodes ``v_r``, ``v_s``, ``v_p``, ``v_n``, ``v_x`` and
 ``v_g``. Until the start-up path is drawn it places the operating point in the
@@ -115,3 +128,10 @@ live state with node sets, so it is not a ``[[bench]]`` of the sign-off. The
 tool runs it under a header of its own: the model library at the corner, the
 temperature, ``.param vdd`` and the netlists of ``vref_pnp_array`` and
 ``vref_bandgap``.
+
+``core_ac`` runs ``.ac`` at 100 Hz with the same set-up and node sets and
+prints the real and imaginary parts of V(VREF) in V/uA as
+``transfer_v_per_ua`` and ``transfer_im_v_per_ua``. The tool runs it on a copy
+of the netlist with a 1 A ac test current inside ``vref_bandgap``, from the
+drain of one device to its source, to check the transfer of the noise budget
+(Noise budget, section Comparison with ngspice).

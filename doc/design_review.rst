@@ -88,9 +88,8 @@ covered yet names the pending row that tracks it.
        (``tests/test_level1.py``), the tabulated PTAT voltage within 1 mV of
        an ngspice operating point (``tests/test_tables.py``), and the
        predicted VREF and core current against ngspice on the schematic at tt
-       and 27 C within 1% and 10% (``tests/test_compare.py``). The noise part
-       of the prediction waits for the noise budget
-       (``modal:review:DR-5``).
+       and 27 C within 1% and 10%, and the noise budget against the noise
+       testbench within 25% at 100 Hz (``tests/test_compare.py``).
    * - DR-6
      - A DC bench can pass on the zero-current state. A ``.dc temp`` run
        without a start-up path settled in the dead state at tt, ss and sf and

@@ -111,8 +111,8 @@ the unit, diode-connected). A margin must be at least 50 mV.
 current and every margin, marks each margin under 50 mV with ``<``, and names
 the smallest margin. It also prints the span of VREF over the three
 temperatures of each corner, which is only a rough view of the drift row, and
-the weak-inversion screen at tt and 27 C. It exits with 1 when a margin is
-short or a point has no solution.
+the weak-inversion screen at tt and 27 C, and then the noise budget (Noise
+budget). It exits with 1 when a margin is short or a point has no solution.
 
 Prediction against ngspice
 --------------------------
@@ -123,8 +123,10 @@ bench has the common set-up of ``doc/benches.rst``, and prints the node
 voltages, the current of M3 (I) and the supply current. No start-up path is
 drawn yet, so the bench places the operating point in the live state with
 node sets. The stated tolerances are 1% on VREF, 10% on I and 25% on the
-noise density at 100 Hz. The noise is not predicted yet, because the noise
-budget is not written.
+noise density at 100 Hz. The noise density is predicted by the noise budget
+and held against the noise testbench at the same point, and the transfer of
+the budget against an ``.ac`` run (Noise budget, section Comparison with
+ngspice).
 
 First sizing
 ------------

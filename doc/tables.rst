@@ -7,7 +7,7 @@ current-conveyor bandgap paper. The tables hold the drain current of every MOS
 unit that the sizing may use and the emitter current of the two PNP units, as
 ngspice computes them with the sky130A models at the corners tt, ss, ff, sf and
 fs and at 0 C, 27 C, 50 C, 75 C and 100 C, together with the noise coefficients
-of the MOS units. They are committed in ``modalvref/tables/sky130A/`` beside the
+of both. They are committed in ``modalvref/tables/sky130A/`` beside the
 script that made them, ``modalvref/tables/sweep.py``, and are read and
 interpolated by ``modalvref.tables``.
 
@@ -80,6 +80,10 @@ turns the unit off.
    * - emitter current
      - VBE in 10 mV steps
      - log10 of the current in A, 5 decimals
+   * - emitter current noise
+     - emitter currents of 10 nA to 10 uA as for the MOS noise
+     - gd, the shot factor and the flicker density of the emitter current at
+       10 Hz, 100 Hz and 1 kHz, 5 digits
 
 The VGS range of each unit and corner starts at the largest step at which the
 current is at most 1 nA at every temperature and VDS, or at -0.49 V, and ends
@@ -108,6 +112,31 @@ the thermal density of the drain current divided by 4 k T gm, where the
 thermal density is everything that is left of the total once the flicker
 components of the unit's devices are taken off.
 
+The PNP noise is that of the emitter current with base and collector at ground
+and the emitter held at its bias, as in the reference. Both units reach every
+noise current at every corner and temperature, so ``pnp_noise.csv`` has no
+gaps. The white density is what is left of the total at 1 kHz once the
+``1overf`` component is taken off, and it is stored as a multiple of the full
+shot noise 2 q I of the emitter current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column of ``pnp_noise.csv``
+     - Content
+   * - ``device``
+     - kit device of the unit
+   * - ``corner``, ``temp``
+     - corner and temperature (C)
+   * - ``current``
+     - emitter current (A)
+   * - ``gd``
+     - dIe/dVBE of the unit at that current (S)
+   * - ``shot``
+     - white density of the emitter current divided by 2 q I
+   * - ``flicker_10hz``, ``flicker_100hz``, ``flicker_1khz``
+     - flicker density of the emitter current (A^2/Hz)
+
 Files
 -----
 
@@ -132,6 +161,9 @@ Files
    * - ``pnp.csv``
      - one per unit, corner and temperature, currents along VBE
      - 29 kB
+   * - ``pnp_noise.csv``
+     - one per unit, corner, temperature and current
+     - 34 kB
 
 Each file starts with the line that names the script, a description and the
 grid as comment lines (``# corners``, ``# temps``, ``# vds``, ``# vgs_step``,
@@ -185,6 +217,9 @@ splines of their logs along log(I) and temperature.
      - the PNP unit
    * - ``pnp.vbe(current, corner, temp)``, ``pnp.current(vbe, corner, temp)``
      - VBE of one unit at this emitter current and its inverse
+   * - ``pnp.noise(current, corner, temp)``
+     - ``gd`` (S), ``shot``, ``flicker_10hz``, ``flicker_100hz``,
+       ``flicker_1khz`` (A^2/Hz), the names of ``tables.PNP_NOISE_NAMES``
 
 Arguments may be numbers or numpy arrays. A call at a grid temperature takes
 about 15 us, and up to about 60 us at a temperature and VDS not seen before. Every
@@ -200,7 +235,7 @@ Sweeps
 ``sweep.py`` writes one deck for each corner and runs the five side by side.
 Each deck loads ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` at
 its corner once and steps the temperature with ``option temp`` in its control
-section. It holds three sets of circuits:
+section. It holds four sets of circuits:
 
 * A copy of every MOS unit with its own zero-volt probe is swept with a
   ``.dc`` of VGS from -0.49 V to 1.61 V in 5 mV steps at each VDS of the grid
@@ -215,16 +250,24 @@ section. It holds three sets of circuits:
   per-device ``1overf`` components.
 * Both PNP units have base and collector at ground and the emitter driven
   through a probe, swept from 0.2 V to 1.0 V in 1 mV steps.
+* A second copy of each PNP unit has its emitter on one more swept node
+  through its own AC source and probe, with a unity transresistance on the
+  probe. ``meas`` finds the emitter bias of each noise current on a sweep of
+  that node over the same range, and a ``.noise`` at that bias gives gd as
+  the ratio of output to input noise and the ``1overf`` component of the
+  kit's inner device. The node is returned to 0 V after these runs, so the
+  copies are off during every other sweep.
 
-The thermal part of the noise is taken inside ngspice, because the flicker
-part can be thousands of times larger even at 1 kHz and ``echo`` prints six
-digits. A log line that reports an error or a failed measurement, a missing
-sweep file or row, and a unit that cannot be simulated stop the script with an
-error. The stored tables are then written to the run folder and read back
-through ``modalvref.tables``, compared with the fine sweeps, the 40 C sweeps
-and the check VDS points that were never stored (7, 12.5, 20, 30 and 60 mV,
-0.125, 0.25, 0.4, 0.8, 1.15 and 1.6 V), and copied out only if they hold the
-limits of the next section.
+The thermal and white parts of the noise are taken inside ngspice, because
+the flicker part can be thousands of times larger even at 1 kHz and ``echo``
+prints six digits. A log line that reports an error or a failed measurement,
+a missing sweep file or row, and a unit that cannot be simulated stop the
+script with an error. A flicker vector that ngspice does not have is such an
+error line. The stored tables are then written to the run folder and read
+back through ``modalvref.tables``, compared with the fine sweeps, the 40 C
+sweeps and the check VDS points that were never stored (7, 12.5, 20, 30 and
+60 mV, 0.125, 0.25, 0.4, 0.8, 1.15 and 1.6 V), and copied out only if they
+hold the limits of the next section.
 
 Regenerating
 ------------
@@ -241,9 +284,11 @@ that carry more than 1 nA at the first VGS of the sweep, and the units whose
 diode-connected range falls short of 1 nA to 20 uA.
 
 The committed tables were made on 2026-12-25 by this command with its
-defaults and ``--work`` in a folder under ``/tmp``. The five corners ran side
-by side in 127 s, and the whole run took 136 s. An earlier run of the same
-decks wrote the same files byte for byte. The five files hold 2.27 MB.
+defaults. The five corners ran side by side in 148 s, and the whole run took
+156 s. An earlier run of the same decks into another folder wrote the same
+files byte for byte, and the three MOS tables, ``noise.csv`` and ``pnp.csv``
+are byte for byte those of the decks without the PNP noise copies. The six
+files hold 2.31 MB.
 
 Accuracy
 --------
@@ -309,6 +354,12 @@ well, and it is checked on its own against the diode-connected sweep at every
    * - VBE from the table against the 1 mV sweep, 1 nA to 100 uA
      - 0.1 mV
      - 0.001 mV, 0.054 mV at 40 C
+   * - gd of the PNP noise runs against dIe/dVBE of the stored emitter current
+     - 2 %
+     - 0.03 %, 0.20 % at 40 C
+   * - PNP noise coefficients at 40 C against the 40 C noise runs
+     -
+     - 0.03 %
 
 The largest VGS differences below 25 mV of VDS are those of the nfet
 W = 2 um, L = 0.5 um unit in strong-inversion triode at ss and 0 C, near
@@ -364,3 +415,12 @@ Kit behaviour
   1.3 mV below at sf and 0.6 mV above at fs. The corner libraries under
   ``libs.tech/ngspice`` give 6.3 mV above tt at ss, 6.5 mV below at ff and
   the tt PNP at sf and fs.
+* The PNP shot factor is within 0.3 % of 1 up to 100 nA. At 10 uA it is 1.06
+  to 1.10 for W0p68L0p68 and 1.04 to 1.06 for W3p40L3p40, because the base and
+  emitter resistances of the model add thermal noise that outweighs the shot
+  noise they degenerate. For W0p68L0p68 at tt, 27 C and 10 uA the junction
+  shot noise is 0.87 of 2 q I and the two resistances add 0.22.
+* The two PNP models have the same kf, and W3p40L3p40 has the lower af, 1.30
+  against 1.61. At the same emitter current the large unit therefore has
+  several hundred times the flicker density of the small one, 335 times at
+  100 nA, tt and 27 C.

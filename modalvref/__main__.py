@@ -15,9 +15,13 @@ def main(argv=None):
     ring = commands.add_parser("ringcheck", help="check the guard rings of a built layout")
     ring.add_argument("--gds", required=True)
     ring.add_argument("--cell", required=True)
-    commands.add_parser("size", help="solve the recorded sizing on the kit tables at every corner and temperature")
+    size = commands.add_parser("size", help="solve the recorded sizing on the kit tables at every corner and temperature")
+    size.add_argument("--noise-target", type=float, default=10.0,
+                      help="output density at 100 Hz in uV/rtHz that the gate areas are sized for")
     compare = commands.add_parser("compare", help="hold the predicted operating point against ngspice at tt and 27 C")
     compare.add_argument("--folder", default=str(ROOT / "build" / "compare"))
+    compare.add_argument("--corners", action="store_true",
+                         help="also hold the 100 Hz noise budget against the noise bench at every corner and temperature")
     commands.add_parser("paper", help="print the paper's Table I beside the recorded sizing")
     args = parser.parse_args(argv)
 
@@ -47,7 +51,7 @@ def main(argv=None):
 
 
 def analysis(command, sizing, args):
-    from . import compare, paper, size, solver, tables
+    from . import compare, noise, paper, size, solver, tables
     try:
         kit = tables.load()
         if command == "size":
@@ -69,19 +73,60 @@ def analysis(command, sizing, args):
                 verdict = "passes" if margin > 0 else "fails"
                 print(f"weak-inversion screen at tt, 27 C: ns = {slope:.3f}, "
                       f"ln(J1/J2) - ns ln(n/Ai) = {margin:.3f} ({verdict})")
+            print()
+            print("\n".join(noise_report(sizing, kit, points, args.noise_target * 1e-6)))
             return 1 if short else 0
         if command == "compare":
             found = compare.run(sizing, args.folder, kit)
             print("\n".join(compare.report(found)))
-            return 0 if all(row.passes is not False for row in found) else 1
+            passed = all(row.passes is not False for row in found.rows)
+            if args.corners:
+                print()
+                print("100 Hz density, budget against the noise bench on the schematic (uV/rtHz)")
+                print(f"{'corner':<7}{'T (C)':>6}{'budget':>9}{'ngspice':>9}{'error':>9}")
+                points = compare.noise_points(sizing, Path(args.folder) / "corners", kit)
+                for corner, temp, predicted, simulated in points:
+                    error = compare.relative_error(predicted, simulated)
+                    passed &= abs(error) <= compare.TOLERANCES["vn_100hz_uv"]
+                    print(f"{corner:<7}{temp:>6g}{predicted:>9.3f}{simulated:>9.3f}{error:>+9.2%}")
+            return 0 if passed else 1
         point = solver.solve(sizing, kit)
         column = size.sizes(sizing)
         column["I"] = point.current * 1e6
         print("\n".join(paper.comparison(column)))
         return 0
-    except (solver.SolverError, tables.TableError) as error:
+    except (solver.SolverError, tables.TableError, noise.NoiseError) as error:
         print(f"modalvref: {error}", file=sys.stderr)
         return 2
+
+
+def noise_report(sizing, kit, points, target):
+    """the budget at tt, 27 C, the 100 Hz total at every solved point and the gate area of each group for target"""
+    from . import noise
+    budgets = {where: noise.budget(sizing, kit, point) for where, point in points.items()
+               if not isinstance(point, Exception)}
+    lines = []
+    typical = budgets.get(("tt", 27.0))
+    if typical is None:
+        lines.append("noise budget at tt, 27 C: not computed, no operating point")
+    else:
+        lines.append("noise budget at tt, 27 C, output densities at VREF, largest at 100 Hz first")
+        lines += noise.table(typical)
+    notes = sorted({f"{corner} {temp:g} C: {note}" for (corner, temp), found in budgets.items() for note in found.notes})
+    lines += [f"note: {note}" for note in notes]
+    lines.append("")
+    lines.append("output density at 100 Hz (uV/rtHz): " + ", ".join(
+        f"{corner} {temp:g} C {found.total() * 1e6:.2f}" for (corner, temp), found in budgets.items()))
+    unsolved = [f"{corner} {temp:g} C" for (corner, temp), point in points.items() if isinstance(point, Exception)]
+    if unsolved:
+        lines.append(f"no budget where no operating point: {', '.join(unsolved)}")
+    lines.append(f"gate area of each group for {target * 1e6:g} uV/rtHz at 100 Hz at every solved point "
+                 f"(flicker noise taken as 1 / (W L) at fixed W / L)")
+    lines.append(f"{'group':<10}{'now (um^2)':>12}{'needed (um^2)':>15}")
+    for group, (now, needed) in noise.areas(budgets.values(), target).items():
+        shown = "thermal noise alone is over the share" if needed is None else f"{needed:.1f}"
+        lines.append(f"{group:<10}{now:>12.1f}{shown:>15}")
+    return lines
 
 
 if __name__ == "__main__":

@@ -176,7 +176,8 @@ class Core:
         s = state["s"]
         current1 = self.current("M1", r - p, r - n)
         nodes = {"R": r, "S": s, "P": p, "N": n, "G": g}
-        currents = {"M1": current1, "M3": current, "M4": state["current4"], "M6": current6, "M9": current6,
+        currents = {"M1": current1, "M2": state["current4"], "M3": current, "M4": state["current4"],
+                    "M6": current6, "M9": current6,
                     "M10": state["current10"], "M11": current11, "Q1": current11 - current,
                     "Q2": state["current10"] - state["current4"]}
         return current1 / current, nodes, currents
@@ -241,6 +242,7 @@ class Core:
         vsg = self.vdd - nodes["G"]
         load = self.diode("load", 2 * currents["M9"])
         currents["M13"] = self.current("M13", vsg, self.vdd - load)
+        nodes["IBIAS"] = load
         idd = sum(currents[name] for name in ("M9", "M10", "M11", "M12", "M13"))
 
         margins = {

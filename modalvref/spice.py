@@ -6,6 +6,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
@@ -122,3 +124,40 @@ def table(path):
     if not rows or len({len(row) for row in rows}) != 1:
         raise SpiceError(f"{path}: empty or ragged")
     return [list(column) for column in zip(*rows)]
+
+
+def raw(path):
+    """{name: numpy array} of a real ascii raw file that ngspice's write left; a complex or garbled file raises"""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path}")
+    lines = path.read_text().splitlines()
+    fields, names, index = {}, [], 0
+    while index < len(lines) and lines[index].strip() != "Variables:":
+        key, _, value = lines[index].partition(":")
+        fields[key.strip()] = value.strip()
+        index += 1
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{path}: no variable or point count in the header") from None
+    if fields.get("Flags") != "real":
+        raise SpiceError(f"{path}: flags {fields.get('Flags')!r}, only real plots are read")
+    for number in range(count):
+        words = lines[index + 1 + number].split() if index + 1 + number < len(lines) else []
+        if len(words) < 3 or words[0] != str(number):
+            raise SpiceError(f"{path}: variable {number} is missing or garbled")
+        names.append(words[1])
+    rest = lines[index + 1 + count:]
+    if not rest or rest[0].strip() != "Values:":
+        raise SpiceError(f"{path}: no Values: line after the {count} variables")
+    words = " ".join(rest[1:]).split()
+    if len(words) != points * (count + 1):
+        raise SpiceError(f"{path}: {len(words)} numbers, expected {points * (count + 1)}")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise SpiceError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise SpiceError(f"{path}: the point numbers do not run from 0 to {points - 1}")
+    return {name: table[:, column + 1] for column, name in enumerate(names)}

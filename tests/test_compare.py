@@ -5,7 +5,7 @@ import pytest
 from modalvref import bench, compare, spice
 
 
-@pytest.mark.parametrize("name", ["vref", "i_core_ua", "vn_100hz_uv"])
+@pytest.mark.parametrize("name", ["vref", "i_core_ua", "vn_100hz_uv", "transfer_m3"])
 def test_tolerance_edges(name):
     tolerance = compare.TOLERANCES[name]
     for sign in (1, -1):
@@ -16,7 +16,14 @@ def test_tolerance_edges(name):
 
 
 def test_stated_tolerances():
-    assert compare.TOLERANCES == {"vref": 0.01, "i_core_ua": 0.10, "vn_100hz_uv": 0.25}
+    assert compare.TOLERANCES == {"vref": 0.01, "i_core_ua": 0.10, "vn_100hz_uv": 0.25, "transfer_m3": 0.10}
+
+
+def test_transfer_of_twice_or_the_wrong_sign_misses():
+    tolerance = compare.TOLERANCES["transfer_m3"]
+    assert not compare.Row("transfer_m3", "V/uA", -4.2, -2.1, tolerance).passes
+    assert not compare.Row("transfer_m3", "V/uA", -1.05, -2.1, tolerance).passes
+    assert not compare.Row("transfer_m3", "V/uA", 2.1, -2.1, tolerance).passes
 
 
 def test_noise_just_inside_and_outside():
@@ -54,9 +61,13 @@ def test_missing_bench_figure_fails():
 
 
 def test_prediction_at_tt_27c_on_the_schematic(sizing, tmp_path):
-    found = {row.name: row for row in compare.run(sizing, tmp_path)}
-    assert found["vref"].passes, f"vref {found['vref'].error:+.2%}"
-    assert found["i_core_ua"].passes, f"i_core_ua {found['i_core_ua'].error:+.2%}"
+    result = compare.run(sizing, tmp_path)
+    found = {row.name: row for row in result.rows}
+    for name in ("vref", "i_core_ua", "vn_100hz_uv", "transfer_m3"):
+        assert found[name].passes, f"{name} {found[name].error:+.2%}"
+    assert len(result.contributors) == compare.CONTRIBUTORS
+    lines = compare.report(result)
+    assert any(line.startswith("vn_100hz_uv") and line.endswith("within") for line in lines)
 
     # the margin of M4 against the same margin from ngspice's own id and gm of M4
     assert found["h_m2_mv"].predicted == pytest.approx(found["h_m2_mv"].simulated, abs=2.0)

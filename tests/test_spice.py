@@ -77,3 +77,52 @@ def test_run_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice.shutil, "which", lambda name: None)
     with pytest.raises(spice.SpiceError, match="not installed"):
         spice.run("* deck\n.end\n", tmp_path)
+
+
+RAW = """Title: * probe
+Date: Fri Dec 25 10:01:19  2026
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+01
+\t4.0e-03
+\t2.0e-05
+ 1\t1.0e+02
+\t1.0e-03
+\t1.0e-05
+"""
+
+
+def test_raw_file_is_read(tmp_path):
+    path = tmp_path / "plot.raw"
+    path.write_text(RAW)
+    found = spice.raw(path)
+    assert list(found) == ["frequency", "inoise_spectrum", "onoise_spectrum"]
+    assert found["onoise_spectrum"].tolist() == [2e-5, 1e-5]
+
+
+@pytest.mark.parametrize("change", [
+    ("Flags: real", "Flags: complex"),
+    ("No. Points: 2", "No. Points: 3"),
+    ("No. Variables: 3", "No. Variables: two"),
+    ("\t1.0e-05", "\t1.0e-0x"),
+    ("\t2\tonoise_spectrum\tvoltage-density\n", ""),
+    ("Values:\n", ""),
+    (" 1\t1.0e+02", " 2\t1.0e+02"),
+])
+def test_garbled_raw_file_fails(tmp_path, change):
+    path = tmp_path / "plot.raw"
+    path.write_text(RAW.replace(*change))
+    with pytest.raises(spice.SpiceError):
+        spice.raw(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.raw(tmp_path / "plot.raw")

@@ -27,6 +27,10 @@ SLOPE = (MosKey(LVT, 1.0, 4, 1), 1e-9)
 LEAKY = MosKey(LVT, 0.42, 0.35, 3)
 LEAKY_CURRENTS = (30e-9, 60e-9)
 
+# nf of sky130_fd_pr__pnp_05v5_W0p68L0p68_model, the par model inside the W0p68L0p68 subcircuit of
+# libs.tech/combined/continuous/models_bjt.spice in sky130A
+EMISSION = 1.028
+
 
 @pytest.fixture(scope="module")
 def kit():
@@ -238,6 +242,21 @@ def test_noise_coefficients_are_plausible(kit):
     assert noise["flicker_10hz"] > noise["flicker_100hz"] > noise["flicker_1khz"]
 
 
+def test_shot_noise_and_conductance_of_the_small_pnp(kit):
+    # base and collector at ground: the emitter carries the shot noise of collector and base current, 2 q Ie
+    noise = kit.pnp(PNP).noise(1e-7, "tt", 27)
+    assert tuple(noise) == tables.PNP_NOISE_NAMES
+    assert 0.8 < noise["shot"] < 1.2
+    assert noise["gd"] == pytest.approx(1e-7 / (EMISSION * tables.thermal_voltage(27)), rel=0.1)
+
+
+def test_flicker_noise_goes_as_the_inverse_area(kit):
+    # equal W/L at equal current is equal current density, where flicker current noise goes as 1 / (W L)
+    small = kit.mos(NFET, 1.0, 2).noise(1e-7, "tt", 27)["flicker_100hz"]
+    large = kit.mos(NFET, 2.0, 4).noise(1e-7, "tt", 27)["flicker_100hz"]
+    assert 3.5 < small / large < 4.5
+
+
 def test_magnitudes_for_pmos_and_nmos(kit):
     for key in [MosKey(LVT, 1.0, 1, 1), MosKey(NFET, 1.0, 1, 1)]:
         unit = kit.mos(*key)
@@ -292,7 +311,7 @@ def test_missing_folder(tmp_path):
         tables.load(tmp_path / "nokit")
 
 
-@pytest.mark.parametrize("name", ["pnp.csv", "noise.csv", f"{NFET}.csv"])
+@pytest.mark.parametrize("name", ["pnp.csv", "noise.csv", "pnp_noise.csv", f"{NFET}.csv"])
 def test_missing_file(tmp_path, name):
     folder = _copy(tmp_path)
     (folder / name).unlink()
@@ -331,6 +350,26 @@ def test_missing_row(tmp_path):
         tables.load(path.parent)
 
 
+@pytest.mark.parametrize("change, message", [
+    (lambda line: line.rsplit(",", 1)[0] + ",1.5e-28x", "is not a number"),
+    (lambda line: line.rsplit(",", 1)[0] + ",0", "not positive"),
+    (lambda line: line.replace(",1e-08,", ",2e-08,"), "2e-08 A is not on the grid"),
+    (lambda line: line.replace(",1e-08,", ",3e-08,"), "repeats row")])
+def test_damaged_pnp_noise_row(tmp_path, change, message):
+    path = _copy(tmp_path) / "pnp_noise.csv"
+    _edit(path, _first_row(path), change)
+    with pytest.raises(TableError, match=f"pnp_noise.csv:.*{message}"):
+        tables.load(path.parent)
+
+
+def test_pnp_noise_without_a_corner(tmp_path):
+    path = _copy(tmp_path) / "pnp_noise.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if f"{PNP},ff," not in line) + "\n")
+    with pytest.raises(TableError, match=f"no rows of {PNP} at ff"):
+        tables.load(path.parent)
+
+
 def test_device_not_tabulated(kit):
     with pytest.raises(TableError, match="nokit"):
         kit.mos("nokit", 1.0, 1)
@@ -362,6 +401,8 @@ def test_temperature_outside_the_table(kit, temp):
         kit.pnp(PNP).vbe(1e-6, "tt", temp)
     with pytest.raises(TableError, match="temperature"):
         kit.mos(NFET, 1.0, 1).noise(1e-6, "tt", temp)
+    with pytest.raises(TableError, match="temperature"):
+        kit.pnp(PNP).noise(1e-6, "tt", temp)
 
 
 def test_temperature_at_the_ends(kit):
@@ -399,7 +440,8 @@ def test_current_just_past_either_end(kit):
     unit, pnp = kit.mos(NFET, 1.0, 1), kit.pnp(PNP)
     cases = [(lambda current: unit.vgs(current, 0.5, "tt", 27), _ends(unit._at("tt", 27)[0].sweep, 27, 0.5)),
              (lambda current: pnp.vbe(current, "tt", 27), _ends(pnp._at("tt", 27)[0].sweep, 27)),
-             (lambda current: unit.noise(current, "tt", 27), (1e-8, 1e-5))]
+             (lambda current: unit.noise(current, "tt", 27), (1e-8, 1e-5)),
+             (lambda current: pnp.noise(current, "tt", 27), (1e-8, 1e-5))]
     for function, (bottom, top) in cases:
         function(bottom * 1.001)
         function(top * 0.999)
@@ -417,6 +459,8 @@ def test_current_outside_the_table(kit, current):
         kit.pnp(PNP).vbe(current, "tt", 27)
     with pytest.raises(TableError, match="current"):
         kit.mos(LVT, 0.42, 0.35, 3).noise(current, "tt", 27)
+    with pytest.raises(TableError, match="current"):
+        kit.pnp(PNP).noise(current, "tt", 27)
 
 
 @pytest.mark.parametrize("vds", [0.00499, 1.951, 0.0, -0.5, float("nan")])
@@ -474,6 +518,11 @@ def test_deck_loads_the_library_once_per_corner():
     deck = sweep.deck("ss")
     assert sum(line.startswith(".lib ") for line in deck.splitlines()) == 1
     assert all(f".subckt unit{index} " in deck for index in range(len(sweep.MOS)))
+
+
+def test_deck_takes_the_pnp_flicker_vector_by_its_ngspice_name():
+    # ngspice lower-cases the kit's inner device Qsky130_fd_pr__pnp_05v5_W0p68L0p68 and appends _1overf
+    assert "let flicker = onoise_q.xnq0.qsky130_fd_pr__pnp_05v5_w0p68l0p68_1overf" in sweep.deck("tt")
 
 
 def test_deck_refuses_corner_nokit():
@@ -584,7 +633,8 @@ NAMES = ["mos vgs, grid", "mos vgs, temp", "mos vgs, grid vds", "mos vgs, temp v
 
 def _found(name, value):
     found = {name: (0.1e-3, "") for name in NAMES}
-    found.update({"pnp vbe, grid": (0.01e-3, ""), "pnp vbe, temp": (0.01e-3, "")})
+    found.update({"pnp vbe, grid": (0.01e-3, ""), "pnp vbe, temp": (0.01e-3, ""),
+                  "pnp gd against the noise run, grid": (0.001, ""), "pnp gd against the noise run, temp": (0.001, "")})
     found[name] = (value, "")
     return found
 
@@ -601,6 +651,12 @@ def test_stored_grid_passes_just_inside_the_limit(name):
                                   "diode table vgs against the diagonal, between points"])
 def test_stored_grid_fails_just_past_the_limit(name):
     assert sweep.failures(_found(name, 0.5001e-3)) == [f"{name}: 0.500 mV, above 0.5 mV"]
+
+
+def test_pnp_gd_fails_just_past_its_limit():
+    name = "pnp gd against the noise run, temp"
+    assert sweep.failures(_found(name, 0.0199)) == []
+    assert sweep.failures(_found(name, 0.0201)) == [f"{name}: 2.010 %, above 2 %"]
 
 
 def test_stored_grid_fails_on_a_difference_that_is_not_a_number():

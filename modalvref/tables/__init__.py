@@ -24,7 +24,10 @@ MOS_COLUMNS = ("w", "l", "stack", "corner", "temp", "vds", "vgs0", "log10_id")
 NOISE_COLUMNS = ("device", "w", "l", "stack", "corner", "temp", "current",
                  "gm", "gamma", "flicker_10hz", "flicker_100hz", "flicker_1khz")
 PNP_COLUMNS = ("device", "corner", "temp", "vbe0", "log10_ie")
+PNP_NOISE_COLUMNS = ("device", "corner", "temp", "current",
+                     "gd", "shot", "flicker_10hz", "flicker_100hz", "flicker_1khz")
 NOISE_NAMES = NOISE_COLUMNS[7:]
+PNP_NOISE_NAMES = PNP_NOISE_COLUMNS[4:]
 FREQUENCIES = ("10", "100", "1000")
 
 # the diode-connected table samples the diagonal vds = vgs this finely, because near vds = 0 the current
@@ -248,6 +251,8 @@ class Corner:
         else:
             start, step, values = kit.pnp_tables[unit.key, corner]
             self.sweep = Sweep(unit.name, corner, kit.temps, None, start, step, values)
+            self.noise = np.log(kit.pnp_noise_tables[unit.key, corner])
+            self.currents = Axis("current", kit.currents, " A", log=True)
 
     def _diode(self):
         """log10 of the current with vds = vgs, in steps of DIODE_STEP over the vgs range inside the vds range"""
@@ -280,9 +285,19 @@ class Unit:
             table = self._corners[corner] = Corner(self, corner)
         return table, self.kit.temps.check(temp, lambda: f"{self.name} at {corner}")
 
+    def _noise(self, current, corner, temp):
+        table, temp = self._at(corner, temp)
+        where = lambda: f"{self.name} noise at {corner}, {temp:g} C"  # noqa: E731
+        current = table.currents.check(_value(current, "current", where), where)
+        weights = self.kit.temps.weights(temp)[0]
+        logs = np.einsum("t,i,tin->n", weights, table.currents.weights(current)[0], table.noise)
+        return dict(zip(self.noise_names, np.exp(logs).tolist()))
+
 
 class Mos(Unit):
     """one tabulated MOS unit; every voltage, current and conductance is a magnitude"""
+
+    noise_names = NOISE_NAMES
 
     def __init__(self, kit, key):
         super().__init__(kit, key)
@@ -354,17 +369,11 @@ class Mos(Unit):
     def noise(self, current, corner, temp):
         return _each(self._noise, current, corner, temp)
 
-    def _noise(self, current, corner, temp):
-        table, temp = self._at(corner, temp)
-        where = lambda: f"{self.name} noise at {corner}, {temp:g} C"  # noqa: E731
-        current = table.currents.check(_value(current, "current", where), where)
-        weights = self.kit.temps.weights(temp)[0]
-        logs = np.einsum("t,i,tin->n", weights, table.currents.weights(current)[0], table.noise)
-        return dict(zip(NOISE_NAMES, np.exp(logs).tolist()))
-
 
 class Pnp(Unit):
     """one tabulated PNP unit with base and collector at ground; the current is the emitter current"""
+
+    noise_names = PNP_NOISE_NAMES
 
     def __init__(self, kit, key):
         super().__init__(kit, key)
@@ -385,6 +394,9 @@ class Pnp(Unit):
         table, temp = self._at(corner, temp)
         vbe = _value(vbe, "vbe", lambda: table.sweep.where(temp))
         return 10 ** table.sweep.log_current(vbe, temp, None, "vbe")[0]
+
+    def noise(self, current, corner, temp):
+        return _each(self._noise, current, corner, temp)
 
 
 class Table:
@@ -437,7 +449,8 @@ class Table:
 
 
 class Kit:
-    """the device tables of one folder: noise.csv lists the MOS units, each kit device has its own sweep file"""
+    """the device tables of one folder: noise.csv lists the MOS units, each kit device has its own sweep file,
+    and pnp_noise.csv holds the noise of the PNP units of pnp.csv"""
 
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -445,6 +458,7 @@ class Kit:
             raise TableError(f"no table folder {self.folder}")
         noise = Table(self.folder, "noise.csv", NOISE_COLUMNS)
         pnp = Table(self.folder, "pnp.csv", PNP_COLUMNS)
+        pnp_noise = Table(self.folder, "pnp_noise.csv", PNP_NOISE_COLUMNS)
         self.corners = tuple(noise.words("corners"))
         self.temps = Axis("temperature", noise.numbers("temps"), " C")
         self.currents = noise.numbers("currents")
@@ -469,6 +483,14 @@ class Kit:
 
         self._same_grid(pnp, noise)
         self.pnp_tables = self._sweeps(pnp, None)
+
+        self._same_grid(pnp_noise, noise)
+        if pnp_noise.numbers("currents") != self.currents or tuple(pnp_noise.words("frequencies")) != FREQUENCIES:
+            raise TableError(f"{pnp_noise.path}: currents or flicker frequencies differ from {noise.path.name}")
+        self.pnp_noise_tables = self._pnp_noise(pnp_noise)
+        if set(self.pnp_noise_tables) != set(self.pnp_tables):
+            key, corner = sorted(set(self.pnp_tables) ^ set(self.pnp_noise_tables))[0]
+            raise TableError(f"{self.folder}: {key.device} at {corner} is in only one of pnp.csv and pnp_noise.csv")
         self._units = {}
 
     def _same_grid(self, table, noise):
@@ -536,25 +558,28 @@ class Kit:
                 if (key, corner) not in tables:
                     raise TableError(f"{table.path}: no rows of {key.device} at {corner}")
 
+    def _noise_row(self, table, number, fields, found, key, corner):
+        """one row of noise.csv or pnp_noise.csv, with the temperature and current after the key and corner"""
+        where = table.where(number)
+        temp = self._corner_temp(table, number, corner, fields[0])
+        current = _number(fields[1], where)
+        level = [index for index, value in enumerate(self.currents) if math.isclose(current, value, rel_tol=1e-6)]
+        if not level:
+            raise TableError(f"{where}: current {current:g} A is not on the grid")
+        values = [_number(field, where) for field in fields[2:]]
+        if any(value <= 0 for value in values):
+            raise TableError(f"{where}: a noise value is not positive")
+        rows = found.setdefault((key, corner), {})
+        if (temp, level[0]) in rows:
+            raise TableError(f"{where}: repeats row {rows[temp, level[0]][0]}")
+        rows[temp, level[0]] = (number, values)
+
     def _noise(self, table):
         found = {}
         for number, fields in table.rows:
             table.fields(number, fields, len(NOISE_COLUMNS))
-            where = table.where(number)
             key = self._mos_key(table, number, fields[0], fields[1:4])
-            corner = fields[4]
-            temp = self._corner_temp(table, number, corner, fields[5])
-            current = _number(fields[6], where)
-            level = [index for index, value in enumerate(self.currents) if math.isclose(current, value, rel_tol=1e-6)]
-            if not level:
-                raise TableError(f"{where}: current {current:g} A is not on the grid")
-            values = [_number(field, where) for field in fields[7:]]
-            if any(value <= 0 for value in values):
-                raise TableError(f"{where}: a noise value is not positive")
-            rows = found.setdefault((key, corner), {})
-            if (temp, level[0]) in rows:
-                raise TableError(f"{where}: repeats row {rows[temp, level[0]][0]}")
-            rows[temp, level[0]] = (number, values)
+            self._noise_row(table, number, fields[5:], found, key, fields[4])
         tables = {}
         for (key, corner), rows in found.items():
             levels = sorted({level for _, level in rows})
@@ -566,6 +591,24 @@ class Kit:
             for (temp, level), (_, row) in rows.items():
                 values[temp, level - levels[0]] = row
             tables[key, corner] = (levels[0], values)
+        self._every_corner(table, tables)
+        return tables
+
+    def _pnp_noise(self, table):
+        """{(key, corner): values} of pnp_noise.csv, every current of the grid at every temperature"""
+        found = {}
+        for number, fields in table.rows:
+            table.fields(number, fields, len(PNP_NOISE_COLUMNS))
+            self._noise_row(table, number, fields[2:], found, PnpKey(fields[0]), fields[1])
+        tables = {}
+        for (key, corner), rows in found.items():
+            expected = self.temps.size * len(self.currents)
+            if len(rows) != expected:
+                raise TableError(f"{table.path}: {key.device} at {corner} has {len(rows)} rows, expected {expected}")
+            values = np.empty((self.temps.size, len(self.currents), len(PNP_NOISE_NAMES)))
+            for (temp, level), (_, row) in rows.items():
+                values[temp, level] = row
+            tables[key, corner] = values
         self._every_corner(table, tables)
         return tables
 

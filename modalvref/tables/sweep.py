@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT, spice
-from . import (BOLTZMANN, FIRST_LINE, FOLDER, KELVIN, MOS_COLUMNS, NOISE_COLUMNS, NOISE_NAMES, PNP_COLUMNS, MosKey,
-               PnpKey, TableError, load)
+from . import (BOLTZMANN, CHARGE, FIRST_LINE, FOLDER, KELVIN, LN10, MOS_COLUMNS, NOISE_COLUMNS, NOISE_NAMES,
+               PNP_COLUMNS, PNP_NOISE_COLUMNS, PNP_NOISE_NAMES, MosKey, PnpKey, TableError, load)
 
 LVT = "sky130_fd_pr__pfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -61,17 +61,18 @@ MOS_RANGE = (1e-9, 20e-6)
 PNP_RANGE = (1e-9, 100e-6)
 VGS_ERROR = 0.5e-3
 VBE_ERROR = 0.1e-3
+GD_ERROR = 0.02
 SATURATED = 0.05
 VDSAT_LIMIT = 0.5
 LOW_VDS = 0.025
 LIMITS = {"mos vgs": VGS_ERROR, "diode vgs against the bias sweep": VGS_ERROR,
           "diode vgs against the diode sweep": VGS_ERROR, "diode table vgs against the diagonal": VGS_ERROR,
-          "pnp vbe": VBE_ERROR}
+          "pnp vbe": VBE_ERROR, "pnp gd against the noise run": GD_ERROR}
 GROUPS = {"mos vgs": ("grid", "temp", "grid vds", "temp vds", "grid low", "temp low", "grid vds low", "temp vds low"),
           "diode vgs against the bias sweep": ("grid", "temp"),
           "diode vgs against the diode sweep": ("grid", "temp", "grid low", "temp low"),
           "diode table vgs against the diagonal": ("between points",),
-          "pnp vbe": ("grid", "temp")}
+          "pnp vbe": ("grid", "temp"), "pnp gd against the noise run": ("grid", "temp")}
 
 WORK = ROOT / "build" / "tables"
 
@@ -118,7 +119,19 @@ def netlist(corner):
     lines += ["vbe be 0 dc 0.6"]
     for index, key in enumerate(PNP):
         lines += [f"vq{index} be e{index} 0", f"xq{index} 0 0 e{index} {key.device}"]
+
+    # pnp noise copies: the emitter sits on a swept node through its own ac source and probe; the node
+    # rests at 0 V outside the pnp noise runs, so that the other sweeps see these copies off
+    lines += ["vqe qe 0 dc 0"]
+    for index, key in enumerate(PNP):
+        lines += [f"vqin{index} qe qa{index} dc 0 ac 1", f"vnq{index} qa{index} qn{index} 0",
+                  f"xnq{index} 0 0 qn{index} {key.device}", f"hnq{index} qout{index} 0 vnq{index} 1"]
     return lines
+
+
+def flicker_vector(index, key):
+    """ngspice's name of the 1/f output noise of the kit's inner device in the PNP noise copy xnq{index}"""
+    return f"onoise_q.xnq{index}.q{key.device.lower()}_1overf"
 
 
 def control():
@@ -139,12 +152,8 @@ def control():
         # the top of the sweep or below the current at DIODE_START, keeps the bias -1
         lines += [f"dc vdiode 0 {VGS_TOP:g} {SWEEP_STEP:g}", f"wrdata diode_t{temp}.txt {diodes}"]
         for index in range(len(MOS)):
-            lines += [f"let top = vecmax(i(vno{index}))", f"let bottom = i(vno{index})[{round(DIODE_START / SWEEP_STEP)}]"]
-            for step, current in enumerate(NOISE_CURRENTS):
-                name = f"bias{index}_{step}"
-                lines += [f"set {name} = -1", f"if top > {current:g}", f"if bottom < {current:g}",
-                          f"meas dc {name} when i(vno{index})={current:g}", f"set {name} = $&{name}", "end", "end",
-                          f"echo bias {temp} {current:g} {index} ${name}"]
+            lines += bias_search(f"i(vno{index})", round(DIODE_START / SWEEP_STEP), f"bias{index}",
+                                 f"bias {temp}", index)
         lines.append("destroy all")
 
         # the thermal part is taken inside ngspice, because the flicker part can be thousands of times
@@ -161,7 +170,42 @@ def control():
                     lines += [f"let flicker = onoise.m.xno{index}.xm{link + 1}.m{key.device}.1overf",
                               "let thermal = thermal - flicker * flicker", f"echo {tag} flicker{link} $&flicker"]
                 lines += [f"echo {tag} thermal $&thermal", "destroy all", "end"]
+        lines += pnp_noise_runs(temp)
     lines += [".endc", ".end"]
+    return lines
+
+
+def bias_search(probe, first, prefix, tag, index):
+    """control lines that set {prefix}_{step} to the swept voltage where probe reaches each noise current,
+    or to -1 where the sweep from point first on does not reach it, and echo it"""
+    lines = [f"let top = vecmax({probe})", f"let bottom = {probe}[{first}]"]
+    for step, current in enumerate(NOISE_CURRENTS):
+        name = f"{prefix}_{step}"
+        lines += [f"set {name} = -1", f"if top > {current:g}", f"if bottom < {current:g}",
+                  f"meas dc {name} when {probe}={current:g}", f"set {name} = $&{name}", "end", "end",
+                  f"echo {tag} {current:g} {index} ${name}"]
+    return lines
+
+
+def pnp_noise_runs(temp):
+    """control lines of the emitter bias and noise of the PNP noise copies at one temperature"""
+    lines = [f"dc vqe {VBE_SWEEP[0]:g} {VBE_SWEEP[1]:g} {VBE_SWEEP[2]:g}"]
+    for index in range(len(PNP)):
+        lines += bias_search(f"i(vnq{index})", 0, f"qbias{index}", f"pnp_bias {temp}", index)
+    lines.append("destroy all")
+
+    for index, key in enumerate(PNP):
+        for step, current in enumerate(NOISE_CURRENTS):
+            name = f"qbias{index}_{step}"
+            tag = f"pnp_noise {temp} {current:g} {index}"
+            lines += [f"if ${name} > 0", f"alter vqe dc = ${name}",
+                      f"noise v(qout{index}) vqin{index} dec 1 {NOISE_FREQUENCIES[0]} {NOISE_FREQUENCIES[-1]} 1",
+                      "setplot noise1", "let gain = onoise_spectrum / inoise_spectrum",
+                      f"let flicker = {flicker_vector(index, key)}",
+                      "let white = onoise_spectrum * onoise_spectrum - flicker * flicker",
+                      f"echo {tag} gd $&gain", f"echo {tag} flicker $&flicker", f"echo {tag} white $&white",
+                      "destroy all", "end"]
+    lines.append("alter vqe dc = 0")
     return lines
 
 
@@ -184,24 +228,25 @@ def read(folder, corner):
             raise spice.SpiceError(f"{folder / corner}.log: {line.strip()[:160]}")
 
     result = {"corner": corner, "vgs": grid(VGS_BOTTOM, VGS_TOP, SWEEP_STEP), "vdiode": grid(0, VGS_TOP, SWEEP_STEP),
-              "vbe": grid(*VBE_SWEEP), "mos": {}, "diode": {}, "pnp": {}, "bias": {}, "noise": {}}
+              "vbe": grid(*VBE_SWEEP), "mos": {}, "diode": {}, "pnp": {}, "bias": {}, "noise": {},
+              "pnp_bias": {}, "pnp_noise": {}}
     for temp in TEMPS + CHECK_TEMPS:
         for step, vds in enumerate(sorted(VDS + CHECK_VDS)):
             result["mos"][temp, vds] = _columns(folder / f"mos_t{temp}_d{step}.txt", result["vgs"], len(MOS))
         result["diode"][temp] = _columns(folder / f"diode_t{temp}.txt", result["vdiode"], len(MOS))
         result["pnp"][temp] = _columns(folder / f"pnp_t{temp}.txt", result["vbe"], len(PNP))
 
-    found = {}
+    found = {"noise": {}, "pnp_noise": {}}
     for line in log.splitlines():
         words = line.split()
-        if len(words) < 5 or words[0] not in ("bias", "noise"):
+        if len(words) < 5 or words[0] not in ("bias", "noise", "pnp_bias", "pnp_noise"):
             continue
         try:
             key = (int(words[1]), float(words[2]), int(words[3]))
-            if words[0] == "bias":
-                result["bias"][key] = float(words[4])
+            if words[0] in ("bias", "pnp_bias"):
+                result[words[0]][key] = float(words[4])
             else:
-                found.setdefault(key, {})[words[4]] = [float(word) for word in words[5:]]
+                found[words[0]].setdefault(key, {})[words[4]] = [float(word) for word in words[5:]]
         except ValueError:
             raise spice.SpiceError(f"{folder}: {line.strip()!r} is not a row of numbers") from None
 
@@ -211,7 +256,7 @@ def read(folder, corner):
                 bias = result["bias"].get((temp, current, index))
                 if bias is None:
                     raise spice.SpiceError(f"{folder}: no diode bias of {unit_name(key)} at {temp} C and {current:g} A")
-                values = found.get((temp, current, index), {})
+                values = found["noise"].get((temp, current, index), {})
                 if bias < 0:
                     if values:
                         raise spice.SpiceError(f"{folder}: noise of {unit_name(key)} at {temp} C and {current:g} A "
@@ -222,6 +267,19 @@ def read(folder, corner):
                     raise spice.SpiceError(f"{folder}: noise of {unit_name(key)} at {temp} C and {current:g} A "
                                            f"is incomplete ({', '.join(sorted(values)) or 'nothing'})")
                 result["noise"][temp, current, index] = noise_point(values, key, temp)
+
+            # every noise current lies inside the span that pnp_window demands of the vbe sweep
+            for index, key in enumerate(PNP):
+                where = f"{key.device} at {temp} C and {current:g} A"
+                bias = result["pnp_bias"].get((temp, current, index))
+                if bias is None or bias < 0:
+                    raise spice.SpiceError(f"{folder}: no emitter bias of {where}")
+                values = found["pnp_noise"].get((temp, current, index), {})
+                names = ["flicker", "gd", "white"]
+                if sorted(values) != names or any(len(values[name]) != len(NOISE_FREQUENCIES) for name in names):
+                    raise spice.SpiceError(f"{folder}: noise of {where} is incomplete "
+                                           f"({', '.join(sorted(values)) or 'nothing'})")
+                result["pnp_noise"][temp, current, index] = pnp_noise_point(values, where, current)
     return result
 
 
@@ -245,6 +303,16 @@ def noise_point(values, key, temp):
                                f"flicker {flicker} A^2/Hz")
     gamma = thermal / (4 * BOLTZMANN * (temp + KELVIN) * gm)
     return [gm, gamma] + list(flicker)
+
+
+def pnp_noise_point(values, where, current):
+    """gd, shot factor and flicker densities of one PNP unit; the white part is what is left of the total
+    at the highest frequency once the flicker part is taken off"""
+    flicker = np.square(values["flicker"])
+    gd, white = values["gd"][-1], values["white"][-1]
+    if gd <= 0 or white <= 0 or np.any(flicker <= 0):
+        raise spice.SpiceError(f"{where}: gd {gd:g} S, white {white:g} A^2/Hz, flicker {flicker} A^2/Hz")
+    return [gd, white / (2 * CHARGE * current)] + list(flicker)
 
 
 def _crossing(voltages, currents, level, rising):
@@ -372,6 +440,18 @@ def tables(results):
                 values = _logs(result["pnp"][temp][index][picks], where, 5)
                 lines.append(",".join([key.device, result["corner"], f"{temp:g}", f"{first:g}"] + values))
     files["pnp.csv"] = "\n".join(lines) + "\n"
+
+    lines = _head("emitter current noise of one unit, base and collector at ground and the emitter held, at the "
+                  "listed currents; gd = dIe/dvbe in S, shot = white density / (2 q I), flicker densities in A^2/Hz",
+                  noise_grid, PNP_NOISE_COLUMNS)
+    for index, key in enumerate(PNP):
+        for result in results:
+            for temp in TEMPS:
+                for current in NOISE_CURRENTS:
+                    values = result["pnp_noise"][temp, current, index]
+                    lines.append(",".join([key.device, result["corner"], f"{temp:g}", f"{current:g}"]
+                                          + [f"{value:.5g}" for value in values]))
+    files["pnp_noise.csv"] = "\n".join(lines) + "\n"
     return files
 
 
@@ -465,7 +545,8 @@ def check(results, kit):
                             note(f"noise {name}, temp", abs(noise[name] / value - 1), where)
 
         for index, key in enumerate(PNP):
-            sweep = kit.pnp(key.device)._at(corner, TEMPS[0])[0].sweep
+            unit = kit.pnp(key.device)
+            sweep = unit._at(corner, TEMPS[0])[0].sweep
             inside = (vbe >= sweep.start - 1e-9) & (vbe <= sweep.stop + 1e-9)
             for temp in TEMPS + CHECK_TEMPS:
                 currents = result["pnp"][temp][index][inside]
@@ -475,6 +556,17 @@ def check(results, kit):
                 worst = np.argmax(np.where(used, error, 0))
                 group = "temp" if temp in CHECK_TEMPS else "grid"
                 note(f"pnp vbe, {group}", error[worst], f"{key.device} at {corner}, {temp} C, vbe {vbe[inside][worst]:.3f} V")
+
+                # gd of the noise run against the slope of the stored emitter current
+                for current in NOISE_CURRENTS:
+                    values = result["pnp_noise"][temp, current, index]
+                    where = f"{key.device} at {corner}, {temp} C, {current:g} A"
+                    gd = current * LN10 * sweep.solve(current, temp)[1]
+                    note(f"pnp gd against the noise run, {group}", abs(gd / values[0] - 1), where)
+                    if temp in CHECK_TEMPS:
+                        noise = unit.noise(current, corner, temp)
+                        for name, value in zip(PNP_NOISE_NAMES, values):
+                            note(f"pnp noise {name}, temp", abs(noise[name] / value - 1), where)
     return found
 
 
@@ -482,12 +574,13 @@ def failures(found):
     """the checks of found that exceed their limit or that found nothing to check, as lines of text"""
     lines = []
     for prefix, limit in LIMITS.items():
+        scale, unit = (1e3, "mV") if "vgs" in prefix or "vbe" in prefix else (100, "%")
         for group in GROUPS[prefix]:
             name = f"{prefix}, {group}"
             if name not in found:
                 lines.append(f"{name}: no point checked")
             elif not found[name][0] <= limit:
-                lines.append(f"{name}: {found[name][0] * 1e3:.3f} mV, above {limit * 1e3:g} mV")
+                lines.append(f"{name}: {found[name][0] * scale:.3f} {unit}, above {limit * scale:g} {unit}")
     return lines
 
 

@@ -1,0 +1,28 @@
+* vref_bandgap output noise density at 100 Hz
+* no start-up path is drawn yet, so node sets place the operating point in the live state
+xdut VDD 0 VREF IBIAS VDD_START VSS_START vref_bandgap
+vdd VDD 0 dc {vdd} ac 1
+vdd_start VDD_START 0 {vdd}
+vss_start VSS_START 0 0
+cload VREF 0 10p
+xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20
+.nodeset v(xdut.R)=0.75 v(xdut.S)=0.62 v(xdut.P)=0.3 v(xdut.N)=0.5 v(xdut.G)=1.1 v(xdut.X)=0.6 v(VREF)=1.1
+.control
+op
+set live = 0
+if v(VREF) ge 1.0 and v(VREF) le 1.3
+  set live = 1
+end
+noise v(VREF) vdd dec 1 10 1000 1
+setplot noise1
+set filetype=ascii
+write noise_devices.raw all
+let nan = sqrt(-1)
+if $live and abs(frequency[1] - 100) lt 1e-6
+  let vn_100hz_uv = onoise_spectrum[1] * 1e6
+else
+  let vn_100hz_uv = nan
+end
+print vn_100hz_uv
+.endc
+.end
