@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 GDS := build/gds/vref_pnp_array.gds
 
-.PHONY: all env netlists layout size compare signoff check-rings pytest test clean
+.PHONY: all env netlists layout size compare signoff check-rings check-loop pytest test clean
 
 all: netlists layout size signoff
 
@@ -32,6 +32,10 @@ compare: netlists
 check-rings:
 	$(PYTHON) -m modalvref ringcheck --gds $(GDS) --cell vref_pnp_array
 
+# one falling crossing of the broken outer loop with M4 saturated, at every corner and 0, 27 and 100 C
+check-loop: netlists
+	$(PYTHON) -m modalvref.loop
+
 signoff: netlists layout
 	$(SIGNOFF) run signoff/vref.toml
 
@@ -42,6 +46,7 @@ test: netlists layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory check-rings || status=1; \
+	$(MAKE) --no-print-directory check-loop || status=1; \
 	$(SIGNOFF) run signoff/vref.toml || status=1; \
 	echo "open items (signoff/pending):"; \
 	grep -v '^#' signoff/pending; \

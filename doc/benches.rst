@@ -6,9 +6,9 @@ in ``benches/``, one for each kind of figure. The same decks are run by the
 sizing tool, under a header of its own, and by ``signoff run`` on the
 extracted netlists at the corners tt, ss, ff, sf and fs, with the temperatures
 and supply ends that each specification row adds. Of the benches of the table
-below only ``noise`` is written so far, and it is a ``[[bench]]`` of the
-sign-off. The tool benches ``core_op`` and ``core_ac`` are run by the sizing
-tool alone (see the end of this page).
+below only ``noise`` and ``loop`` are written so far, and ``noise`` is a
+``[[bench]]`` of the sign-off. ``loop`` and the tool benches ``core_op`` and
+``core_ac`` are run by the sizing tool alone.
 
 Common set-up
 -------------
@@ -115,6 +115,67 @@ crossing with dT/dI < 0 and M4 saturated, at every corner and at 0 C, 27 C
 and 100 C. The weak-inversion screen of the design equations is not enough,
 because a fold in T(I) can pass it (the design review of the plan, finding
 DR-10).
+
+The loop is broken in a copy of the netlists made in the run folder, and the
+committed netlists are left as they are. The copy adds the cell
+``vref_bandgap_loop``, which is ``vref_bandgap`` with the drain of every M1
+instance on N moved to a new pin NM1 and with N brought out as a pin. The bench
+``loop`` forces a test current Ix of 10^v(lx) A into N, the diode M3, and
+sweeps lx by ``.dc`` from log10(2 nA) to log10(4 uA) in 330 steps. A VCVS
+holds NM1 at the voltage of N, so that M1 works at its own drain voltage, and
+the current that M1 returns is read through that source. The return ratio is
+T = I(M1) / Ix, and the PMOS mirror, M6 and the conveyor work as in the closed
+loop. The bench has the common set-up and runs under the tool's header like
+the tool benches. It is not a ``[[bench]]`` of the sign-off, since it
+instantiates the broken cell. It writes ``loop.txt`` with ``wrdata``, each
+vector after its scale lx.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Vector
+     - Value at each point
+   * - ``ix``
+     - test current Ix (A)
+   * - ``ratio``
+     - return ratio T
+   * - ``v(xdut.P)``
+     - V(P)
+   * - ``vdsat4``
+     - vdsat of M4 from the model, read from the single device ``xm4``; a
+       sizing that splits M4 into several instances is refused
+   * - ``v(N)``
+     - V(N)
+   * - ``v(VREF)``
+     - V(VREF)
+
+The check reads the table of each corner and temperature at 1.8 V. A missing,
+ragged or garbled table, a value that is not finite, fewer than 20 points in
+all or 20 a decade, or an Ix that does not rise from point to point fails the
+point. A crossing lies where T changes side between neighbouring points and is
+placed by linear interpolation in log Ix. A point exactly at 1 is one crossing
+if its neighbours lie on opposite sides of 1, and a touch otherwise. A crossing
+is falling when dT/dI < 0. The current, V(P), P - vdsat4 and VREF at a crossing
+are interpolated in the same way, and its slope is dT/d ln Ix between the two
+neighbours.
+
+A point passes with exactly one crossing, falling, with P - vdsat4 >= 0 and
+VREF inside the window of the guard at the crossing, and with no touch. The
+guard is applied at the crossing, because VREF follows Ix along the sweep. The
+worst point is a failing point if there is one, and otherwise the passing point
+with the least P - vdsat4. ``python -m modalvref.loop`` (``make check-loop``,
+part of ``make test``) prints one line for each point and the worst point, and
+exits non-zero if any point fails or could not run. Ix at the crossing is the
+core current I of the closed loop.
+
+The loop is broken at M1 and not at M6, because with a current forced into
+M6's place the conveyor has a second DC state below about 1 uA. In it M4 is in
+triode with P below about 80 mV, M1 takes nearly all of the current of M11, and
+T stays above 3. A ``.dc`` sweep then jumps between the two states where Newton
+fails, and every jump across T = 1 counts as a crossing. With the current
+forced into M3, M4 and M2 carry Ai Ix whatever M1 does, and each point has one
+state.
 
 Tool benches
 ------------

@@ -37,9 +37,9 @@ covered yet names the pending row that tracks it.
        fallback.
      - ``modal-vref size`` prints P and the margin of M4 (H-M2) at every
        corner and at 0 C, 27 C and 100 C, marks a margin under 50 mV and
-       exits with 1, with test cases at 49 mV and 51 mV. V(P) at the
-       crossing of the loop bench is not built yet
-       (``modal:review:DR-1``).
+       exits with 1, with test cases at 49 mV and 51 mV. The loop bench
+       prints V(P) and P - vdsat4 at the crossing at every corner and at
+       0 C, 27 C and 100 C (``make check-loop``, ``tests/test_loop.py``).
    * - DR-2
      - The kit does not give the ratio-only gain. M1 runs in moderate
        inversion and M8 at about ten times its current density, so the gain
@@ -52,7 +52,12 @@ covered yet names the pending row that tracks it.
        the 3 mV drift row, that is recorded as the first attempt under the
        specification's rule for an unreachable row and the architecture goes
        back for a proposed change. Trim is left to the next release.
-     - Not covered yet (``modal:review:DR-2``).
+     - The feasibility study of the core (``modal-vref study``, report
+       ``runs/feasibility.md``): no screened sizing meets 3 mV at every
+       corner, and its best, 4.95 mV at sf and 1.6 V, is the first recorded
+       attempt. ``size`` prints the span of VREF at every corner. The drift
+       row of the sign-off waits for the temperature bench
+       (``modal:review:DR-2``).
    * - DR-3
      - The core current moves 2.8 times over process and temperature
        (0.33 uA at fs and 0 C to 0.91 uA at sf and 100 C for 0.5 uA at tt
@@ -137,7 +142,11 @@ covered yet names the pending row that tracks it.
      - The screen gives only a first guess. The loop bench decides, and a
        sizing needs one clean crossing with dT/dI < 0 and M4 saturated at
        every corner and temperature.
-     - Not covered yet (``modal:review:DR-10``).
+     - The loop bench with the loop broken at the drain of M1 and its check,
+       which gates ``make test`` on the committed sizing at every corner and
+       at 0 C, 27 C and 100 C (``make check-loop``, ``tests/test_loop.py``).
+       The fold is a property of a loop broken at M6; with the current
+       forced into M3 each point of the sweep has one state.
    * - DR-11
      - The planted fault of a dropped Q2 unit adds about 4 mV of tilt at tt,
        1 mV past the drift row, and cannot show a catch while drift already

@@ -33,8 +33,9 @@ Some short lvt units leak so much at ff and fs that, diode-connected, they
 never carry the lowest currents of the noise table. Where a unit runs below
 its lowest tabulated current, but not below a tenth of it, its noise is scaled
 from that current as for weak inversion (thermal noise as I and flicker noise
-as I^2), and ``size`` prints a note. M2 of the recorded sizing needs this at
-ff, 0 C and at fs. A current further below the table is an error.
+as I^2), and ``size`` prints a note. M2 of the first sizing needs this at
+ff, 0 C and at fs. A current further below the table is an
+error.
 
 Gate area for a target
 ----------------------
@@ -52,11 +53,17 @@ printed. The law is held against the tables: nfet_01v8 of W = 2 um and
 L = 4 um has 1/3.93 of the flicker density of W = 1 um and L = 2 um at equal
 current.
 
-Budget of the recorded sizing
------------------------------
+Budget of the first sizing
+--------------------------
 
-At tt, 27 C and 1.8 V, from the run of the report Noise budget of the first
-sizing:
+The tables of this section and the next are those of the first sizing, made
+before the feasibility study, at tt, 27 C and 1.8 V, from the run of the report
+Noise budget of the first sizing. The recorded sizing of the study (W = 2 um,
+L = 2 um sink unit) gives 7.49 uV/rtHz at tt and 27 C against 7.48 uV/rtHz
+from the noise testbench, with M3 and M4 at 93% of the power, and at most
+8.09 uV/rtHz over the corners and temperatures of the noise row on the
+schematic (report Feasibility study of the core, section Prediction of the
+chosen sizing against ngspice).
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +167,8 @@ sizing:
      - 4.241
      -
 
-The sink unit (nfet_01v8, W = 1 um, L = 2 um) of M3 and M4 gives 80% of the
-output power. M1 and M3 share node N, and M2 and M4 node P, so each pair
+In the first sizing the sink unit (nfet_01v8, W = 1 um, L = 2 um) of M3 and M4
+gives 80% of the output power. M1 and M3 share node N, and M2 and M4 node P, so each pair
 reaches VREF with about the same transfer. M13 feeds only IBIAS and has no
 transfer.
 

@@ -128,14 +128,49 @@ and held against the noise testbench at the same point, and the transfer of
 the budget against an ``.ac`` run (Noise budget, section Comparison with
 ngspice).
 
-First sizing
-------------
+Feasibility study
+-----------------
 
-The record holds a first sizing, made before the feasibility study: the
-conveyor unit is a stack of three lvt devices of W = 0.42 um and L = 0.35 um,
-with Ai = 0.5, n = 2.5, m = 5 and r = 0.5. In the run of
-``runs/prediction.md`` (commit 484a89b) the prediction at tt and 27 C gave
-VREF = 1.0883 V and I = 0.2477 uA, and ngspice gave the same figures within
-0.02%. H-M3 and H-M5 high are short at 100 C at every corner and at fs and
-27 C, because M1 and M8 run at a high current density when hot, and both are
-listed on ``signoff/pending``.
+``modal-vref study`` searches the core for the sizing with the smallest
+untrimmed drift at the worst corner. It runs a study testbench of the core in
+ngspice, in which Q1, Q2, M1 to M8 are kit devices and the PMOS mirror M9 to
+M12 is a set of ideal sources driven by the current of M6. The loop is broken
+at the drain of M1: a current swept from 4 uA down to 20 nA is forced into M3,
+M1 returns its current into a copy of node N, and the operating point is the
+crossing where the returned current equals the forced one. Each temperature
+from 0 C to 100 C in 10 C steps is its own sweep, so no sweep can rest in a
+zero state. The drain of M6 is held at VDD - 0.58 V, where M9 would hold it,
+which is the only place where the supply enters the study.
+
+The follower does not act on the loop, so it is solved apart, at each
+crossing's N, P and M6 current, with m swept from 1.0 to 9.9 in steps of 0.1
+(M3 is ten units). M5 is one unit whose current a controlled source multiplies
+by 10 m - 1, which is what 10 m units at the same terminals carry; a test holds
+this within 0.1 mV of a follower with 50 whole units. For each candidate the m
+with the smallest worst-corner span of VREF over 0 C to 100 C is chosen. A
+candidate is kept only where every crossing is single with dT/dI < 0, H-M2 and
+H-M3 hold with 50 mV of margin (2 I / gm of M1 and M4 from the kit tables),
+25.5 I stays under 20 uA and VREF stays in 1.0 V to 1.3 V at that m.
+
+The study deck loads the models through a library written by
+``modalvref.mixed``, which can put the MOS devices at one corner and the PNP at
+another. The drift is split into its causes with it: the curvature that tt has
+by itself, what the PNP corner adds (MOS at tt) and what the MOS corner adds
+(PNP at tt). The report is ``runs/feasibility.md``.
+
+Recorded sizing
+---------------
+
+The record holds the point of the feasibility study with the smallest
+worst-corner drift: a single lvt device of W = 1 um and L = 4 um for M1 (four
+units) and M2 (twelve), a sink unit of W = 2 um and L = 2 um with M3 of ten
+units, M8 as one lvt device of W = 1 um and L = 2 um, Ai = 0.5, n = 3, m = 3.9
+and r = 0.25. The study report, ``runs/feasibility.md``, gives its drift at every
+corner and supply, its prediction against ngspice (VREF 1.0188 V and I =
+0.3102 uA at tt and 27 C, within 0.04%) and the margins that it leaves short
+at 100 C, which are listed on ``signoff/pending``.
+
+The first sizing, made before the study, had a stack of three lvt devices of
+W = 0.42 um and L = 0.35 um as its conveyor unit, with Ai = 0.5, n = 2.5, m = 5
+and r = 0.5. Its prediction is in ``runs/prediction.md`` (commit 484a89b), and
+it is kept as a test input in ``tests/cases/records/first_sizing.toml``.

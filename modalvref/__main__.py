@@ -23,6 +23,10 @@ def main(argv=None):
     compare.add_argument("--corners", action="store_true",
                          help="also hold the 100 Hz noise budget against the noise bench at every corner and temperature")
     commands.add_parser("paper", help="print the paper's Table I beside the recorded sizing")
+    study = commands.add_parser("study", help="feasibility study of the core: the sizing with the smallest "
+                                              "worst-corner drift (about an hour on five cores)")
+    study.add_argument("--jobs", type=int, default=5)
+    study.add_argument("--folder", default=str(ROOT / "build" / "study"))
     args = parser.parse_args(argv)
 
     try:
@@ -42,6 +46,10 @@ def main(argv=None):
             if faults:
                 return 1
             print(f"ringcheck: every ring of {args.cell} is present, closed and contacted")
+        elif args.command == "study":
+            from . import study
+            _, lines = study.main(sizing, args.jobs, Path(args.folder), log=lambda text: print(text, flush=True))
+            print("\n".join(lines))
         elif args.command in ("size", "compare", "paper"):
             return analysis(args.command, sizing, args)
     except (record.RecordError, LayoutError, spice.SpiceError) as error:

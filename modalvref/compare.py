@@ -95,12 +95,13 @@ def contributors(found, cell, count=CONTRIBUTORS):
     return [(rank + 1, predicted[rank], simulated[rank]) for rank in range(min(count, len(predicted), len(simulated)))]
 
 
-def noise_points(record, folder, kit=None, points=None, jobs=None):
+def noise_points(record, folder, kit=None, points=None, jobs=None, netlists=bench.NETLISTS):
     """[(corner, temp, budget total, ngspice total)] of the 100 Hz density in uV/rtHz at each (corner, temp)
     of points, by default every corner at 0 C, 27 C and 100 C, the noise bench run side by side"""
     kit = kit or tables.load()
     points = points or [(corner, temp) for corner in spice.CORNERS for temp in solver.TEMPERATURES]
-    decks = {f"{corner}_{temp:g}": bench.deck(NOISE_BENCH, corner, temp, VDD) for corner, temp in points}
+    decks = {f"{corner}_{temp:g}": bench.deck(NOISE_BENCH, corner, temp, VDD, netlists=netlists)
+             for corner, temp in points}
     logs = spice.run_all(decks, Path(folder), jobs)
     found = []
     for corner, temp in points:

@@ -119,8 +119,7 @@ def conductances(record, kit, point):
 
 def load_conductance(record, kit, point):
     """small-signal conductance of the bench's NMOS diode on IBIAS"""
-    unit = record.devices["M3"].unit
-    table = kit.mos(unit.device, w=unit.w, l=unit.l, stack=unit.stack)
+    table = kit.mos(solver.LOAD[0], w=solver.LOAD[1], l=solver.LOAD[2])
     current = point.currents["M13"] / solver.LOAD_UNITS
     vds = point.nodes["IBIAS"]
     gm = table.gm(current, vds, point.corner, point.temp)

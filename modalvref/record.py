@@ -158,8 +158,8 @@ def _ring(table, index):
 
 DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13")
 
-# devices that must be built from one unit, after the architecture's device table
-SHARED = (("M1", "M2", "M8"), ("M3", "M4", "M5", "M6"), ("M9", "M10", "M11", "M12", "M13"))
+# devices that must be built from one unit, after the architecture's device table; M8 may have a unit of its own
+SHARED = (("M1", "M2"), ("M3", "M4", "M5", "M6"), ("M9", "M10", "M11", "M12", "M13"))
 POLARITY = {"M1": "pfet", "M3": "nfet", "M7": "nfet", "M9": "pfet"}
 
 
@@ -213,8 +213,9 @@ def _devices(data, units, where):
         device = devices[name].unit.device
         if not device.startswith(f"sky130_fd_pr__{polarity}"):
             raise RecordError(f"devices.{name}: unit {devices[name].unit.name} is a {device}, not a {polarity}")
-    if devices["M1"].unit.device != "sky130_fd_pr__pfet_01v8_lvt":
-        raise RecordError("devices.M1: the conveyor unit must be sky130_fd_pr__pfet_01v8_lvt")
+    for name in ("M1", "M8"):
+        if devices[name].unit.device != "sky130_fd_pr__pfet_01v8_lvt":
+            raise RecordError(f"devices.{name}: unit {devices[name].unit.name} must be a sky130_fd_pr__pfet_01v8_lvt")
 
     # whole-unit mirror: M9 : M10 : M11 : M12 = 1 : (1 + Ai) : 11 : 10, M13 = 2, M6 = M3
     count = {name: device.count for name, device in devices.items()}

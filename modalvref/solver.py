@@ -7,6 +7,8 @@ from scipy.optimize import brentq
 from . import equations, tables
 
 TEMPERATURES = (0.0, 27.0, 100.0)
+# the NMOS diode that the benches hang on IBIAS
+LOAD = ("sky130_fd_pr__nfet_01v8", 1.0, 2.0)
 LOAD_UNITS = 20
 
 # lowest drain voltage of the tables
@@ -104,7 +106,7 @@ class Core:
         self.q1 = (kit.pnp(pnp.device), pnp.q1)
         self.q2 = (kit.pnp(pnp.device), pnp.q2)
         sink = record.devices["M3"].unit
-        self.load = (kit.mos(sink.device, w=sink.w, l=sink.l, stack=sink.stack), LOAD_UNITS)
+        self.load = (kit.mos(LOAD[0], w=LOAD[1], l=LOAD[2]), LOAD_UNITS)
 
     # device currents and voltages, whole devices
     def current(self, name, vgs, vds):
@@ -192,7 +194,7 @@ class Core:
                 x = self.vgs("M7", current7, vref)
                 return p + self.vgs("M8", self.current("M5", n, x), max(vref - x, VDS_FLOOR))
 
-            vref = settle(through_m8, p + 0.5, f"VREF at {current7:.3g} A in M7")
+            vref = settle(through_m8, max(p + 0.5, 1.0), f"VREF at {current7:.3g} A in M7")
             x = self.vgs("M7", current7, vref)
             current5 = self.current("M5", n, x)
             current12 = self.current("M12", vsg, self.vdd - vref)

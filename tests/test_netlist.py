@@ -1,4 +1,6 @@
-from modalvref import ROOT, netlist
+from pathlib import Path
+
+from modalvref import ROOT, netlist, record
 
 
 def test_committed_netlist_is_the_written_one(sizing):
@@ -43,9 +45,11 @@ def test_bandgap_units_and_connections(sizing):
     assert (bodies["m1"], bodies["m2"], bodies["m8"]) == ("R", "S", "VREF")
 
 
-def test_stack_is_a_chain_from_source_to_drain(sizing):
+def test_stack_is_a_chain_from_source_to_drain():
+    # the first sizing has a stacked conveyor unit
+    sizing = record.load(Path(__file__).parent / "cases" / "records" / "first_sizing.toml")
     chain = [fields for fields in _devices(sizing) if fields[0].startswith("xm1_0_")]
-    assert len(chain) == sizing.devices["M1"].unit.stack
+    assert len(chain) == sizing.devices["M1"].unit.stack > 1
     assert chain[0][3] == "R" and chain[-1][1] == "N"
     for lower, upper in zip(chain, chain[1:]):
         assert upper[3] == lower[1]

@@ -1,12 +1,14 @@
 import math
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from modalvref import bench, compare, noise, solver, spice, tables
+from modalvref import bench, compare, netlist, noise, record, solver, spice, tables
 from modalvref.tables import FOLDER
 
+CASES = Path(__file__).parent / "cases"
 MOS = "onoise.m.xdut.{}.msky130_fd_pr__nfet_01v8"
 PNP = "onoise_q.xdut.xpnp.{}.qsky130_fd_pr__pnp_05v5_w0p68l0p68"
 
@@ -219,9 +221,12 @@ def test_injected_netlist_needs_one_end_line(tmp_path):
         compare.injected(netlists, tmp_path / "copies", "M3")
 
 
-def test_budget_scaled_below_the_noise_table_against_ngspice(sizing, kit, tmp_path):
-    # at fs, 0 C the conveyor unit of M2 runs below the lowest current of its noise table
-    point = solver.solve(sizing, kit, "fs", 0.0, 1.8)
-    assert any(note.startswith("M2: ") for note in noise.budget(sizing, kit, point).notes)
-    [(_, _, predicted, simulated)] = compare.noise_points(sizing, tmp_path, kit, [("fs", 0.0)])
+def test_budget_scaled_below_the_noise_table_against_ngspice(kit, tmp_path):
+    # in the first sizing the conveyor unit of M2 runs below the lowest current of its noise table at fs, 0 C
+    first = record.load(CASES / "records" / "first_sizing.toml")
+    point = solver.solve(first, kit, "fs", 0.0, 1.8)
+    assert any(note.startswith("M2: ") for note in noise.budget(first, kit, point).notes)
+    netlists = tmp_path / "netlists"
+    netlist.write(first, netlists)
+    [(_, _, predicted, simulated)] = compare.noise_points(first, tmp_path / "runs", kit, [("fs", 0.0)], netlists=netlists)
     assert compare.Row("vn_100hz_uv", "uV", predicted, simulated, compare.TOLERANCES["vn_100hz_uv"]).passes

@@ -10,8 +10,9 @@ def test_record_loads():
     assert (sizing.pnp.columns, sizing.pnp.rows) == (7, 5)
     assert sizing.pnp.reason
     ratios = sizing.ratios
-    assert (ratios.ai, ratios.n, ratios.m, ratios.r) == (0.5, 2.5, 5.0, 0.5)
-    assert sizing.devices["M8"].unit is sizing.devices["M1"].unit
+    assert (ratios.ai, ratios.n, ratios.m, ratios.r) == (0.5, 3.0, 3.9, 0.25)
+    assert sizing.devices["M2"].unit is sizing.devices["M1"].unit
+    assert sizing.devices["M8"].unit.name == "follower"
 
 
 @pytest.mark.parametrize("case, field", [
@@ -26,7 +27,7 @@ def test_record_loads():
     ("m4_missing", "devices.M4 is missing"),
     ("m10_off_ratio", "devices.M10 has 4 units"),
     ("m6_not_m3", "devices.M6 has 9 units"),
-    ("m8_own_unit", "M1, M2, M8 must share one unit"),
+    ("m8_own_unit", "devices.M8: unit sink must be a sky130_fd_pr__pfet_01v8_lvt"),
     ("unit_undefined", "unit 'nokit' is not defined"),
     ("unit_device_nokit", "field 'device' names 'nokit'"),
     ("stack_four", "'stack' must be 1, 2 or 3"),

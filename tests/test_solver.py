@@ -73,7 +73,7 @@ def test_sweep_keeps_an_unsolved_point_as_an_error(sizing, kit, monkeypatch):
     assert isinstance(found["tt", 27.0], solver.SolverError)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss modal:headroom:first_sizing, see signoff/pending")
+@pytest.mark.xfail(strict=True, reason="listed miss modal:headroom:study_sizing, see signoff/pending")
 def test_committed_sizing_keeps_every_margin(sizing, kit):
     from modalvref import size
     _, short = size.table(solver.sweep(sizing, kit))

@@ -24,22 +24,28 @@ width_um = 0.68
 # core: I in M1 and M3, Ai = M4 / M3, n = M2 / M1, m = M5 / M3, r = M8 / M1
 [core]
 reason = """
-First sizing, before the feasibility study. The conveyor unit is a stack of
-three short lvt devices, which has the lowest VSG of the tabulated units at a
-given k and so leaves the most voltage on node P for M4 at sf. Ai = 0.5 keeps
-the mirror at 2 : 3 : 22 : 20. n = 2.5 keeps the supply current inside the
-20 uA row at ff and 100 C, and m = 5 with r = 0.5 puts VREF near 1.09 V at tt
-and 27 C with a small span over temperature at tt and sf. The margins and the
-misses at 100 C are in runs/prediction.md."""
+The point of the feasibility study of the core (runs/feasibility.md) with the
+smallest worst-corner drift: a single lvt device of W = 1 um and L = 4 um for
+M1 and M2, four units of M1, n = 3, Ai = 0.5, a sink unit of W = 2 um and
+L = 2 um in ten units for M3, and M8 as one lvt device of W = 1 um and L = 2 um,
+with m = 3.9 from the study's sweep of m in steps of 0.1. With the PMOS mirror
+ideal the study gave 4.95 mV at sf and 1.6 V, against the 3 mV of the drift
+row, and H-M2 and H-M3 short of their 50 mV margins at 100 C. Those misses are
+on the pending list."""
+
 [unit.conveyor]
 device = "sky130_fd_pr__pfet_01v8_lvt"
-w = 0.42
-l = 0.35
-stack = 3
+w = 1.0
+l = 4.0
+
+[unit.follower]
+device = "sky130_fd_pr__pfet_01v8_lvt"
+w = 1.0
+l = 2.0
 
 [unit.sink]
 device = "sky130_fd_pr__nfet_01v8"
-w = 1.0
+w = 2.0
 l = 2.0
 
 [unit.shunt]
@@ -53,14 +59,14 @@ w = 1.0
 l = 4.0
 
 [devices]
-M1 = {unit = "conveyor", count = 2}
-M2 = {unit = "conveyor", count = 5}
+M1 = {unit = "conveyor", count = 4}
+M2 = {unit = "conveyor", count = 12}
 M3 = {unit = "sink", count = 10}
 M4 = {unit = "sink", count = 5}
-M5 = {unit = "sink", count = 50}
+M5 = {unit = "sink", count = 39}
 M6 = {unit = "sink", count = 10}
 M7 = {unit = "shunt", count = 2}
-M8 = {unit = "source", count = 1}
+M8 = {unit = "sink", count = 1}
 M9 = {unit = "source", count = 2}
 M10 = {unit = "source", count = 3}
 M11 = {unit = "source", count = 22}
