@@ -1,7 +1,7 @@
 * vref_bandgap with the outer loop broken at the drain of M1, return ratio against a test current into N
 xdut VDD 0 VREF IBIAS VDD_START VSS_START N NM1 vref_bandgap_loop
 vdd VDD 0 {vdd}
-vdd_start VDD_START 0 {vdd}
+vdd_start VDD VDD_START 0
 vss_start VSS_START 0 0
 cload VREF 0 10p
 xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20

@@ -6,9 +6,12 @@ in ``benches/``, one for each kind of figure. The same decks are run by the
 sizing tool, under a header of its own, and by ``signoff run`` on the
 extracted netlists at the corners tt, ss, ff, sf and fs, with the temperatures
 and supply ends that each specification row adds. Of the benches of the table
-below only ``noise`` and ``loop`` are written so far, and ``noise`` is a
-``[[bench]]`` of the sign-off. ``loop`` and the tool benches ``core_op`` and
-``core_ac`` are run by the sizing tool alone.
+below ``op``, ``temp``, ``line``, ``noise``, ``startup`` and ``loop`` are
+written, and all but ``loop`` are a ``[[bench]]`` of the sign-off. ``psrr``,
+``rout``, ``mc`` and ``bias`` are not written yet. ``loop`` and the tool
+benches ``core_op`` and ``core_ac`` are run by the sizing tool alone. No bench
+holds a node set or an initial condition; the start-up path of the reference
+brings every analysis to the live state.
 
 Common set-up
 -------------
@@ -17,8 +20,10 @@ Every deck starts with a title line and instantiates the cell by name. The
 rest of the set-up is the same for every bench:
 
 * VDD is fed from ``{vdd}``.
-* VDD_START and VSS_START are tied through sources of their own, so the
-  start-up current can be measured on the extracted netlist.
+* VDD_START is tied to VDD, and VSS_START to ground, each through a zero-volt
+  source of its own (``vdd_start``, ``vss_start``), so the start-up current
+  can be measured on the extracted netlist, and VDD_START follows VDD in a
+  supply sweep or ramp.
 * VREF is loaded with 10 pF unless a row sets the load (``{cload}``).
 * IBIAS is loaded with the input of the bias block or an equivalent NMOS diode
   to VSS, so the supply current includes the 2 I of M13 (design review, second
@@ -86,17 +91,31 @@ Noise
 density at 100 Hz. The guard reads VREF at the operating point before the
 noise run. The bench also writes the noise plot, with the contribution of
 every device, to ``noise_devices.raw`` in its run folder, where the noise
-budget comparison reads it. Until the start-up path is drawn, node sets place
-the operating point in the live state, and the deck says so in its second
-line.
+budget comparison reads it.
+
+Operating point, temperature and line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``op`` prints ``vref`` and ``idd_ua``, the current of the VDD source, which
+carries the VDD_START current too. ``temp`` sweeps ``.dc temp`` from 0 C to
+100 C in 5 C steps and prints the peak-to-peak ``vref_pp_mv``. ``line`` sweeps
+the VDD source from 1.4 V to 1.95 V in 10 mV steps and prints the peak to peak
+of VREF over 1.6 V to 1.95 V as ``dvref_line_mv`` and over 1.4 V to 1.8 V as
+``dvref_low_mv``. Each figure of ``line`` has its own guard over its own range,
+so a VREF that leaves the window only below 1.6 V voids ``dvref_low_mv`` alone.
 
 Settling time
 ~~~~~~~~~~~~~
 
-``t_settle_us`` counts from the start of the VDD ramp until VREF stays within
-1% of its final value. The final value is taken at the end of the run and is
-checked by the guard, so the transient must run long enough for a slow
-start-up to finish inside it.
+``startup`` ramps VDD from 0 V to ``{vdd}`` in 10 us and runs 200 us in
+0.1 us steps. ``t_settle_us`` counts from the start of the ramp until VREF
+stays within 1% of its final value, the value at the end of the run, which the
+guard checks. A core that has not started by the end rests below 1.0 V and
+prints nan, so it misses the settle row. A VREF still outside the 1% band at
+the last step but one prints a time near 200 us, past the 100 us of the row.
+``isu_na`` is the current in VDD_START and VSS_START together at the end of
+the run. The measurement code of each bench is tested on stand-in sources of a
+known VREF in place of the reference.
 
 Overshoot
 ~~~~~~~~~
@@ -184,15 +203,150 @@ Tool benches
 comparison (Sizing, section Prediction against ngspice). It has the common set-up and the guard, and
 prints ``vref``, ``i_core_ua`` (the current of M3, the core current I),
 ``idd_ua`` and the core nodes ``v_r``, ``v_s``, ``v_p``, ``v_n``, ``v_x`` and
-``v_g``. Until the start-up path is drawn it places the operating point in the
-live state with node sets, so it is not a ``[[bench]]`` of the sign-off. The
-tool runs it under a header of its own: the model library at the corner, the
+``v_g``. It probes devices by name, so it is not a ``[[bench]]`` of the
+sign-off. The tool runs it under a header of its own: the model library at the corner, the
 temperature, ``.param vdd`` and the netlists of ``vref_pnp_array`` and
 ``vref_bandgap``.
 
-``core_ac`` runs ``.ac`` at 100 Hz with the same set-up and node sets and
+``core_ac`` runs ``.ac`` at 100 Hz with the same set-up and
 prints the real and imaginary parts of V(VREF) in V/uA as
 ``transfer_v_per_ua`` and ``transfer_im_v_per_ua``. The tool runs it on a copy
 of the netlist with a 1 A ac test current inside ``vref_bandgap``, from the
 drain of one device to its source, to check the transfer of the noise budget
 (Noise budget, section Comparison with ngspice).
+
+Batch runner
+------------
+
+The refinement of the sizing evaluates rounds of about ten trials. A trial is
+a set of values of ``.param`` parameters of a deck, such as ``vdd`` or a device
+multiplier written as ``m={m5}`` in a copy of a netlist. Since the model
+library takes seconds to load, the batch runner evaluates every trial of a
+round at one corner in one ngspice process, which loads the library once. A
+round is run by ``modalvref.batch.run_round`` with the bench, the trials, the
+corners and the figures to read.
+
+Each corner has its own ngspice process on one thread, in a run folder of its
+own, and up to ``jobs`` processes run side by side. The deck is the bench with
+its title line, under the runner's header (the model library at the corner,
+the temperature and ``.param vdd``), with the netlists of ``vref_pnp_array``
+and ``vref_bandgap`` included. The header is the tool's own by default, and
+the mixed-corner header can be given instead. The control section of the bench
+is repeated once for each trial, in this order:
+
+#. ``echo batch_trial N begin``, where N counts the trials from 0
+#. ``alterparam NAME=VALUE`` for each parameter of the trial
+#. ``reset``
+#. the bench's own control body
+#. ``destroy all``
+#. ``echo batch_trial N end``
+
+After the last trial the deck prints ``batch_round end`` and quits. The quit is
+needed because ngspice reports that no simulation was run and exits with 1 when
+the last analysis of the control section has failed, so a last trial that does
+not converge would otherwise look like a crash.
+
+Every trial of a round sets the same parameters to finite numbers, and a round
+that does not is refused before it starts. An ``alterparam`` stays in force
+through later resets, so a parameter that one trial left out would keep the
+value of the trial before it. The header sets ``vdd`` to the supply of the
+round, and a trial may set it again.
+
+ngspice writes the log itself (option ``-o``), with stderr on the descriptor of
+a line-buffered stdout. Through a pipe the two streams arrive out of order and
+an error message can appear several trials away from the trial that caused it.
+
+Scoring
+~~~~~~~
+
+The lines between the two markers of a trial belong to that trial alone. A
+trial passes when they hold no fault line and every figure that the caller
+asks for is printed exactly once as ``name = value`` with a finite value. A
+trial that fails any of this is a miss, with the reason below, and carries no
+figures. The other trials of the round still count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Between the markers of a trial
+     - Reason of the miss
+   * - a fault line of the analysis that did not converge
+     - ``did not converge:`` and the first fault lines
+   * - any other fault line, such as a parameter that the deck does not
+       define
+     - ``ngspice:`` and the first fault lines
+   * - no line of a figure, or more than one
+     - ``printed no vref``, ``printed vref 2 times``
+   * - a value that is not a number
+     - ``vref = '1.0x' is not a number``
+   * - a complex value, which is how the guard's ``sqrt(-1)`` prints
+     - ``vref = 0.0000000000e+00,1.0000000000e+00, complex, the nan of the
+       guard``
+   * - a value of nan or inf
+     - ``vref = nan``
+
+A fault line is one that the tool's own runs also treat as a fault, such as an
+``Error:`` line, ``simulation(s) aborted``, ``timestep too small`` or a vector
+that is not available.
+
+When the operating point inside the control section does not converge, ngspice
+prints the failed gmin and source stepping notes, ``Error: Transient op failed,
+timestep too small``, ``Error: The operating point could not be simulated
+successfully.``, the table of last node voltages under ``DC solution failed``,
+and ``op simulation(s) aborted``. The control body then goes on, and each
+``let`` or ``print`` that reads a node prints ``Error: RHS ... invalid`` or
+``vector ... is not available or has zero length``. The process does not stop,
+and the next trial runs from its own ``reset``. A trial at the supply of the
+round after a trial that did not converge gives the same figures as in a
+process of its own.
+
+Each corner returns one outcome for each trial.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Field
+     - Value
+   * - ``index``
+     - number of the trial in the round, from 0
+   * - ``corner``
+     - corner of the process
+   * - ``parameters``
+     - the parameters of the trial and their values
+   * - ``figures``
+     - the figures asked for, each a finite number, empty for a miss
+   * - ``reason``
+     - why the trial missed, none for a pass
+   * - ``passes``
+     - true when ``reason`` is none
+
+Failed rounds
+~~~~~~~~~~~~~
+
+A fault of the process cannot be tied to one trial, so it fails the round at
+that corner with ngspice's message. The other corners run to the end, and the
+round then raises ``RoundError`` with the message of each failed corner and the
+outcomes of the corners that finished. A corner fails when
+
+* ngspice exits with a code other than 0, is killed or does not finish within
+  the time limit (900 s by default),
+* ngspice is not installed or writes no log,
+* the markers of the log are missing, repeated or out of order, including a log
+  that ends before ``batch_round end``,
+* a fault line lies outside every trial, before the first marker, between two
+  trials, after the last trial or on the console.
+
+A load error of the deck, such as an unknown subcircuit, stops ngspice before
+the first trial and fails the round in this way.
+
+Benchmark
+~~~~~~~~~
+
+``python -m modalvref.batch --benchmark --jobs N`` runs one round of
+``core_op``, twelve trials of ``vdd`` from 1.6 V to 1.95 V at tt and ss and
+27 C, once with the batch runner and once with one process for each trial, and
+prints the trials per minute of each, the speed-up and the number of cores.
+Both sides use the tool's own header. The figures are kept in the record Batch
+runner benchmark.

@@ -69,7 +69,10 @@ covered yet names the pending row that tracks it.
        27 C). The bias rows bind the ratio error at 5% and the current at
        0.5 uA to 2.0 uA, with 2% and 0.8 uA to 1.2 uA as stretch rows. The
        bias bench instantiates the reference.
-     - Not covered yet (``modal:review:DR-3``).
+     - The op bench judges the supply_current row on the schematic at every
+       corner and at 0 C, 27 C and 100 C, with IBIAS loaded by an NMOS
+       diode. The bias bench with the reference instantiated is not written
+       yet (``modal:review:DR-3``).
    * - DR-4
      - The start-up current cannot be measured on the extracted netlist.
        Extraction renumbers the devices, and 1 nA cannot be read from a
@@ -78,7 +81,11 @@ covered yet names the pending row that tracks it.
      - The start-up path has pins of its own (VDD_START and VSS_START), tied
        to VDD and VSS one level up and measured through the bench's own
        sources. VSS_START touches no substrate tap.
-     - Not covered yet (``modal:review:DR-4``).
+     - The startup bench measures ``isu_na`` through the sources on
+       VDD_START and VSS_START, and ``signoff run`` judges the
+       startup_current row on the schematic at every corner, 0 C and
+       100 C, 1.6 V and 1.95 V. The run on the extracted netlist waits for
+       the layout (``modal:review:DR-4``).
    * - DR-5
      - The closed forms miss ngspice by far more than the stated tolerances.
        keff Vptat^2 gives 1.90 uA against 0.711 uA, and the derived gain
@@ -104,7 +111,12 @@ covered yet names the pending row that tracks it.
        nan when VREF leaves 1.0 V to 1.3 V at any point. A planted fault
        disables the start-up path and must fail drift and line, not only
        settle.
-     - Not covered yet (``modal:review:DR-6``).
+     - Every DC bench has the guard, and the start-up path acts in DC. The
+       fault startup_disabled is planted by ``signoff run`` with three
+       entries: settle catches it on the schematic, while drift and line
+       cannot be judged while their rows fail. On this sizing a DC bench
+       finds the live state without the start-up path at every corner at
+       27 C (``modal:review:DR-6``).
    * - DR-7
      - The super source follower rings with 10 pF on VREF (damping 0.18 to
        0.3, ringing near 2.9 MHz), and no bench would show it. A 1 uA load

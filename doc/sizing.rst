@@ -119,10 +119,9 @@ Prediction against ngspice
 
 ``modal-vref compare`` solves the recorded sizing at tt, 27 C and 1.8 V and
 runs the bench ``benches/core_op.sp`` on the schematic at the same point. The
-bench has the common set-up of ``doc/benches.rst``, and prints the node
-voltages, the current of M3 (I) and the supply current. No start-up path is
-drawn yet, so the bench places the operating point in the live state with
-node sets. The stated tolerances are 1% on VREF, 10% on I and 25% on the
+bench has the common set-up of the testbenches, and prints the node
+voltages, the current of M3 (I) and the supply current. The start-up path
+brings it to the live state. The stated tolerances are 1% on VREF, 10% on I and 25% on the
 noise density at 100 Hz. The noise density is predicted by the noise budget
 and held against the noise testbench at the same point, and the transfer of
 the budget against an ``.ac`` run (Noise budget, section Comparison with
@@ -157,6 +156,48 @@ The study deck loads the models through a library written by
 another. The drift is split into its causes with it: the curvature that tt has
 by itself, what the PNP corner adds (MOS at tt) and what the MOS corner adds
 (PNP at tt). The report is ``runs/feasibility.md``.
+
+Start-up path
+-------------
+
+The core has two zero states: the conveyor with M1 off and the outer loop
+with no current at all. Any current in the PMOS mirror turns M1 on, because
+VBE1 - VBE2 plus VSG2 then lies across M1, so one path that puts current into
+the loop releases both. The start-up path is three devices of the record:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Device
+     - Kit device and size
+     - Drain, gate, source, body
+     - Role
+   * - S1
+     - nfet_01v8, W = 0.42 um, L = 1 um
+     - VDD_START, K, N, VSS
+     - injects current into the diode M3 while K is high
+   * - S2
+     - pfet_01v8, W = 0.42 um, L = 20 um
+     - K, VREF, VDD, VDD
+     - pulls K up while VREF is low
+   * - S3
+     - the sink unit, ten units
+     - K, N, VSS, VSS
+     - a copy of M3 that pulls K down once the core runs
+
+With the core off, VREF and N are at 0 V, S2 holds K at VDD and S1 feeds N
+from VDD_START. Once the core runs, S3 can sink about the core current, while
+S2, with VDD - VREF of 0.6 V to 0.9 V on its gate, supplies a small fraction of
+it, so K falls to within 2 mV of VSS and S1 ends with its gate 0.4 V to 0.5 V
+below its source. The start-up pins then carry only what ngspice's gmin and
+S1's leakage give (at most 2 pA in the operating point at every corner, 0 C
+and 100 C, 1.6 V and 1.95 V). The current of S2 and S3 flows from VDD to VSS, where the
+supply current counts it, and not through the start-up pins. VSS_START is
+not used inside the cell, and touches no substrate tap. The path acts in DC:
+``.op`` and ``.dc`` reach the live state without node sets. The solver and the
+noise budget leave the three devices out, since S1 is off and S2 and S3 reach
+VREF only through the gate of S1.
 
 Recorded sizing
 ---------------

@@ -7,14 +7,20 @@ NETLISTS = ROOT / "netlists"
 CELLS = ("vref_pnp_array", "vref_bandgap")
 
 
-def deck(name, corner, temp, vdd, netlists=NETLISTS, benches=BENCHES):
-    """a bench of benches/ under the tool's own header: models, temperature, supply and the cells' netlists"""
+def read(name, benches=BENCHES):
+    """path, title line and body of a bench of benches/"""
     path = Path(benches) / f"{name}.sp"
     if not path.is_file():
         raise spice.SpiceError(f"no bench {path}")
     title, _, body = path.read_text().partition("\n")
     if not title.startswith("*"):
         raise spice.SpiceError(f"{path}: the first line must be a title line starting with '*'")
+    return path, title, body
+
+
+def deck(name, corner, temp, vdd, netlists=NETLISTS, benches=BENCHES):
+    """a bench of benches/ under the tool's own header: models, temperature, supply and the cells' netlists"""
+    _, title, body = read(name, benches)
     includes = []
     for cell in CELLS:
         netlist = Path(netlists) / f"{cell}.spice"

@@ -19,6 +19,9 @@ CONNECTIONS = {
     "M11": ("R", "G", "VDD", "VDD"),
     "M12": ("VREF", "G", "VDD", "VDD"),
     "M13": ("IBIAS", "G", "VDD", "VDD"),
+    "S1": ("VDD_START", "K", "N", "VSS"),
+    "S2": ("K", "VREF", "VDD", "VDD"),
+    "S3": ("K", "N", "VSS", "VSS"),
 }
 
 
@@ -48,7 +51,8 @@ def bandgap(record):
         "xpnp R S VSS vref_pnp_array",
     ]
     for name, connection in CONNECTIONS.items():
-        lines += device_lines(name, record.devices[name], *connection)
+        if name in record.devices:
+            lines += device_lines(name, record.devices[name], *connection)
     lines.append(".ends vref_bandgap")
     return "\n".join(lines) + "\n"
 

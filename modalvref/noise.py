@@ -16,9 +16,13 @@ TERMINALS = {
     "M5": ("X", "N", "VSS"), "M6": ("G", "N", "VSS"), "M7": ("VREF", "X", "VSS"), "M8": ("X", "P", "VREF"),
     "M9": ("G", "G", "VDD"), "M10": ("S", "G", "VDD"), "M11": ("R", "G", "VDD"), "M12": ("VREF", "G", "VDD"),
     "M13": ("IBIAS", "G", "VDD"), "Q1": ("R", "VSS", "VSS"), "Q2": ("S", "VSS", "VSS"),
+    "S1": ("VDD_START", "K", "N"), "S2": ("K", "VREF", "VDD"), "S3": ("K", "N", "VSS"),
 }
+# the start-up path is off at the operating point: S1 has its gate K below its source N, and S2 and S3
+# reach VREF only through the gate of S1, so the budget leaves all three out and says so
+STARTUP = ("S1", "S2", "S3")
 NODES = ("R", "S", "P", "N", "X", "G", "VREF", "IBIAS")
-RAILS = ("VDD", "VSS")
+RAILS = ("VDD", "VSS", "VDD_START")
 PNP_GROUP = "pnp"
 
 # a leaky unit reaches its lowest tabulated noise current only at a diode voltage above the sweep's floor;
@@ -62,6 +66,7 @@ class Budget:
     point: object
     contributions: list
     notes: list = field(default_factory=list)
+    left_out: list = field(default_factory=list)
 
     def total(self, frequency=BINDING):
         """output density in V/rtHz"""
@@ -99,6 +104,8 @@ def conductances(record, kit, point):
     """{device: (gm, gds)} of every MOS device and {device: g} of the two PNP devices at a solved point"""
     mos, pnp = {}, {}
     for name, device in record.devices.items():
+        if name in STARTUP:
+            continue
         if name not in TERMINALS:
             raise NoiseError(f"device {name} of the record has no place in the small-signal model")
         unit = device.unit
@@ -155,6 +162,8 @@ def transfers(found):
     inverse = np.linalg.inv(found)
     result = {}
     for name, (drain, _, source) in TERMINALS.items():
+        if name in STARTUP:
+            continue
         injected = np.zeros(len(NODES))
         if drain not in RAILS:
             injected[place[drain]] -= 1
@@ -187,6 +196,8 @@ def budget(record, kit, point):
     gains = transfers(matrix(mos, pnp, load_conductance(record, kit, point)))
     items, notes = [], []
     for name, device in record.devices.items():
+        if name in STARTUP:
+            continue
         unit = device.unit
         table = kit.mos(unit.device, w=unit.w, l=unit.l, stack=unit.stack)
         current = point.currents[name] / device.count
@@ -201,7 +212,7 @@ def budget(record, kit, point):
         white, densities = _pnp_noise(unit, point.currents[name] / count, point.corner, point.temp)
         items.append(Contribution(name, PNP_GROUP, gains[name], tuple(count * value for value in densities),
                                   count * white, 0.0))
-    return Budget(point, items, notes)
+    return Budget(point, items, notes, [name for name in STARTUP if name in record.devices])
 
 
 def areas(found, target):
@@ -232,7 +243,7 @@ def areas(found, target):
 _SOURCES = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|"
                       r"_(1overf|ib|ic|rb|rc|re))$")
 _DEVICE = re.compile(r"^onoise[._]([mq])\.(x\w+(?:\.x\w+)*)\.\1sky130_fd_pr__\w+$")
-_INSTANCE = re.compile(r"^x(m\d+|q\d+)(_\d+)*$")
+_INSTANCE = re.compile(r"^x([mqs]\d+)(_\d+)*$")
 
 
 def simulated(vectors, instance="xdut", frequency=BINDING):
@@ -285,4 +296,6 @@ def table(found, frequencies=FREQUENCIES):
                      + f"{share:>9.1%}")
     lines.append(f"{'total':<8}{'':<10}{'':>16}"
                  + "".join(f"{found.total(frequency) * 1e6:>14.3f}" for frequency in frequencies))
+    if found.left_out:
+        lines.append(f"left out: {', '.join(found.left_out)} (start-up path, off at the operating point)")
     return lines

@@ -158,9 +158,12 @@ def _ring(table, index):
 
 DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13")
 
+# the start-up path: all three devices or none
+STARTUP = ("S1", "S2", "S3")
+
 # devices that must be built from one unit, after the architecture's device table; M8 may have a unit of its own
 SHARED = (("M1", "M2"), ("M3", "M4", "M5", "M6"), ("M9", "M10", "M11", "M12", "M13"))
-POLARITY = {"M1": "pfet", "M3": "nfet", "M7": "nfet", "M9": "pfet"}
+POLARITY = {"M1": "pfet", "M3": "nfet", "M7": "nfet", "M9": "pfet", "S1": "nfet", "S2": "pfet", "S3": "nfet"}
 
 
 def _unit(table, name, kit_path):
@@ -188,11 +191,16 @@ def _devices(data, units, where):
     table = data.get("devices")
     if not isinstance(table, dict):
         raise RecordError(f"{where}: table 'devices' is missing")
-    unknown = set(table) - set(DEVICES)
+    unknown = set(table) - set(DEVICES) - set(STARTUP)
     if unknown:
         raise RecordError(f"{where}: devices.{sorted(unknown)[0]} is not a device of the reference")
+    startup = [name for name in STARTUP if name in table]
+    if startup and len(startup) != len(STARTUP):
+        missing = sorted(set(STARTUP) - set(startup))[0]
+        raise RecordError(f"{where}: devices.{missing} is missing; the start-up path has all of "
+                          f"{', '.join(STARTUP)} or none")
     devices = {}
-    for name in DEVICES:
+    for name in DEVICES + tuple(startup):
         if name not in table:
             raise RecordError(f"{where}: devices.{name} is missing")
         entry = table[name]
@@ -210,6 +218,8 @@ def _devices(data, units, where):
         if len({devices[name].unit.name for name in group}) != 1:
             raise RecordError(f"devices {', '.join(group)} must share one unit")
     for name, polarity in POLARITY.items():
+        if name not in devices:
+            continue
         device = devices[name].unit.device
         if not device.startswith(f"sky130_fd_pr__{polarity}"):
             raise RecordError(f"devices.{name}: unit {devices[name].unit.name} is a {device}, not a {polarity}")

@@ -5,6 +5,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import equations, tables
+from .record import DEVICES as CORE
 
 TEMPERATURES = (0.0, 27.0, 100.0)
 # the NMOS diode that the benches hang on IBIAS
@@ -99,13 +100,13 @@ class Core:
         self.record, self.kit = record, kit
         self.corner, self.temp, self.vdd = corner, float(temp), float(vdd)
         self.units = {}
-        for name, device in record.devices.items():
+        for name in CORE:
+            device = record.devices[name]
             unit = device.unit
             self.units[name] = (kit.mos(unit.device, w=unit.w, l=unit.l, stack=unit.stack), device.count)
         pnp = record.pnp
         self.q1 = (kit.pnp(pnp.device), pnp.q1)
         self.q2 = (kit.pnp(pnp.device), pnp.q2)
-        sink = record.devices["M3"].unit
         self.load = (kit.mos(LOAD[0], w=LOAD[1], l=LOAD[2]), LOAD_UNITS)
 
     # device currents and voltages, whole devices

@@ -14,4 +14,7 @@ xm10 S G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=3
 xm11 R G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=22
 xm12 VREF G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=20
 xm13 IBIAS G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=4
+xs1 VDD_START K N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1
+xs2 K VREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=1
+xs3 K N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10
 .ends vref_bandgap

@@ -26,7 +26,7 @@ def _devices(sizing):
     lines = netlist.bandgap(sizing).splitlines()
     assert "written by modalvref.netlist" in lines[0]
     assert lines[1] == ".subckt vref_bandgap VDD VSS VREF IBIAS VDD_START VSS_START"
-    return [line.split() for line in lines if line.startswith("xm")]
+    return [line.split() for line in lines if line.startswith(("xm", "xs"))]
 
 
 def test_bandgap_units_and_connections(sizing):

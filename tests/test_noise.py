@@ -117,8 +117,9 @@ def test_plot_without_a_total_fails():
 
 def test_budget_knows_every_device(sizing, typical):
     names = {item.device for item in typical.contributions}
-    assert names == set(sizing.devices) | {"Q1", "Q2"}
-    assert names == set(noise.TERMINALS)
+    assert names | set(typical.left_out) == set(sizing.devices) | {"Q1", "Q2"}
+    assert names | set(typical.left_out) == set(noise.TERMINALS)
+    assert set(typical.left_out) == set(noise.STARTUP)
 
 
 def test_budget_at_an_unknown_frequency_fails(typical):

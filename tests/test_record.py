@@ -34,11 +34,24 @@ def test_record_loads():
     ("count_zero", "'count' must be 1 or more"),
     ("m5_all_of_m7", "M5 must have fewer than ten times"),
     ("core_missing", "table 'core' is missing"),
+    ("startup_partial", "devices.S2 is missing; the start-up path has all of S1, S2, S3 or none"),
     ("shunt_as_pmos", "devices.M7: unit shunt is a sky130_fd_pr__pfet_01v8, not a nfet"),
 ])
 def test_garbled_record_fails_naming_the_field(case, field):
     with pytest.raises(record.RecordError, match=field):
         record.load(CASES / "records" / f"{case}.toml")
+
+
+def test_record_without_a_start_up_path_loads(tmp_path):
+    text = RECORD.read_text()
+    for line in ('S1 = {unit = "injector", count = 1}\n', 'S2 = {unit = "pullup", count = 1}\n',
+                 'S3 = {unit = "sink", count = 10}\n'):
+        assert text.count(line) == 1
+        text = text.replace(line, "")
+    path = tmp_path / "vref_bandgap.toml"
+    path.write_text(text)
+    assert not set(record.STARTUP) & set(record.load(path).devices)
+    assert set(record.STARTUP) <= set(record.load(RECORD).devices)
 
 
 def test_missing_record_fails(tmp_path):

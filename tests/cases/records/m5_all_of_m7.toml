@@ -58,6 +58,18 @@ device = "sky130_fd_pr__pfet_01v8_lvt"
 w = 1.0
 l = 4.0
 
+# start-up path: S1 injects from VDD_START into N while K is high; S2 pulls K up while VREF is low, and
+# S3, a copy of M3, pulls it down once the core runs, so S1 ends with its gate below its source
+[unit.injector]
+device = "sky130_fd_pr__nfet_01v8"
+w = 0.42
+l = 1.0
+
+[unit.pullup]
+device = "sky130_fd_pr__pfet_01v8"
+w = 0.42
+l = 20.0
+
 [devices]
 M1 = {unit = "conveyor", count = 4}
 M2 = {unit = "conveyor", count = 12}
@@ -72,3 +84,6 @@ M10 = {unit = "source", count = 3}
 M11 = {unit = "source", count = 22}
 M12 = {unit = "source", count = 20}
 M13 = {unit = "source", count = 4}
+S1 = {unit = "injector", count = 1}
+S2 = {unit = "pullup", count = 1}
+S3 = {unit = "sink", count = 10}

@@ -24,6 +24,7 @@ EDITS = {
     "count_zero": ('M7 = {unit = "shunt", count = 2}', 'M7 = {unit = "shunt", count = 0}'),
     "m5_all_of_m7": ('M5 = {unit = "sink", count = 39}', 'M5 = {unit = "sink", count = 100}'),
     "core_missing": ("[core]\n", "[notes]\n"),
+    "startup_partial": ('S2 = {unit = "pullup", count = 1}\n', ""),
     "shunt_as_pmos": ('[unit.shunt]\ndevice = "sky130_fd_pr__nfet_01v8"', '[unit.shunt]\ndevice = "sky130_fd_pr__pfet_01v8"'),
 }
 

@@ -1,0 +1,33 @@
+* vref_bandgap line regulation, VREF over the supply from 1.4 V to 1.95 V
+xdut VDD 0 VREF IBIAS VDD_START VSS_START vref_bandgap
+vdd VDD 0 {vdd}
+vdd_start VDD VDD_START 0
+vss_start VSS_START 0 0
+cload VREF 0 10p
+xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20
+.control
+dc vdd 1.4 1.95 0.01
+let nan = sqrt(-1)
+let supply = v(VDD)
+let vref = v(VREF)
+
+* peak to peak over each range, the guard over the same range
+let line = (supply ge 1.5999) and (supply le 1.9501)
+let low = (supply ge 1.3999) and (supply le 1.8001)
+let line_high = vecmax(vref * line - 10 * (1 - line))
+let line_low = vecmin(vref * line + 10 * (1 - line))
+let low_high = vecmax(vref * low - 10 * (1 - low))
+let low_low = vecmin(vref * low + 10 * (1 - low))
+if line_low ge 1.0 and line_high le 1.3
+  let dvref_line_mv = (line_high - line_low) * 1e3
+else
+  let dvref_line_mv = nan
+end
+if low_low ge 1.0 and low_high le 1.3
+  let dvref_low_mv = (low_high - low_low) * 1e3
+else
+  let dvref_low_mv = nan
+end
+print dvref_line_mv dvref_low_mv
+.endc
+.end

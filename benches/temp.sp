@@ -1,0 +1,20 @@
+* vref_bandgap reference voltage over temperature, peak to peak from 0 C to 100 C
+xdut VDD 0 VREF IBIAS VDD_START VSS_START vref_bandgap
+vdd VDD 0 {vdd}
+vdd_start VDD VDD_START 0
+vss_start VSS_START 0 0
+cload VREF 0 10p
+xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20
+.control
+dc temp 0 100 5
+let nan = sqrt(-1)
+let low = vecmin(v(VREF))
+let high = vecmax(v(VREF))
+if low ge 1.0 and high le 1.3
+  let vref_pp_mv = (high - low) * 1e3
+else
+  let vref_pp_mv = nan
+end
+print vref_pp_mv
+.endc
+.end

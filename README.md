@@ -14,6 +14,7 @@ The tool is the Python package `modalvref`. One sizing record, `design/vref_band
 | `.venv/bin/modal-vref compare` | holds the predicted VREF, core current and 100 Hz noise density against ngspice on the schematic at tt and 27 C, with the five largest noise contributors side by side and the transfer of M3 against an `.ac` run; `--corners` adds the noise budget against the noise bench at every corner and temperature |
 | `.venv/bin/modal-vref paper` | prints the paper's Table I sizes and 0.56 uA beside the recorded sizing |
 | `.venv/bin/modal-vref study` | the feasibility study of the core: screens 4160 sizings at every corner from 0 C to 100 C, refines the best at 1.6 V, 1.8 V and 1.95 V, splits the drift of the chosen point into its causes and prints the tables of runs/feasibility.md (about 100 minutes on five cores, with the screen cached in `build/study`) |
+| `.venv/bin/python -m modalvref.batch --benchmark` | trials per minute of the batch ngspice runner against one process per trial (runs/batch_benchmark.md) |
 | `make check-loop` | the single-crossing check of the committed sizing on the broken outer loop at every corner and at 0 C, 27 C and 100 C; part of `make test` |
 | `.venv/bin/python -m modalvref.tables.sweep` | remakes the kit device tables (about 160 s on five cores) |
 
@@ -28,7 +29,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, LVS
 | Cell | State |
 |---|---|
 | `vref_pnp_array` | common-centroid array of Q1 and the ten Q2 units, with a ring of dummy units and a substrate guard ring; DRC, LVS and extraction pass in the run of runs/ci_wall_time.md |
-| `vref_bandgap` | schematic written from the sizing record (`netlists/vref_bandgap.spice`), the point of the feasibility study (runs/feasibility.md), without the start-up path; its noise bench is judged by `signoff run` on the schematic and meets the 10 uV/rtHz row; not laid out yet |
+| `vref_bandgap` | schematic written from the sizing record (`netlists/vref_bandgap.spice`), the point of the feasibility study (runs/feasibility.md) with its start-up path; `signoff run` judges the op, temp, line, noise and startup benches on the schematic, where every row but drift is met; not laid out yet |
 | `vref_bias` | not built yet |
 
 The design review table is in `doc/design_review.rst`, the bench definitions in `doc/benches.rst`, the design equations, loop solver and headroom margins in `doc/sizing.rst`, the noise budget in `doc/noise.rst`, and the device tables in `doc/tables.rst`.
