@@ -285,6 +285,9 @@ class Unit:
             table = self._corners[corner] = Corner(self, corner)
         return table, self.kit.temps.check(temp, lambda: f"{self.name} at {corner}")
 
+    def noise(self, current, corner, temp):
+        return _each(self._noise, current, corner, temp)
+
     def _noise(self, current, corner, temp):
         table, temp = self._at(corner, temp)
         where = lambda: f"{self.name} noise at {corner}, {temp:g} C"  # noqa: E731
@@ -366,8 +369,6 @@ class Mos(Unit):
         gm, current, _ = self._diode_gm(current, corner, temp)
         return 2 * current / gm
 
-    def noise(self, current, corner, temp):
-        return _each(self._noise, current, corner, temp)
 
 
 class Pnp(Unit):
@@ -395,8 +396,6 @@ class Pnp(Unit):
         vbe = _value(vbe, "vbe", lambda: table.sweep.where(temp))
         return 10 ** table.sweep.log_current(vbe, temp, None, "vbe")[0]
 
-    def noise(self, current, corner, temp):
-        return _each(self._noise, current, corner, temp)
 
 
 class Table:
