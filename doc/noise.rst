@@ -26,8 +26,8 @@ conductance dIe/dVBE, and IBIAS with the NMOS diode of the testbenches. VDD
 and VSS are quiet. A unit current from drain to source of one device then
 gives its transfer in V/A. The model holds no capacitance, so it is the
 transfer at low frequency. At 100 Hz the imaginary part of the M3 transfer is
-0.03% of its real part in ngspice, so this costs nothing at the frequencies of
-the budget.
+at most 0.05% of its real part in ngspice, in the first sizing and in the
+recorded one, so this costs nothing at the frequencies of the budget.
 
 Some short lvt units leak so much at ff and fs that, diode-connected, they
 never carry the lowest currents of the noise table. Where a unit runs below
