@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 from . import ROOT, spice
@@ -5,6 +6,17 @@ from . import ROOT, spice
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "netlists"
 CELLS = ("vref_pnp_array", "vref_bandgap")
+
+
+def copy_netlists(netlists, folder):
+    """the cells' netlists copied into folder, for a run that edits its copy; never over the netlists themselves"""
+    folder = Path(folder)
+    if folder.resolve() == Path(netlists).resolve():
+        raise spice.SpiceError(f"{folder}: a copy must not be written over the netlists it is made from")
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in Path(netlists).glob("*.spice"):
+        shutil.copy(path, folder / path.name)
+    return folder
 
 
 def read(name, benches=BENCHES):

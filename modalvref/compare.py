@@ -1,5 +1,4 @@
 import math
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -58,10 +57,7 @@ def rows(point, figures):
 def injected(netlists, folder, device, cell="vref_bandgap"):
     """a copy of the netlists with a 1 A ac test current inside the cell from the device's drain to its source"""
     drain, _, source = noise.TERMINALS[device]
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for path in Path(netlists).glob("*.spice"):
-        shutil.copy(path, folder / path.name)
+    folder = bench.copy_netlists(netlists, folder)
     path = folder / f"{cell}.spice"
     text = path.read_text()
     end = f".ends {cell}"

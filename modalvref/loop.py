@@ -1,7 +1,6 @@
 import argparse
 import math
 import re
-import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -40,12 +39,7 @@ def _device(line):
 def broken(netlists, folder, cell=CELL):
     """a copy of the netlists with vref_bandgap_loop added: the cell with the drain of every M1 instance on N
     moved to a pin NM1 and N brought out as a pin"""
-    folder = Path(folder)
-    if folder.resolve() == Path(netlists).resolve():
-        raise LoopError(f"{folder}: the broken copy must not be written over the netlists it is made from")
-    folder.mkdir(parents=True, exist_ok=True)
-    for path in Path(netlists).glob("*.spice"):
-        shutil.copy(path, folder / path.name)
+    folder = bench.copy_netlists(netlists, folder)
     path = folder / f"{cell}.spice"
     if not path.is_file():
         raise spice.SpiceError(f"no netlist {path}")

@@ -4,23 +4,19 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import solver, tables
+from . import netlist, record, solver, tables
 
 FREQUENCIES = (10.0, 100.0, 1000.0)
 FLICKER = ("flicker_10hz", "flicker_100hz", "flicker_1khz")
 BINDING = 100.0
 
-# drain, gate and source of every MOS device, emitter, base and collector of the PNP devices
-TERMINALS = {
-    "M1": ("N", "P", "R"), "M2": ("P", "P", "S"), "M3": ("N", "N", "VSS"), "M4": ("P", "N", "VSS"),
-    "M5": ("X", "N", "VSS"), "M6": ("G", "N", "VSS"), "M7": ("VREF", "X", "VSS"), "M8": ("X", "P", "VREF"),
-    "M9": ("G", "G", "VDD"), "M10": ("S", "G", "VDD"), "M11": ("R", "G", "VDD"), "M12": ("VREF", "G", "VDD"),
-    "M13": ("IBIAS", "G", "VDD"), "Q1": ("R", "VSS", "VSS"), "Q2": ("S", "VSS", "VSS"),
-    "S1": ("VDD_START", "K", "N"), "S2": ("K", "VREF", "VDD"), "S3": ("K", "N", "VSS"),
-}
+# drain, gate and source of every MOS device as the netlist connects it, and emitter, base and collector of
+# the PNP devices
+TERMINALS = {name: connection[:3] for name, connection in netlist.CONNECTIONS.items()}
+TERMINALS.update({"Q1": ("R", "VSS", "VSS"), "Q2": ("S", "VSS", "VSS")})
 # the start-up path is off at the operating point: S1 has its gate K below its source N, and S2 and S3
 # reach VREF only through the gate of S1, so the budget leaves all three out and says so
-STARTUP = ("S1", "S2", "S3")
+STARTUP = record.STARTUP
 NODES = ("R", "S", "P", "N", "X", "G", "VREF", "IBIAS")
 RAILS = ("VDD", "VSS", "VDD_START")
 PNP_GROUP = "pnp"

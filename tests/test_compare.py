@@ -93,3 +93,10 @@ def test_bench_load_on_ibias_is_the_one_the_solver_assumes(sizing):
     device, w, l = solver.LOAD
     line = f"xload IBIAS IBIAS 0 0 {device} w={w:g} l={l:g} m={solver.LOAD_UNITS}"
     assert line in (bench.BENCHES / f"{compare.BENCH}.sp").read_text().splitlines()
+
+
+def test_netlist_copy_never_over_the_netlists(tmp_path):
+    with pytest.raises(spice.SpiceError, match="must not be written over"):
+        bench.copy_netlists(bench.NETLISTS, bench.NETLISTS)
+    copies = bench.copy_netlists(bench.NETLISTS, tmp_path / "copies")
+    assert (copies / "vref_bandgap.spice").read_text() == (bench.NETLISTS / "vref_bandgap.spice").read_text()

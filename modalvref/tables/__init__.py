@@ -370,7 +370,6 @@ class Mos(Unit):
         return 2 * current / gm
 
 
-
 class Pnp(Unit):
     """one tabulated PNP unit with base and collector at ground; the current is the emitter current"""
 
