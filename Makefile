@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 GDS := build/gds/vref_pnp_array.gds
 
-.PHONY: all env netlists layout size compare signoff check-rings check-loop pytest test clean
+.PHONY: all env netlists layout size compare signoff check-rings check-loop check-ramp pytest test clean
 
 all: netlists layout size signoff
 
@@ -36,6 +36,10 @@ check-rings:
 check-loop: netlists
 	$(PYTHON) -m modalvref.loop
 
+# the reference starts from 1 us, 10 us and 1 ms supply ramps where a start-up path is weakest
+check-ramp: netlists
+	$(PYTHON) -m modalvref.ramp
+
 signoff: netlists layout
 	$(SIGNOFF) run signoff/vref.toml
 
@@ -47,6 +51,7 @@ test: netlists layout
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory check-rings || status=1; \
 	$(MAKE) --no-print-directory check-loop || status=1; \
+	$(MAKE) --no-print-directory check-ramp || status=1; \
 	$(SIGNOFF) run signoff/vref.toml || status=1; \
 	echo "open items (signoff/pending):"; \
 	grep -v '^#' signoff/pending; \

@@ -7,6 +7,11 @@ cload VREF 0 10p
 xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20
 .control
 tran 0.1u 200u
+
+* the trapezoidal rule rings from point to point, so the start-up current is averaged over the last 10 us
+meas tran isu_vdd_start avg i(vdd_start) from=190u to=200u
+meas tran isu_vss_start avg i(vss_start) from=190u to=200u
+
 let nan = sqrt(-1)
 let last = length(time) - 1
 let final = v(VREF)[last]
@@ -17,7 +22,7 @@ let outside = abs(v(VREF) - final) gt 0.01 * final
 let beyond = vecmax(outside * count)
 if final ge 1.0 and final le 1.3 and beyond lt last
   let t_settle_us = time[beyond + 1] * 1e6
-  let isu_na = (abs(i(vdd_start)[last]) + abs(i(vss_start)[last])) * 1e9
+  let isu_na = (abs(isu_vdd_start) + abs(isu_vss_start)) * 1e9
 else
   let t_settle_us = nan
   let isu_na = nan

@@ -6,12 +6,10 @@ in ``benches/``, one for each kind of figure. The same decks are run by the
 sizing tool, under a header of its own, and by ``signoff run`` on the
 extracted netlists at the corners tt, ss, ff, sf and fs, with the temperatures
 and supply ends that each specification row adds. Of the benches of the table
-below ``op``, ``temp``, ``line``, ``noise``, ``startup`` and ``loop`` are
-written, and all but ``loop`` are a ``[[bench]]`` of the sign-off. ``psrr``,
-``rout``, ``mc`` and ``bias`` are not written yet. ``loop`` and the tool
-benches ``core_op`` and ``core_ac`` are run by the sizing tool alone. No bench
-holds a node set or an initial condition; the start-up path of the reference
-brings every analysis to the live state.
+below ``op``, ``temp``, ``line``, ``noise``, ``psrr``, ``startup`` and
+``loop`` are written, and all but ``loop`` are a ``[[bench]]`` of the
+sign-off. ``rout``, ``mc`` and ``bias`` are not written yet. ``loop`` and the
+tool benches ``core_op`` and ``core_ac`` are run by the sizing tool alone.
 
 Common set-up
 -------------
@@ -34,10 +32,78 @@ Guard
 -----
 
 A circuit that rests in one of its zero states must miss a row, not pass it.
-Every bench (DC, AC, noise and transient) prints its figures as nan unless
-VREF lies between 1.0 V and 1.3 V at every point of a DC sweep, at the
-operating point of an AC or noise run, and at the end of a transient (design
-review, finding DR-6, and second review of the plan, case 1).
+A dead core has no supply gain, no noise and no drift, so it would meet a lone
+maximum or minimum with room to spare. Every bench therefore prints its
+figures as nan unless VREF lies between 1.0 V and 1.3 V where the bench reads
+it (design review, finding DR-6, and second review of the plan, case 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Bench
+     - VREF held to 1.0 V to 1.3 V
+   * - op, core_op
+     - at the operating point
+   * - temp
+     - at every point of the sweep
+   * - line
+     - at every point of the range of each figure, each figure on its own
+   * - noise, psrr, core_ac
+     - at the operating point solved before the noise or AC run
+   * - startup
+     - at the end of the run, the value that settling is counted against
+   * - loop
+     - at the crossing (section Loop crossings)
+
+Node sets
+---------
+
+The DC benches ``op``, ``temp``, ``line``, ``noise`` and ``psrr`` start their
+solve from the dead state of the core. Each holds one ``.nodeset`` line with
+0 V on N, P, R, S, X, G6 and VREF, and with G at the supply, where the diode
+M9 rests when it carries nothing. A node set acts on the first point of a
+sweep, which the later points continue from, so ``line`` sets G to 1.4 V, the
+supply of its first point. The noise or AC run of ``noise`` and ``psrr``
+solves its own operating point from the same set. The set is there so that a
+reference without a working start-up path lands in its dead state and reads
+nan in every DC bench, and the drift and line entries of the planted fault
+``startup_disabled`` can catch it once their rows pass.
+
+On the schematic the set does not reach that aim. ngspice finds the live state
+without the start-up path too, with or without the node set: ``op`` at tt,
+27 C and 1.8 V reads VREF 1.0362 V in both cases, and the operating point
+without the start-up path is also live at tt, ss and sf at 0 C and 100 C and
+1.6 V. The schematic has no dead DC state that ngspice lands in, so an
+operating point, a ``.dc`` or an ``.ac`` run cannot show that the reference
+starts, and only the ramp of ``startup`` does. The test of both outcomes at
+tt, 27 C and 1.8 V is a listed miss (``modal:bench:dc_dead_state``).
+
+The nodes N, P, R, S, X, G6 and G must be labelled in the top cell of the
+layout of ``vref_bandgap``, so that the extracted netlist keeps them as
+``xdut.N`` and so on. ngspice drops a node set on a missing node with a
+warning alone, so each DC bench reads every node of the set after its analysis
+(``let labelled``), and a missing label voids the run.
+
+G follows ``{vdd}``, and ngspice evaluates the set again after ``alterparam``
+and ``reset``, so a trial of the batch runner that sets vdd starts from its
+own supply.
+
+No bench holds an initial condition (``.ic``) or ``uic``. ``startup`` ramps
+from 0 V and needs neither. The tool benches ``core_op`` and ``core_ac`` hold
+no node set, because the prediction comparison wants the live state of a
+circuit with its start-up path, and ``loop`` holds none, because its outer
+loop is broken.
+
+Stand-ins
+---------
+
+The measurement code of each bench is tested with the reference replaced by
+a cell ``vref_stand_in`` of sources of known behaviour. The cell has the pins
+of the reference and holds the nodes of the node set, each tied to VSS
+through 1 GOhm, so the benches run unchanged. A bistable stand-in, whose live
+state is the one ngspice finds from zero and whose dead state has G at VDD,
+reads nan in every DC bench with the node set and a figure without it.
 
 Benches
 -------
@@ -67,8 +133,8 @@ Benches
      - ``psrr_1khz_db``
    * - startup
      - ``.tran``, VDD ramps from 0 V in 10 us
-     - ``t_settle_us``, ``isu_na`` (current in VDD_START and VSS_START after
-       settling)
+     - ``t_settle_us``, ``isu_na`` (current in VDD_START and VSS_START,
+       averaged over the last 10 us)
    * - rout
      - ``.tran``, 0.2 uA load step on VREF with load ``{cload}``
      - ``rout_ohm``, ``overshoot_pct``
@@ -93,6 +159,23 @@ noise run. The bench also writes the noise plot, with the contribution of
 every device, to ``noise_devices.raw`` in its run folder, where the noise
 budget comparison reads it.
 
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+``psrr`` solves the operating point, then runs ``.ac`` at 1 kHz alone with an
+AC source of 1 V on VDD, and prints ``psrr_1khz_db``, which is
+-20 log10 abs(V(VREF)) in dB. The magnitude of the transfer is taken, not its
+real part. VDD_START follows VDD, so the start-up path sees the same ripple.
+The figure is nan unless VREF at the operating point lies in the window of the
+guard, which matters most here, because a dead core has no supply gain and
+would meet the row's minimum by any margin.
+
+At sf, 100 C and 1.6 V, where the psrr row is tightest, the supply transfer is
+flat within 0.05 dB from 1 Hz to 30 kHz, with 0.13 degrees of phase at 1 kHz,
+so PSRR at 1 kHz is the DC slope dVREF/dVDD. A test holds the bench at that
+point against the slope of a ``.dc`` run of VDD 10 mV either side of 1.6 V
+within 1 dB, which catches a factor of two (50.002 dB against 50.001 dB).
+
 Operating point, temperature and line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -113,9 +196,35 @@ stays within 1% of its final value, the value at the end of the run, which the
 guard checks. A core that has not started by the end rests below 1.0 V and
 prints nan, so it misses the settle row. A VREF still outside the 1% band at
 the last step but one prints a time near 200 us, past the 100 us of the row.
-``isu_na`` is the current in VDD_START and VSS_START together at the end of
-the run. The measurement code of each bench is tested on stand-in sources of a
-known VREF in place of the reference.
+
+``isu_na`` is the start-up current once settled. ``meas tran ... avg``
+averages the current of ``vdd_start`` and of ``vss_start`` over the last 10 us
+of the run (190 us to 200 us), and the two magnitudes are summed, so a leak
+from VDD_START to VSS_START counts twice. The last point alone is not read,
+because the trapezoidal rule leaves a ringing that alternates in sign from
+point to point long after the ramp (design review, finding DR-13). The two
+``meas`` lines also print ``isu_vdd_start`` and ``isu_vss_start`` in A, ahead
+of the guard, and no row reads them. At sf, 0 C and 1.6 V on the schematic the
+bench and a second run of it under the gear method read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Reading
+     - Start-up current (nA)
+   * - last point, trapezoidal rule
+     - 0.293
+   * - average over 190 us to 200 us, trapezoidal rule (``isu_na``)
+     - 0.0149
+   * - last point, ``.option method=gear``
+     - 0.0149
+
+A stand-in with 0.5 nA into VDD_START, 0.5 nA out of VSS_START and 10 fF on
+VDD_START, driven by a ramp that stops between breakpoints, rings by 1.2 nA to
+the end of the run. The test holds ``isu_na`` within 5% of the stand-in's own
+operating-point current of 1.0 nA, and the last point of the same run misses it
+by more than that (1.2 nA).
 
 Overshoot
 ~~~~~~~~~
@@ -128,26 +237,44 @@ side, divided by the deviation of the first peak from the settled value. The
 Loop crossings
 ~~~~~~~~~~~~~~
 
-The loop bench breaks the outer loop, injects a current and counts the points
-where the return ratio T crosses 1. A sizing passes only with one clean
-crossing with dT/dI < 0 and M4 saturated, at every corner and at 0 C, 27 C
+The loop benches break the outer loop, inject a current and count the points
+where the return ratio T crosses 1. The loop is broken in two places, at the
+drain of M1 and at G. A sizing passes only with one clean crossing with
+dT/dI < 0 and M4 saturated at both breaks, at every corner and at 0 C, 27 C
 and 100 C. The weak-inversion screen of the design equations is not enough,
 because a fold in T(I) can pass it (the design review of the plan, finding
 DR-10).
 
-The loop is broken in a copy of the netlists made in the run folder, and the
-committed netlists are left as they are. The copy adds the cell
-``vref_bandgap_loop``, which is ``vref_bandgap`` with the drain of every M1
-instance on N moved to a new pin NM1 and with N brought out as a pin. The bench
-``loop`` forces a test current Ix of 10^v(lx) A into N, the diode M3, and
-sweeps lx by ``.dc`` from log10(2 nA) to log10(4 uA) in 330 steps. A VCVS
-holds NM1 at the voltage of N, so that M1 works at its own drain voltage, and
-the current that M1 returns is read through that source. The return ratio is
-T = I(M1) / Ix, and the PMOS mirror, M6 and the conveyor work as in the closed
-loop. The bench has the common set-up and runs under the tool's header like
-the tool benches. It is not a ``[[bench]]`` of the sign-off, since it
-instantiates the broken cell. It writes ``loop.txt`` with ``wrdata``, each
-vector after its scale lx.
+Each break is made in a copy of the netlists of its own in the run folder, and
+the committed netlists are left as they are. The copy adds a cell that is
+``vref_bandgap`` with the drain of one device moved to a new pin and the node
+that it left brought out as a pin. A VCVS holds the new pin at the voltage of
+that node, so that the moved device works at its own drain voltage, and the
+current that it returns is read through that source. The rest of the loop
+works as in the closed loop. Both benches have the common set-up and run under
+the tool's header like the tool benches. They are not ``[[bench]]`` entries of
+the sign-off, since they instantiate a broken cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 40
+
+   * - Break
+     - Moved drain
+     - New pin and cell
+     - Forced and read
+   * - M1
+     - every M1 instance on N
+     - NM1, ``vref_bandgap_loop``
+     - Ix into N, the diode M3; T = I(M1) / Ix
+   * - G
+     - every MC6 instance on G, or M6 in a record without MC6
+     - GM6, ``vref_bandgap_loop_g``
+     - Ix out of G, which the diode M9 carries; T = I(MC6) / Ix
+
+At M1 the bench ``loop`` forces a test current Ix of 10^v(lx) A and sweeps lx
+by ``.dc`` from log10(2 nA) to log10(4 uA) in 330 steps. It writes
+``loop.txt`` with ``wrdata``, each vector after its scale lx.
 
 .. list-table::
    :header-rows: 1
@@ -169,32 +296,85 @@ vector after its scale lx.
    * - ``v(VREF)``
      - V(VREF)
 
-The check reads the table of each corner and temperature at 1.8 V. A missing,
-ragged or garbled table, a value that is not finite, fewer than 20 points in
-all or 20 a decade, or an Ix that does not rise from point to point fails the
-point. A crossing lies where T changes side between neighbouring points and is
-placed by linear interpolation in log Ix. A point exactly at 1 is one crossing
-if its neighbours lie on opposite sides of 1, and a touch otherwise. A crossing
-is falling when dT/dI < 0. The current, V(P), P - vdsat4 and VREF at a crossing
-are interpolated in the same way, and its slope is dT/d ln Ix between the two
-neighbours.
+The break at G is needed because MC6 carries the current of M6 into G, and the
+start-up path senses that leg (Supply path and start-up, section Start-up
+path). The bench ``loop_g`` draws Ix out of G, so the PMOS mirror and the
+start-up sense device S3 follow Ix, and MC6 returns its current into GM6
+through the 0 V source ``vreturn``. The conveyor keeps its own inner loop at
+this break, so a point can have more than one DC state. The live state ends at
+a fold 19 % to 56 % below the crossing current, below which the circuit rests
+with M4 in triode and T above 1.7. Above the fold the start-up path can also
+rest with K high, since S3 sees Ix and not the current that MC6 returns. A
+``.dc`` sweep of Ix falls into these states wherever Newton fails or finds
+another root, and every jump across T = 1 counts as a crossing. On the
+recorded sizing a sweep from 2 nA upward gave no clean crossing at any of
+the 15 points, and sweeps outward from the closed loop's own state still left
+the live state at single points between 1.1 uA and 2.2 uA at five of them.
+
+The bench at G is therefore run twice at each point, and ramps Ix instead of
+sweeping it. The tool puts ``closed``, ``lx_index`` and the ``.nodeset`` lines
+after the title line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - What it does
+   * - ``closed=1``
+     - The CCCS ``fclose`` draws the current of ``vreturn`` out of G and the
+       test current is off, so the loop is closed. The bench takes the
+       operating point and prints every node of the cell, V(G), V(VREF), the
+       returned current ``loop_current`` and the grid.
+   * - ``closed=0``
+     - ``lx_index`` is the grid point at or just above ``loop_current``, and a
+       ``.nodeset`` holds the printed voltages. From the operating point at
+       that grid point, two transients ramp lx down to log10(2 nA) and up to
+       log10(4 uA) at one grid point per millisecond, with the gear method,
+       and ``linearize`` samples them at the grid points.
+
+The grid is that of the break at M1. The ramps follow the live state
+continuously down to its fold, where the circuit falls into the triode state.
+They are slow against every node of the cell. Ramps ten times faster or slower
+moved the crossing by under 0.02 % and P - vdsat4 by under 0.02 mV at tt and
+27 C, ss and 0 C and sf and 100 C. The closed run must rest with VREF inside
+the window of the guard, and its current must lie on an inner grid point, or
+the point could not run. The bench writes ``loop_down.txt`` and
+``loop_up.txt``, each holding ``v(lx)`` and then the vectors of ``loop.txt``
+(with ``v(xdut.N)`` for V(N)), each after its scale, the time of the ramp.
+The check joins the two ramps at their common first point into one sweep in
+rising Ix. Two ramps that do not start at one point, or a down ramp whose lx
+does not fall, fail the point like a garbled table.
+
+The check reads the sweep of each break at each corner and temperature at
+1.8 V. A missing, ragged or garbled table, a value that is not finite, fewer
+than 20 points in all or 20 a decade, or an Ix that does not rise from point
+to point fails the point. A crossing lies where T changes side between
+neighbouring points and is placed by linear interpolation in log Ix. A point
+exactly at 1 is one crossing if its neighbours lie on opposite sides of 1, and
+a touch otherwise. A crossing is falling when dT/dI < 0. The current, V(P),
+P - vdsat4 and VREF at a crossing are interpolated in the same way, and its
+slope is dT/d ln Ix between the two neighbours.
 
 A point passes with exactly one crossing, falling, with P - vdsat4 >= 0 and
-VREF inside the window of the guard at the crossing, and with no touch. The
+VREF inside the window of the guard at the crossing, and with no touch. M4
+must also be saturated at both neighbours of the crossing, because a crossing
+between a saturated and a triode point is a jump between two DC states. The
 guard is applied at the crossing, because VREF follows Ix along the sweep. The
-worst point is a failing point if there is one, and otherwise the passing point
-with the least P - vdsat4. ``python -m modalvref.loop`` (``make check-loop``,
-part of ``make test``) prints one line for each point and the worst point, and
-exits non-zero if any point fails or could not run. Ix at the crossing is the
-core current I of the closed loop.
+worst point of a break is a failing point if there is one, and otherwise the
+passing point with the least P - vdsat4. ``python -m modalvref.loop``
+(``make check-loop``, part of ``make test``) runs both breaks, 45 ngspice runs
+with at most three at once. It prints one line for each break and point and
+the worst point of each break, and exits non-zero if any point of either break
+fails or could not run, or if a break has no point. Ix at the crossing at M1
+is the core current I, the current of M3. At G it is the current of M9 and
+MC6 in the closed loop, which is 3 % to 6 % below I because M6 sits below N.
 
-The loop is broken at M1 and not at M6, because with a current forced into
+The first break is at M1 and not at M6, because with a current forced into
 M6's place the conveyor has a second DC state below about 1 uA. In it M4 is in
 triode with P below about 80 mV, M1 takes nearly all of the current of M11, and
-T stays above 3. A ``.dc`` sweep then jumps between the two states where Newton
-fails, and every jump across T = 1 counts as a crossing. With the current
-forced into M3, M4 and M2 carry Ai Ix whatever M1 does, and each point has one
-state.
+T stays above 3. With the current forced into M3, M4 and M2 carry Ai Ix
+whatever M1 does, and each point has one state, so a ``.dc`` sweep serves.
 
 Tool benches
 ------------

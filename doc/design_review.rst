@@ -111,12 +111,14 @@ covered yet names the pending row that tracks it.
        nan when VREF leaves 1.0 V to 1.3 V at any point. A planted fault
        disables the start-up path and must fail drift and line, not only
        settle.
-     - Every DC bench has the guard, and the start-up path acts in DC. The
-       fault startup_disabled is planted by ``signoff run`` with three
-       entries: settle catches it on the schematic, while drift and line
-       cannot be judged while their rows fail. On this sizing a DC bench
-       finds the live state without the start-up path at every corner at
-       27 C (``modal:review:DR-6``).
+     - Every DC bench has the guard, and its solve starts from the dead
+       state (node sets on the core's nodes). The fault startup_disabled is
+       planted by ``signoff run`` with three entries, and settle catches it
+       on the schematic. ngspice still lands in the live state without the
+       start-up path at every point run, node sets or not, because the
+       schematic has no dead DC state that its solver settles in, so drift
+       and line cannot catch the fault (``tests/test_supply.py``, a listed
+       miss, ``modal:bench:dc_dead_state`` and ``modal:review:DR-6``).
    * - DR-7
      - The super source follower rings with 10 pF on VREF (damping 0.18 to
        0.3, ringing near 2.9 MHz), and no bench would show it. A 1 uA load
@@ -154,9 +156,10 @@ covered yet names the pending row that tracks it.
      - The screen gives only a first guess. The loop bench decides, and a
        sizing needs one clean crossing with dT/dI < 0 and M4 saturated at
        every corner and temperature.
-     - The loop bench with the loop broken at the drain of M1 and its check,
-       which gates ``make test`` on the committed sizing at every corner and
-       at 0 C, 27 C and 100 C (``make check-loop``, ``tests/test_loop.py``).
+     - The loop bench with the loop broken at the drain of M1 and at G, and
+       its check, which gates ``make test`` on the committed sizing at every
+       corner and at 0 C, 27 C and 100 C (``make check-loop``,
+       ``tests/test_loop.py``).
        The fold is a property of a loop broken at M6; with the current
        forced into M3 each point of the sweep has one state.
    * - DR-11
@@ -186,7 +189,9 @@ its dead level, take that as the final value and report a settling time under
 figures as nan unless VREF lies between 1.0 V and 1.3 V at the operating point
 or at the end of the transient.
 
-Status: not built yet, tracked by ``modal:bench:guard_every_bench``.
+Status: the op, temp, line, noise, psrr and startup benches and the tool
+benches print nan outside the window. The rout bench is not written yet
+(``modal:bench:guard_every_bench``).
 
 Case 2. Single loop crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -198,7 +203,8 @@ T = 1 with dT/dI < 0 and M4 saturated, at all five corners and at 0 C, 27 C
 and 100 C, is a pass condition of every refinement result, and a project check
 gates CI on the committed sizing.
 
-Status: not built yet, tracked by ``modal:check:single_crossing``.
+Status: built. ``make check-loop`` gates ``make test`` on the committed sizing
+with the loop broken at the drain of M1 and at G (finding DR-10 and DR-14).
 
 Case 3. Base of the overshoot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -221,4 +227,97 @@ the 20 uA supply_current row. Every reference bench loads IBIAS with the input
 of the bias block or an equivalent NMOS diode to VSS, so ``idd_ua`` includes
 the current of M13.
 
-Status: not built yet, tracked by ``modal:bench:ibias_load``.
+Status: every bench of the reference loads IBIAS with twenty units of an
+nfet_01v8 diode (W = 1 um, L = 2 um). The bias bench, which will load it with
+the bias block itself, is not written yet (``modal:bench:ibias_load``).
+
+Third revision: supply path, start-up and mismatch
+--------------------------------------------------
+
+The first measurements of the whole reference on the schematic found that the
+supply reaches VREF through the drain of M6, and the review of the revised
+plan found that its start-up path could not be judged by the benches of the
+time. DR-12 to DR-15 are covered by the cascode MC6 and the new start-up path
+(Supply path and start-up). DR-16 and DR-17 belong to the mismatch budget and
+the refinement, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 34 20
+
+   * - ID
+     - Finding
+     - Severity
+     - Change in the design
+     - Covered by
+   * - DR-12
+     - The supply reaches VREF through the drain of M6, which sits at G and
+       follows VDD one for one. At sf, 100 C and 1.6 V the PSRR at 1 kHz was
+       37.1 dB against the 40 dB row and the line change 4.74 mV against
+       5 mV. Longer M6 or PMOS mirror devices gain under 1 dB.
+     - high
+     - MC6, ten sink units with the gate on R, holds the drain of M6 at G6,
+       0.18 V to 0.28 V above VSS. m was chosen again with MC6 in place.
+     - The psrr bench judges the psrr row at its 20 points in ``signoff run``
+       (50.0 dB at worst, sf, 100 C, 1.6 V) and the line bench the line row
+       (1.01 mV at worst). ``tests/test_supply.py`` holds the PSRR at 1 kHz
+       against the slope of a ``.dc`` run at sf, 100 C and 1.6 V within
+       1 dB. The figures before and after are in the record Supply path and
+       start-up.
+   * - DR-13
+     - The start-up current was read at the last time point, where the
+       trapezoidal rule rings with alternating sign: 0.222 nA at sf, 0 C and
+       1.6 V against 0.0016 nA with the gear method.
+     - medium
+     - The startup bench averages the currents of VDD_START and VSS_START
+       over the last 10 us of the run.
+     - A test on a deck whose last points ring holds the averaged reading
+       within 5% of the operating point's current (``tests/test_benches.py``).
+   * - DR-14
+     - With MC6 biased from VREF the reference never started from a 10 us
+       ramp, while the operating point, PSRR, line and loop bench all looked
+       live. The old path sensed N, which its own injector held up.
+     - high
+     - MC6 takes its gate from R. The start-up path injects into N and R and
+       senses the current that MC6 passes into the mirror (a copy of M9),
+       against a copy of the injection, and the loop bench is broken at G as
+       well as at the drain of M1.
+     - The settle row at its 20 points in ``signoff run``; ``make
+       check-ramp`` starts the reference from 1 us, 10 us and 1 ms ramps at
+       ss, sf and fs at 0 C and 1.6 V and at ff at 100 C and 1.95 V, and a
+       sizing without the start-up path fails it (``tests/test_ramp.py``);
+       ``make check-loop`` with both breaks. The refinement that is to run
+       the ramp on every round's best is not built yet
+       (``modal:refine:optuna``), and a collapse of the core while VDD stays
+       up is not restarted by the path (``modal:startup:restart_after_collapse``).
+   * - DR-15
+     - The start-up leg S2 to S3 drew 16.1 nA from VDD to VSS at ff, 100 C
+       and 1.95 V once settled, which the startup bench could not see
+       because only S1 was on VDD_START.
+     - high
+     - Every start-up device takes its supply from VDD_START and returns to
+       VSS_START, bodies and wells included, and the netlist writer refuses
+       a record whose start-up device touches VDD or VSS. No start-up device
+       conducts once settled.
+     - ``tests/test_netlist.py`` (records with a start-up device on VDD and
+       with a body on VSS fail); the startup_current row at its 20 points in
+       ``signoff run``; the largest drain current of any start-up device at
+       the operating point in the record Supply path and start-up (16.1 nA
+       before, 0.0034 nA after, at ff, 100 C and 1.95 V), held against the
+       same leg moved onto VDD_START (``tests/test_supply_report.py``).
+   * - DR-16
+     - The kit scales its mismatch draw by 1 / sqrt(l w mult) and mult stays
+       1 under m=, so a ten-unit device gets the offset of one unit.
+     - high
+     - The netlist writer is to give every kit device mult equal to its
+       count, and a mismatch budget is to divide each unit's sigma by the
+       square root of its count.
+     - Not covered yet (``modal:review:DR-16``).
+   * - DR-17
+     - A stretch row inside the refinement's feasibility test would let the
+       search chase spread ahead of drift.
+     - medium
+     - Feasibility holds the binding rows other than drift, the headroom, one
+       loop crossing and the ramp start-up; drift is the objective and sigma
+       only breaks near-ties.
+     - Not covered yet (``modal:review:DR-17``).

@@ -20,22 +20,38 @@ as a whole, so the flicker noise of its inner devices is included.
 
 The transfer of each device is found on a small-signal model of the whole
 reference at the solved operating point. Every device enters the nodal
-matrix of the nodes R, S, P, N, X, G, VREF and IBIAS with its gm and gds from
-the tables at its own current and drain voltage, Q1 and Q2 with their
-conductance dIe/dVBE, and IBIAS with the NMOS diode of the testbenches. VDD
-and VSS are quiet. A unit current from drain to source of one device then
-gives its transfer in V/A. The model holds no capacitance, so it is the
-transfer at low frequency. At 100 Hz the imaginary part of the M3 transfer is
-at most 0.05% of its real part in ngspice, in the first sizing and in the
-recorded one, so this costs nothing at the frequencies of the budget.
+matrix of the nodes R, S, P, N, X, G, VREF and IBIAS, and G6 when the record
+holds the cascode MC6, with its gm and gds from the tables at its own current
+and drain voltage, Q1 and Q2 with their conductance dIe/dVBE, and IBIAS with
+the NMOS diode of the testbenches. The devices are connected as the netlist
+writer connects them, so M6 drains into G6 with the cascode and into G
+without it. VDD and VSS are quiet. A unit current from drain to source of
+one device then gives its transfer in V/A. The model holds no capacitance, so
+it is the transfer at low frequency. At 100 Hz the imaginary part of the M3
+transfer is at most 0.03% of its real part in ngspice in the first sizing and
+0.05% in the recorded one, so this costs nothing at the frequencies of the
+budget.
+
+MC6 is the one device whose source sits above its body, and it also gets a
+body transconductance gmb = gm dVGS/dVSB, from the slope of the threshold
+shift in the body-effect table (Kit device tables, section Body effect). At
+tt and 27 C the table gives gmb / gm = 0.222 for MC6, as does ngspice
+(gmbs / gm). Leaving gmb out changes the transfer of MC6 by a fifth and the
+total by 0.003%, because MC6 passes the noise of M6 on to G whatever its
+source impedance.
+
+The start-up devices, the names S1, S2 and so on of the record, are off at
+the operating point and are left out of the budget, which lists them as left
+out. ngspice's per-device noise of the same devices is read with the rest,
+and is below 1e-7 uV/rtHz at tt and 27 C.
 
 Some short lvt units leak so much at ff and fs that, diode-connected, they
 never carry the lowest currents of the noise table. Where a unit runs below
 its lowest tabulated current, but not below a tenth of it, its noise is scaled
 from that current as for weak inversion (thermal noise as I and flicker noise
 as I^2), and ``size`` prints a note. M2 of the first sizing needs this at
-ff, 0 C and at fs. A current further below the table is an
-error.
+ff, 0 C and at fs, and M2 of the recorded sizing at every corner at 0 C. A
+current further below the table is an error.
 
 Gate area for a target
 ----------------------
@@ -58,12 +74,17 @@ Budget of the first sizing
 
 The tables of this section and the next are those of the first sizing, made
 before the feasibility study, at tt, 27 C and 1.8 V, from the run of the report
-Noise budget of the first sizing. The recorded sizing of the study (W = 2 um,
-L = 2 um sink unit) gives 7.49 uV/rtHz at tt and 27 C against 7.48 uV/rtHz
-from the noise testbench, with M3 and M4 at 93% of the power, and at most
-8.09 uV/rtHz over the corners and temperatures of the noise row on the
-schematic (report Feasibility study of the core, section Prediction of the
-chosen sizing against ngspice).
+Noise budget of the first sizing. The solver and budget give the first sizing
+the same total with the cascode in the model, since it has no MC6.
+
+The recorded sizing (W = 2 um, L = 2 um sink unit, with MC6) gives
+7.832 uV/rtHz at tt and 27 C against 7.831 uV/rtHz from the noise testbench,
+with M3 and M4 at 94% of the power and MC6 below 0.001 uV/rtHz. Over the
+corners at 0 C, 27 C and 100 C the budget gives 6.403 uV/rtHz (fs, 100 C) to
+8.465 uV/rtHz (ss, 0 C) and agrees with the noise testbench within 1.91% (sf,
+100 C). The testbench gives at most 8.474 uV/rtHz (ss, 0 C). These figures
+come from ``modal-vref compare`` and from ``compare.noise_points``, the
+function behind ``compare --corners``, run with three ngspice processes.
 
 .. list-table::
    :header-rows: 1

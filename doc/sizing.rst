@@ -62,19 +62,78 @@ Loop solver
 ``modalvref.solver`` finds the DC operating point of the whole reference on
 the device tables of the kit (``doc/tables.rst``) at one corner, temperature
 and supply. It breaks the outer loop at the current I in M1 and M3. For a
-given I it solves the diode M3 (node N), the mirror M6 and M9 (node G), Q1 fed
-by M11 (node R), and the conveyor M4, M2 and Q2 fed by M10 (nodes P and S),
-each device at its own drain voltage. The current that M1 then returns, over
-I, is the return ratio. The live state is the crossing where the return ratio
-falls through 1, found on a scan of I from 2 nA to 4 uA and refined by
+given I it solves the diode M3 (node N), the mirror leg of M6 and M9 (node G),
+Q1 fed by M11 (node R), and the conveyor M4, M2 and Q2 fed by M10 (nodes P and
+S), each device at its own drain voltage. The current that M1 then returns,
+over I, is the return ratio. The live state is the crossing where the return
+ratio falls through 1, found on a scan of I from 2 nA to 4 uA and refined by
 root-finding. The follower (M5, M8, M7 and M12, nodes X and VREF) is solved
 last, since it does not act on the loop. M13 is loaded by a diode of twenty
 units of M3's unit, as in the testbenches.
+
+When the record holds the cascode MC6, M6 sinks at its own drain G6 and MC6
+(gate on R, source on G6, body on VSS) passes the same current on into G.
+For each current of the leg the solver finds the G6 at which MC6, with its
+gate on R, carries what M6 sinks at that drain voltage. The gate of MC6 sits
+on R, which the mirror feeds, so the leg current, G and R are settled
+together. The solved point carries node G6 and the current of MC6. A record
+without MC6 has M6 draining into G and solves as before the cascode was added.
 
 A sizing whose return ratio never falls through 1 on the scan has no
 operating point, and the solver raises an error. More than one crossing is
 reported beside the point. The check of one clean crossing on the transistor
 netlist is the loop bench's, not the solver's.
+
+Body effect of the cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables hold every unit with its body on its source, but the source of MC6
+sits 0.18 V to 0.28 V above its body in the recorded sizing. The solver
+therefore adds to the VGS of MC6 the threshold shift of the body-effect table
+(Kit device tables, section Body effect), taken at V(G6) and at the current
+of one unit. Without the shift the error in G6 would move H-M6 and H-MC6 by
+more than 40 mV, so the shift is part of the model.
+
+The error was measured against an ngspice operating point of the schematic
+of the recorded sizing at 1.8 V (deck ``tests/cases/benches/cascode_op.sp``,
+which prints V(G6) and both margins with 2 I / gm from ngspice's own operating
+point of M6 and MC6). Errors are the solver's figure less ngspice's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - V(G6) in ngspice
+     - G6 error, without and with the shift
+     - I error, without and with
+     - VREF error, without and with
+     - H-M6 and H-MC6 error with the shift
+   * - tt, 27 C
+     - 0.2434 V
+     - +57.4 mV, below 0.1 mV
+     - -0.35%, -0.04%
+     - +0.08 mV, -0.04 mV
+     - -0.1 mV, -2.2 mV
+   * - sf, 100 C
+     - 0.2220 V
+     - +53.2 mV, below 0.1 mV
+     - +0.21%, +0.04%
+     - +0.92 mV, +0.03 mV
+     - -0.1 mV, -2.5 mV
+   * - fs, 100 C
+     - 0.1784 V
+     - +43.6 mV, below 0.1 mV
+     - +0.00%, +0.01%
+     - +0.72 mV, +0.05 mV
+     - -0.1 mV, -2.0 mV
+
+Without the shift H-M6 is 43 mV to 57 mV too large and H-MC6 47 mV to 61 mV
+too small. The 2 mV left in H-MC6 is the saturation voltage of MC6, which the
+solver takes from the table with the body on the source, and which is about
+2 mV above 2 I / gm of MC6 in ngspice. ``tests/test_solver.py`` holds G6
+within 2 mV, I within 0.5%, VREF within 1 mV, H-M6 within 3 mV and H-MC6
+within 5 mV of the deck at these three points, and checks that the solver
+without the shift misses G6 by more than 20 mV at each.
 
 Headroom
 --------
@@ -102,17 +161,40 @@ the unit, diode-connected). A margin must be at least 50 mV.
    * - H-M5 high
      - VREF - V(X) - VSDsat8
      - M8 saturated
+   * - H-M6
+     - V(G6) - VDSsat6, or V(G) - VDSsat6 without MC6
+     - M6 saturated at its own drain
+   * - H-MC6
+     - V(G) - V(G6) - VDSsatC6
+     - MC6 saturated between G and G6; only with MC6
    * - H-VDD
-     - VDD - max(VREF + VSDsat12, VBE1 + VSDsat11, VBE2 + VSDsat10, VSG9 + VDSsat6)
-     - the PMOS mirror and M6 saturated
+     - VDD - max(VREF + VSDsat12, VBE1 + VSDsat11, VBE2 + VSDsat10,
+       VSG9 + Vleg)
+     - the PMOS mirror saturated, and room below G for the leg of M6
+
+Vleg is what the leg of M6 needs below G: V(G6) + VDSsatC6 with the cascode,
+and VDSsat6 without it. With MC6 the drain of M6 no longer sits at
+VDD - VSG9, so its room is H-M6 at G6, and the last term of H-VDD is H-MC6
+seen from the supply. Both margins then read a shortfall of MC6 at once. In
+the recorded sizing H-MC6 is 0.70 V to 1.14 V, so that term does not bind.
+Without MC6 the last term of H-VDD is H-M6 seen from the supply.
 
 ``modal-vref size`` solves the recorded sizing at the five corners and at
 0 C, 27 C and 100 C with VDD at 1.8 V. It prints I, VREF, P, the supply
 current and every margin, marks each margin under 50 mV with ``<``, and names
-the smallest margin. It also prints the span of VREF over the three
-temperatures of each corner, which is only a rough view of the drift row, and
-the weak-inversion screen at tt and 27 C, and then the noise budget (Noise
-budget). It exits with 1 when a margin is short or a point has no solution.
+the smallest margin. H-MC6 is a column only when a solved point has it, and a
+solved point that lacks a margin which another point has counts as short. It
+also prints the span of VREF over the three temperatures of each corner,
+which is only a rough view of the drift row, and the weak-inversion screen at
+tt and 27 C, and then the noise budget (Noise budget). It exits with 1 when a
+margin is short or a point has no solution.
+
+In the recorded sizing H-M6 is 75 mV to 204 mV, least at fs and 100 C, and
+H-MC6 is 0.70 V to 1.14 V, so both hold at every point. 14 margins are short
+and stand on the pending list: H-M3 at tt, ss, ff and fs at 100 C, H-M2 at sf
+at every temperature and at ss at 100 C, and H-M5 high at every corner at
+100 C and at fs at 27 C. The smallest are H-M5 high at -70.4 mV (fs, 100 C),
+H-M2 at -27.5 mV (sf, 100 C) and H-M3 at -13.2 mV (fs, 100 C).
 
 Prediction against ngspice
 --------------------------
@@ -120,12 +202,12 @@ Prediction against ngspice
 ``modal-vref compare`` solves the recorded sizing at tt, 27 C and 1.8 V and
 runs the bench ``benches/core_op.sp`` on the schematic at the same point. The
 bench has the common set-up of the testbenches, and prints the node
-voltages, the current of M3 (I) and the supply current. The start-up path
-brings it to the live state. The stated tolerances are 1% on VREF, 10% on I and 25% on the
-noise density at 100 Hz. The noise density is predicted by the noise budget
-and held against the noise testbench at the same point, and the transfer of
-the budget against an ``.ac`` run (Noise budget, section Comparison with
-ngspice).
+voltages, the current of M3 (I) and the supply current. ngspice's operating
+point finds the live state of the schematic. The stated tolerances are 1% on
+VREF, 10% on I and 25% on the noise density at 100 Hz. The noise density is
+predicted by the noise budget and held against the noise testbench at the
+same point, and the transfer of the budget against an ``.ac`` run (Noise
+budget, section Comparison with ngspice).
 
 Feasibility study
 -----------------
@@ -160,58 +242,36 @@ by itself, what the PNP corner adds (MOS at tt) and what the MOS corner adds
 Start-up path
 -------------
 
-The core has two zero states: the conveyor with M1 off and the outer loop
-with no current at all. Any current in the PMOS mirror turns M1 on, because
-VBE1 - VBE2 plus VSG2 then lies across M1, so one path that puts current into
-the loop releases both. The start-up path is three devices of the record:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 30 30 30
-
-   * - Device
-     - Kit device and size
-     - Drain, gate, source, body
-     - Role
-   * - S1
-     - nfet_01v8, W = 0.42 um, L = 1 um
-     - VDD_START, K, N, VSS
-     - injects current into the diode M3 while K is high
-   * - S2
-     - pfet_01v8, W = 0.42 um, L = 20 um
-     - K, VREF, VDD, VDD
-     - pulls K up while VREF is low
-   * - S3
-     - the sink unit, ten units
-     - K, N, VSS, VSS
-     - a copy of M3 that pulls K down once the core runs
-
-With the core off, VREF and N are at 0 V, S2 holds K at VDD and S1 feeds N
-from VDD_START. Once the core runs, S3 can sink about the core current, while
-S2, with VDD - VREF of 0.6 V to 0.9 V on its gate, supplies a small fraction of
-it, so K falls to within 2 mV of VSS and S1 ends with its gate 0.4 V to 0.5 V
-below its source. The start-up pins then carry only what ngspice's gmin and
-S1's leakage give (at most 2 pA in the operating point at every corner, 0 C
-and 100 C, 1.6 V and 1.95 V). The current of S2 and S3 flows from VDD to VSS, where the
-supply current counts it, and not through the start-up pins. VSS_START is
-not used inside the cell, and touches no substrate tap. The path acts in DC:
-``.op`` and ``.dc`` reach the live state without node sets. The solver and the
-noise budget leave the three devices out, since S1 is off and S2 and S3 reach
-VREF only through the gate of S1.
+The start-up path is the set of devices S1, S2 and so on of the record, each
+with its own drain, gate, source and body on VDD_START, VSS_START and the
+nodes of the core (Supply path and start-up, section Start-up path). It is
+off at the operating point, so the loop solver and the noise budget leave it
+out. An operating point, a ``.dc`` or an ``.ac`` run finds the live state of
+this schematic with or without the path, so the solver's single live crossing
+says nothing about start-up, which only the ramp of the startup testbench
+shows.
 
 Recorded sizing
 ---------------
 
 The record holds the point of the feasibility study with the smallest
-worst-corner drift: a single lvt device of W = 1 um and L = 4 um for M1 (four
-units) and M2 (twelve), a sink unit of W = 2 um and L = 2 um with M3 of ten
-units, M8 as one lvt device of W = 1 um and L = 2 um, Ai = 0.5, n = 3, m = 3.9
-and r = 0.25. The study report, ``runs/feasibility.md``, gives its drift at every
-corner and supply, its prediction against ngspice (VREF 1.0188 V and I =
-0.3102 uA at tt and 27 C, within 0.04%) and the margins that it leaves short
-at 100 C, which are listed on ``signoff/pending``.
+worst-corner drift, with the cascode added: a single lvt device of W = 1 um
+and L = 4 um for M1 (four units) and M2 (twelve), a sink unit of W = 2 um and
+L = 2 um with M3, M6 and MC6 of ten units each, M8 as one lvt device of
+W = 1 um and L = 2 um, Ai = 0.5, n = 3, m = 4.4 and r = 0.25. The gate of MC6
+is on R (Supply path and start-up, section Cascode of M6). In the solver M6
+carries 3% to 6% less than M3 at 1.8 V. The report Feasibility study of the
+core gives the drift of the study's point before the cascode, and the short
+margins are on the pending list.
+
+``modal-vref compare`` on this sizing gives VREF 1.0362 V against 1.0362 V
+from ngspice and I = 0.32041 uA against 0.32055 uA (-0.04%) at tt and 27 C,
+and a 100 Hz noise density of 7.832 uV/rtHz against 7.831 uV/rtHz (Noise
+budget, section Comparison with ngspice).
 
 The first sizing, made before the study, had a stack of three lvt devices of
 W = 0.42 um and L = 0.35 um as its conveyor unit, with Ai = 0.5, n = 2.5, m = 5
-and r = 0.5. Its prediction is in ``runs/prediction.md`` (commit 484a89b), and
-it is kept as a test input in ``tests/cases/records/first_sizing.toml``.
+and r = 0.5, and no cascode. Its prediction is in ``runs/prediction.md``
+(commit 484a89b), and it is kept as a test input in
+``tests/cases/records/first_sizing.toml``. The solver gives it the same I, VREF
+and margins as before the cascode was added, with H-M6 beside them.

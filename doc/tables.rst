@@ -16,7 +16,8 @@ Units
 
 A MOS unit has its body tied to its source. A stack is a series chain of equal
 devices with all gates tied and every body on the source at the top of the
-chain, as in one n-well.
+chain, as in one n-well. The nfet_01v8 units also have a body-effect table
+for a cascode whose source sits above its body (section Body effect).
 
 .. list-table::
    :header-rows: 1
@@ -164,10 +165,15 @@ Files
    * - ``pnp_noise.csv``
      - one per unit, corner, temperature and current
      - 34 kB
+   * - ``body.csv``
+     - one per nfet_01v8 unit, corner, temperature and current, shifts along
+       VSB
+     - 105 kB
 
 Each file starts with the line that names the script, a description and the
 grid as comment lines (``# corners``, ``# temps``, ``# vds``, ``# vgs_step``,
-``# vbe_step``, ``# currents``, ``# frequencies``), then a column line.
+``# vbe_step``, ``# currents``, ``# frequencies``, ``# vsb``), then a column
+line.
 
 Interpolation
 -------------
@@ -220,14 +226,22 @@ splines of their logs along log(I) and temperature.
    * - ``pnp.noise(current, corner, temp)``
      - ``gd`` (S), ``shot``, ``flicker_10hz``, ``flicker_100hz``,
        ``flicker_1khz`` (A^2/Hz), the names of ``tables.PNP_NOISE_NAMES``
+   * - ``kit.body(device, w, l)``
+     - the body effect of an nfet_01v8 unit, read from ``body.csv`` on first
+       use
+   * - ``body.shift(vsb, current, corner, temp)``
+     - the shift of VGS (V) at this drain current of one unit with its source
+       vsb above its body, and its slope dVGS/dVSB, which is gmb / gm
 
 Arguments may be numbers or numpy arrays. A call at a grid temperature takes
 about 15 us, and up to about 60 us at a temperature and VDS not seen before. Every
 fault raises ``tables.TableError`` with a message that names it: a missing
 folder or file, a short, garbled or repeated line, a value that is not a finite
 number, a unit, size or corner that is not tabulated, a temperature outside
-0 C to 100 C, and a current, VGS, VBE or VDS outside the table at that point.
-Nothing is extrapolated and no nearest unit is substituted.
+0 C to 100 C, and a current, VGS, VBE, VDS or VSB outside the table at that
+point. Nothing is extrapolated and no nearest unit is substituted. A missing
+or garbled ``body.csv`` fails only the first call of ``kit.body``, so a
+sizing without a cascode solves without it.
 
 Sweeps
 ------
@@ -269,12 +283,68 @@ sweeps and the check VDS points that were never stored (7, 12.5, 20, 30 and
 60 mV, 0.125, 0.25, 0.4, 0.8, 1.15 and 1.6 V), and copied out only if they
 hold the limits of the next section.
 
+Body effect
+-----------
+
+The cascode MC6 has its body on VSS and its source 0.18 V to 0.28 V above
+it, where the tables of a unit with its body on its source do not reach.
+``body.csv`` holds, for every nfet_01v8 unit, the shift of VGS at a fixed
+drain current when the source sits VSB above the body, with the drain held
+0.95 V above the source:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Grid
+   * - VSB
+     - 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5 and 0.6 V, with no shift at 0 V
+   * - drain current of one unit
+     - 1 nA, 10 nA, 100 nA, 1 uA and 10 uA
+   * - corner and temperature
+     - as the other tables
+
+The shift is stored in V with 5 decimals and is a cubic spline along VSB,
+log(I) and temperature. At 0.2 V and 30 nA the W = 2 um, L = 2 um unit
+shifts by 48 mV to 50 mV, and its gmb / gm is 0.23. The loop solver adds
+the shift to the VGS of MC6 (Sizing, section Body effect of the cascode), and
+the noise budget takes gmb from its slope.
+
+``sweep.py`` makes the table from a deck of its own for each corner. Every
+nfet_01v8 unit has its body at ground, its source on a node held at VSB and
+its drain 0.95 V above that node, and a ``.dc`` of VGS from -0.49 V to 1.61 V
+in 5 mV steps is run at each VSB of the grid and at 0.25 V, at every
+temperature of the grid and at 40 C. The VGS of each current is interpolated
+in log(I) between the sweep's points, and the shift is its difference from
+the VGS at VSB = 0. The table is read back and held against the sweeps at the
+grid points and between them (0.25 V, 40 C, 30 nA and 300 nA), with a limit of
+0.5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Largest
+   * - shift from the table against the sweep at the grid points
+     - 0.5 mV
+     - 0.005 mV
+   * - the same between the grid points
+     - 0.5 mV
+     - 0.143 mV (W = 1 um, L = 1 um, ss, 0 C, 0.6 V, 300 nA)
+
+``body.csv`` was made by ``sweep.py --body-only --jobs 3`` with the other
+defaults, which runs the five body decks alone (11 s) and writes only
+``body.csv``, after checking it against the MOS tables already in ``--out``.
+A run without ``--body-only`` makes every table, ``body.csv`` included, and
+has not been run since the body-effect table was added.
+
 Regenerating
 ------------
 
 ::
 
-   .venv/bin/python -m modalvref.tables.sweep [--jobs N] [--out FOLDER] [--work FOLDER]
+   .venv/bin/python -m modalvref.tables.sweep [--jobs N] [--out FOLDER] [--work FOLDER] [--body-only]
 
 ``--jobs`` is the number of ngspice processes (5 by default, one for each
 corner), ``--out`` the table folder (``modalvref/tables/sky130A``) and

@@ -54,9 +54,8 @@ def rows(point, figures):
     return found
 
 
-def injected(netlists, folder, device, cell="vref_bandgap"):
-    """a copy of the netlists with a 1 A ac test current inside the cell from the device's drain to its source"""
-    drain, _, source = noise.TERMINALS[device]
+def injected(netlists, folder, drain, source, cell="vref_bandgap"):
+    """a copy of the netlists with a 1 A ac test current inside the cell from drain to source"""
     folder = bench.copy_netlists(netlists, folder)
     path = folder / f"{cell}.spice"
     text = path.read_text()
@@ -67,10 +66,11 @@ def injected(netlists, folder, device, cell="vref_bandgap"):
     return folder
 
 
-def transfer(folder, device=TRANSFER_DEVICE, netlists=bench.NETLISTS):
+def transfer(record, folder, device=TRANSFER_DEVICE, netlists=bench.NETLISTS):
     """VREF per unit current added from the device's drain to its source, by .ac at 100 Hz, in V/uA"""
     folder = Path(folder)
-    copies = injected(netlists, folder / "netlists", device)
+    drain, _, source, _ = noise.terminals(record)[device]
+    copies = injected(netlists, folder / "netlists", drain, source)
     figures = bench.run(TRANSFER_BENCH, folder, CORNER, TEMP, VDD, ["transfer_v_per_ua", "transfer_im_v_per_ua"],
                         netlists=copies)
     return figures["transfer_v_per_ua"], figures["transfer_im_v_per_ua"]
@@ -91,12 +91,12 @@ def contributors(found, cell, count=CONTRIBUTORS):
     return [(rank + 1, predicted[rank], simulated[rank]) for rank in range(min(count, len(predicted), len(simulated)))]
 
 
-def noise_points(record, folder, kit=None, points=None, jobs=None, netlists=bench.NETLISTS):
+def noise_points(record, folder, kit=None, points=None, jobs=None, netlists=bench.NETLISTS, benches=bench.BENCHES):
     """[(corner, temp, budget total, ngspice total)] of the 100 Hz density in uV/rtHz at each (corner, temp)
     of points, by default every corner at 0 C, 27 C and 100 C, the noise bench run side by side"""
     kit = kit or tables.load()
     points = points or [(corner, temp) for corner in spice.CORNERS for temp in solver.TEMPERATURES]
-    decks = {f"{corner}_{temp:g}": bench.deck(NOISE_BENCH, corner, temp, VDD, netlists=netlists)
+    decks = {f"{corner}_{temp:g}": bench.deck(NOISE_BENCH, corner, temp, VDD, netlists=netlists, benches=benches)
              for corner, temp in points}
     logs = spice.run_all(decks, Path(folder), jobs)
     found = []
@@ -127,7 +127,7 @@ def run(record, folder, kit=None):
     density, cell = simulated_noise(folder / NOISE_BENCH)
     found.append(Row("vn_100hz_uv", "uV", budget.total() * 1e6, density, TOLERANCES["vn_100hz_uv"]))
     gains = {item.device: item.transfer for item in budget.contributions}
-    real, imaginary = transfer(folder / TRANSFER_BENCH)
+    real, imaginary = transfer(record, folder / TRANSFER_BENCH)
     found.append(Row("transfer_m3", "V/uA", gains[TRANSFER_DEVICE] * 1e-6, real, TOLERANCES["transfer_m3"]))
     return Comparison(found, contributors(budget, cell), imaginary)
 

@@ -238,12 +238,22 @@ def headroom_m5_high(vref, vx, vsdsat8):
     return _result(_positive("VREF", vref) - _finite("V(X)", vx) - _not_negative("VSDsat8", vsdsat8))
 
 
-def headroom_vdd(vdd, vref, vsdsat12, vbe1, vsdsat11, vbe2, vsdsat10, vsg9, vdssat6):
+def headroom_m6(vdrain6, vdssat6):
+    """room of M6 at its own drain, G6 with the cascode and G without it"""
+    return _result(_finite("V(drain of M6)", vdrain6) - _not_negative("VDSsat6", vdssat6))
+
+
+def headroom_mc6(vg, vg6, vdssat_c6):
+    return _result(_positive("V(G)", vg) - _finite("V(G6)", vg6) - _not_negative("VDSsatC6", vdssat_c6))
+
+
+def headroom_vdd(vdd, vref, vsdsat12, vbe1, vsdsat11, vbe2, vsdsat10, vsg9, leg6):
+    """leg6 is what the leg at G needs below G: VDSsat6, or V(G6) + VDSsatC6 with the cascode"""
     needs = [
         _positive("VREF", vref) + _not_negative("VSDsat12", vsdsat12),
         _positive("VBE1", vbe1) + _not_negative("VSDsat11", vsdsat11),
         _positive("VBE2", vbe2) + _not_negative("VSDsat10", vsdsat10),
-        _positive("VSG9", vsg9) + _not_negative("VDSsat6", vdssat6),
+        _positive("VSG9", vsg9) + _not_negative("room of the leg at G", leg6),
     ]
     return _result(_positive("VDD", vdd) - np.maximum.reduce(np.broadcast_arrays(*needs)))
 

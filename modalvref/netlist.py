@@ -1,10 +1,12 @@
 from pathlib import Path
 
 from . import ROOT
+from . import record as record_mod
 
 PORTS = "VDD VSS VREF IBIAS VDD_START VSS_START"
 
-# drain, gate, source and body of every device, after the architecture's device table
+# drain, gate, source and body of every core device, after the architecture's device table; with the
+# cascode MC6 in the record, M6 drains into G6 and MC6 carries its current on into G
 CONNECTIONS = {
     "M1": ("N", "P", "R", "R"),
     "M2": ("P", "P", "S", "S"),
@@ -12,6 +14,7 @@ CONNECTIONS = {
     "M4": ("P", "N", "VSS", "VSS"),
     "M5": ("X", "N", "VSS", "VSS"),
     "M6": ("G", "N", "VSS", "VSS"),
+    "MC6": ("G", "R", "G6", "VSS"),
     "M7": ("VREF", "X", "VSS", "VSS"),
     "M8": ("X", "P", "VREF", "VREF"),
     "M9": ("G", "G", "VDD", "VDD"),
@@ -19,10 +22,29 @@ CONNECTIONS = {
     "M11": ("R", "G", "VDD", "VDD"),
     "M12": ("VREF", "G", "VDD", "VDD"),
     "M13": ("IBIAS", "G", "VDD", "VDD"),
-    "S1": ("VDD_START", "K", "N", "VSS"),
-    "S2": ("K", "VREF", "VDD", "VDD"),
-    "S3": ("K", "N", "VSS", "VSS"),
 }
+
+# the start-up path draws from VDD_START and returns to VSS_START alone, so that the bench can measure it
+MAIN_RAILS = ("VDD", "VSS", "0", "GND")
+
+
+def connections(record):
+    """{device: (drain, gate, source, body)} of every device of the record, in the netlist's order"""
+    found = {}
+    for name, connection in CONNECTIONS.items():
+        if name not in record.devices:
+            continue
+        if name == "M6" and record_mod.CASCODE in record.devices:
+            connection = ("G6",) + connection[1:]
+        found[name] = connection
+    for name in record.startup:
+        nodes = record.devices[name].nodes
+        touched = [node for node in nodes if node.upper() in MAIN_RAILS]
+        if touched:
+            raise record_mod.RecordError(f"devices.{name} touches {touched[0]}; a start-up device takes its supply "
+                                         f"from VDD_START and returns to VSS_START, its well included")
+        found[name] = nodes
+    return found
 
 
 def _source(record):
@@ -50,9 +72,8 @@ def bandgap(record):
         f".subckt vref_bandgap {PORTS}",
         "xpnp R S VSS vref_pnp_array",
     ]
-    for name, connection in CONNECTIONS.items():
-        if name in record.devices:
-            lines += device_lines(name, record.devices[name], *connection)
+    for name, connection in connections(record).items():
+        lines += device_lines(name, record.devices[name], *connection)
     lines.append(".ends vref_bandgap")
     return "\n".join(lines) + "\n"
 

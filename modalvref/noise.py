@@ -4,21 +4,16 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import netlist, record, solver, tables
+from . import netlist, solver, tables
+from . import record as record_mod
 
 FREQUENCIES = (10.0, 100.0, 1000.0)
 FLICKER = ("flicker_10hz", "flicker_100hz", "flicker_1khz")
 BINDING = 100.0
 
-# drain, gate and source of every MOS device as the netlist connects it, and emitter, base and collector of
-# the PNP devices
-TERMINALS = {name: connection[:3] for name, connection in netlist.CONNECTIONS.items()}
-TERMINALS.update({"Q1": ("R", "VSS", "VSS"), "Q2": ("S", "VSS", "VSS")})
-# the start-up path is off at the operating point: S1 has its gate K below its source N, and S2 and S3
-# reach VREF only through the gate of S1, so the budget leaves all three out and says so
-STARTUP = record.STARTUP
 NODES = ("R", "S", "P", "N", "X", "G", "VREF", "IBIAS")
 RAILS = ("VDD", "VSS", "VDD_START")
+PNP = {"Q1": ("R", "VSS", "VSS", "VSS"), "Q2": ("S", "VSS", "VSS", "VSS")}
 PNP_GROUP = "pnp"
 
 # a leaky unit reaches its lowest tabulated noise current only at a diode voltage above the sweep's floor;
@@ -90,26 +85,48 @@ def ranked(densities):
     return [(name, value, value / total) for name, value in order]
 
 
-def _vds(point, device):
+def terminals(record):
+    """{device: (drain, gate, source, body)} of every device of the small-signal model, as the netlist connects
+    it, with emitter, base, collector and substrate of Q1 and Q2; the start-up path is off at the operating
+    point and is left out"""
+    found = {name: connection for name, connection in netlist.connections(record).items()
+             if not record_mod.is_startup(name)}
+    found.update(PNP)
+    return found
+
+
+def nodes(found):
+    """the model's nodes: those of NODES, then any other inner node of found (G6 with the cascode)"""
+    inner = {node for connection in found.values() for node in connection if node not in RAILS}
+    return NODES + tuple(sorted(inner - set(NODES)))
+
+
+def _vds(point, connection):
     rails = {"VDD": point.vdd, "VSS": 0.0}
-    drain, _, source = TERMINALS[device]
+    drain, _, source, _ = connection
     return abs(rails.get(drain, point.nodes.get(drain)) - rails.get(source, point.nodes.get(source)))
 
 
 def conductances(record, kit, point):
-    """{device: (gm, gds)} of every MOS device and {device: g} of the two PNP devices at a solved point"""
+    """{device: (gm, gds, gmb)} of every MOS device and {device: g} of the two PNP devices at a solved point;
+    gmb is that of MC6, the one device whose source sits above its body"""
     mos, pnp = {}, {}
+    connections = terminals(record)
     for name, device in record.devices.items():
-        if name in STARTUP:
+        if record_mod.is_startup(name):
             continue
-        if name not in TERMINALS:
+        if name not in connections:
             raise NoiseError(f"device {name} of the record has no place in the small-signal model")
         unit = device.unit
         table = kit.mos(unit.device, w=unit.w, l=unit.l, stack=unit.stack)
         current = point.currents[name] / device.count
-        vds = max(_vds(point, name), solver.VDS_FLOOR)
-        mos[name] = (device.count * table.gm(current, vds, point.corner, point.temp),
-                     device.count * table.gds(current, vds, point.corner, point.temp))
+        vds = max(_vds(point, connections[name]), solver.VDS_FLOOR)
+        gm = device.count * table.gm(current, vds, point.corner, point.temp)
+        gmb = 0.0
+        if name == record_mod.CASCODE:
+            slope = kit.body(unit.device, unit.w, unit.l).shift(point.nodes["G6"], current, point.corner, point.temp)[1]
+            gmb = gm * slope
+        mos[name] = (gm, device.count * table.gds(current, vds, point.corner, point.temp), gmb)
     unit = kit.pnp(record.pnp.device)
     for name, count in (("Q1", record.pnp.q1), ("Q2", record.pnp.q2)):
         current = point.currents[name] / count
@@ -130,37 +147,38 @@ def load_conductance(record, kit, point):
     return solver.LOAD_UNITS * (gm + gds)
 
 
-def matrix(mos, pnp, load):
-    """nodal conductance matrix over NODES; a device current from drain to source is gm vgs + gds vds"""
-    place = {node: index for index, node in enumerate(NODES)}
-    size = len(NODES)
-    found = np.zeros((size, size))
+def matrix(mos, pnp, load, connections):
+    """nodal conductance matrix over the model's nodes; a device current from drain to source is
+    gm vgs + gmb vbs + gds vds"""
+    order = nodes(connections)
+    place = {node: index for index, node in enumerate(order)}
+    found = np.zeros((len(order), len(order)))
 
     def add(row, column, value):
         if row not in RAILS and column not in RAILS:
             found[place[row], place[column]] += value
 
-    for name, (gm, gds) in mos.items():
-        drain, gate, source = TERMINALS[name]
+    for name, (gm, gds, gmb) in mos.items():
+        drain, gate, source, body = connections[name]
         for node, sign in ((drain, 1), (source, -1)):
             add(node, gate, sign * gm)
-            add(node, source, -sign * (gm + gds))
+            add(node, body, sign * gmb)
+            add(node, source, -sign * (gm + gmb + gds))
             add(node, drain, sign * gds)
     for name, conductance in pnp.items():
-        add(TERMINALS[name][0], TERMINALS[name][0], conductance)
+        add(connections[name][0], connections[name][0], conductance)
     add("IBIAS", "IBIAS", load)
     return found
 
 
-def transfers(found):
+def transfers(found, connections):
     """{device: dVREF / dI} for a current added to the device from drain to source (into VSS for a PNP)"""
-    place = {node: index for index, node in enumerate(NODES)}
+    order = nodes(connections)
+    place = {node: index for index, node in enumerate(order)}
     inverse = np.linalg.inv(found)
     result = {}
-    for name, (drain, _, source) in TERMINALS.items():
-        if name in STARTUP:
-            continue
-        injected = np.zeros(len(NODES))
+    for name, (drain, _, source, _) in connections.items():
+        injected = np.zeros(len(order))
         if drain not in RAILS:
             injected[place[drain]] -= 1
         if source not in RAILS:
@@ -188,11 +206,12 @@ def _pnp_noise(table, current, corner, temp):
 
 def budget(record, kit, point):
     """the noise budget of a solved point"""
+    connections = terminals(record)
     mos, pnp = conductances(record, kit, point)
-    gains = transfers(matrix(mos, pnp, load_conductance(record, kit, point)))
+    gains = transfers(matrix(mos, pnp, load_conductance(record, kit, point), connections), connections)
     items, notes = [], []
     for name, device in record.devices.items():
-        if name in STARTUP:
+        if record_mod.is_startup(name):
             continue
         unit = device.unit
         table = kit.mos(unit.device, w=unit.w, l=unit.l, stack=unit.stack)
@@ -208,7 +227,7 @@ def budget(record, kit, point):
         white, densities = _pnp_noise(unit, point.currents[name] / count, point.corner, point.temp)
         items.append(Contribution(name, PNP_GROUP, gains[name], tuple(count * value for value in densities),
                                   count * white, 0.0))
-    return Budget(point, items, notes, [name for name in STARTUP if name in record.devices])
+    return Budget(point, items, notes, list(record.startup))
 
 
 def areas(found, target):
@@ -239,7 +258,9 @@ def areas(found, target):
 _SOURCES = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|"
                       r"_(1overf|ib|ic|rb|rc|re))$")
 _DEVICE = re.compile(r"^onoise[._]([mq])\.(x\w+(?:\.x\w+)*)\.\1sky130_fd_pr__\w+$")
-_INSTANCE = re.compile(r"^x([mqs]\d+)(_\d+)*$")
+_INSTANCE = re.compile(r"^x((?:mc|[mqs])\d+)(_\d+)*$")
+# every device that a netlist of the cell can hold
+KNOWN = tuple(netlist.CONNECTIONS) + tuple(PNP)
 
 
 def simulated(vectors, instance="xdut", frequency=BINDING):
@@ -269,7 +290,7 @@ def simulated(vectors, instance="xdut", frequency=BINDING):
             path = path[1:]
         known = _INSTANCE.match(path[0]) if len(path) == 1 else None
         device = known[1].upper() if known else None
-        if device not in TERMINALS:
+        if device is None or not (device in KNOWN or record_mod.is_startup(device)):
             raise NoiseError(f"device {'.'.join(path)} of the netlist is not in the budget")
         cell[device] = cell.get(device, 0.0) + value
     total = float(vectors["onoise_spectrum"][index]) ** 2

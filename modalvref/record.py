@@ -1,4 +1,5 @@
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -50,6 +51,7 @@ class Device:
     name: str
     unit: Unit
     count: int
+    nodes: tuple = None
 
 
 @dataclass(frozen=True)
@@ -77,6 +79,11 @@ class Record:
 
     def count(self, name):
         return self.devices[name].count
+
+    @property
+    def startup(self):
+        """names of the start-up devices, in the record's order"""
+        return tuple(name for name in self.devices if is_startup(name))
 
     @property
     def ratios(self):
@@ -158,12 +165,20 @@ def _ring(table, index):
 
 DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13")
 
-# the start-up path: all three devices or none
-STARTUP = ("S1", "S2", "S3")
+# the cascode of M6; a record without it has M6 draining into G
+CASCODE = "MC6"
+
+# the start-up path is the designers' own: S1, S2 and so on, each with its drain, gate, source and body
+STARTUP = re.compile(r"^S[1-9][0-9]?$")
+TERMINALS = ("drain", "gate", "source", "body")
 
 # devices that must be built from one unit, after the architecture's device table; M8 may have a unit of its own
 SHARED = (("M1", "M2"), ("M3", "M4", "M5", "M6"), ("M9", "M10", "M11", "M12", "M13"))
-POLARITY = {"M1": "pfet", "M3": "nfet", "M7": "nfet", "M9": "pfet", "S1": "nfet", "S2": "pfet", "S3": "nfet"}
+POLARITY = {"M1": "pfet", "M3": "nfet", "M7": "nfet", "M9": "pfet"}
+
+
+def is_startup(name):
+    return bool(STARTUP.match(name))
 
 
 def _unit(table, name, kit_path):
@@ -191,28 +206,36 @@ def _devices(data, units, where):
     table = data.get("devices")
     if not isinstance(table, dict):
         raise RecordError(f"{where}: table 'devices' is missing")
-    unknown = set(table) - set(DEVICES) - set(STARTUP)
+    unknown = [name for name in table if name not in DEVICES and name != CASCODE and not is_startup(name)]
     if unknown:
         raise RecordError(f"{where}: devices.{sorted(unknown)[0]} is not a device of the reference")
-    startup = [name for name in STARTUP if name in table]
-    if startup and len(startup) != len(STARTUP):
-        missing = sorted(set(STARTUP) - set(startup))[0]
-        raise RecordError(f"{where}: devices.{missing} is missing; the start-up path has all of "
-                          f"{', '.join(STARTUP)} or none")
+    startup = [name for name in table if is_startup(name)]
+    optional = [CASCODE] if CASCODE in table else []
     devices = {}
-    for name in DEVICES + tuple(startup):
+    for name in DEVICES + tuple(optional) + tuple(startup):
         if name not in table:
             raise RecordError(f"{where}: devices.{name} is missing")
         entry = table[name]
         if not isinstance(entry, dict):
             raise RecordError(f"devices.{name} must be a table")
+        fields = {"unit", "count", "nodes"} if is_startup(name) else {"unit", "count"}
+        extra = set(entry) - fields
+        if extra:
+            raise RecordError(f"devices.{name}: unknown field {sorted(extra)[0]!r}")
         unit = _need(entry, "unit", str, f"devices.{name}")
         if unit not in units:
             raise RecordError(f"devices.{name}: unit {unit!r} is not defined")
         count = _need(entry, "count", int, f"devices.{name}")
         if count < 1:
             raise RecordError(f"devices.{name}: field 'count' must be 1 or more, not {count}")
-        devices[name] = Device(name, units[unit], count)
+        nodes = None
+        if is_startup(name):
+            nodes = _need(entry, "nodes", list, f"devices.{name}")
+            if len(nodes) != len(TERMINALS) or not all(isinstance(node, str) and node.strip() for node in nodes):
+                raise RecordError(f"devices.{name}: field 'nodes' must name the {', '.join(TERMINALS)}, "
+                                  f"not {nodes!r}")
+            nodes = tuple(node.strip() for node in nodes)
+        devices[name] = Device(name, units[unit], count, nodes)
 
     for group in SHARED:
         if len({devices[name].unit.name for name in group}) != 1:
@@ -226,6 +249,8 @@ def _devices(data, units, where):
     for name in ("M1", "M8"):
         if devices[name].unit.device != "sky130_fd_pr__pfet_01v8_lvt":
             raise RecordError(f"devices.{name}: unit {devices[name].unit.name} must be a sky130_fd_pr__pfet_01v8_lvt")
+    if CASCODE in devices and devices[CASCODE].unit.device != "sky130_fd_pr__nfet_01v8":
+        raise RecordError(f"devices.{CASCODE}: unit {devices[CASCODE].unit.name} must be a sky130_fd_pr__nfet_01v8")
 
     # whole-unit mirror: M9 : M10 : M11 : M12 = 1 : (1 + Ai) : 11 : 10, M13 = 2, M6 = M3
     count = {name: device.count for name, device in devices.items()}

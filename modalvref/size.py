@@ -1,6 +1,6 @@
 from . import equations, solver
 
-MARGINS = ("H-M3", "H-M2", "H-M5 low", "H-M5 high", "H-VDD")
+MARGINS = ("H-M3", "H-M2", "H-M5 low", "H-M5 high", "H-M6", "H-MC6", "H-VDD")
 
 
 def sizes(record):
@@ -18,9 +18,13 @@ def sizes(record):
 
 
 def table(points, target=equations.MARGIN_TARGET):
-    """lines of I, VREF, P and the headroom margins at every corner and temperature; '<' marks a short margin"""
+    """lines of I, VREF, P and the headroom margins at every corner and temperature; '<' marks a short margin.
+    A margin is a column when some solved point has it (H-MC6 only with the cascode), and a solved point
+    without it counts as short."""
+    solved = [point for point in points.values() if not isinstance(point, Exception)]
+    names = [name for name in MARGINS if any(name in point.margins for point in solved)]
     header = f"{'corner':<7}{'T (C)':>6}{'I (uA)':>9}{'VREF (V)':>10}{'P (V)':>8}{'IDD (uA)':>10}"
-    header += "".join(f"{name + ' (mV)':>16}" for name in MARGINS)
+    header += "".join(f"{name + ' (mV)':>16}" for name in names)
     lines = [header]
     short = 0
     for (corner, temp), point in points.items():
@@ -30,7 +34,11 @@ def table(points, target=equations.MARGIN_TARGET):
             continue
         line = (f"{corner:<7}{temp:>6g}{point.current * 1e6:>9.4f}{point.vref:>10.4f}"
                 f"{point.nodes['P']:>8.3f}{point.idd * 1e6:>10.2f}")
-        for name in MARGINS:
+        for name in names:
+            if name not in point.margins:
+                line += f"{'missing':>15}<"
+                short += 1
+                continue
             margin = point.margins[name]
             mark = " " if equations.meets(margin, target) else "<"
             short += mark == "<"

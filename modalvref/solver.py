@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import equations, tables
-from .record import DEVICES as CORE
+from .record import CASCODE, DEVICES as CORE
 
 TEMPERATURES = (0.0, 27.0, 100.0)
 # the NMOS diode that the benches hang on IBIAS
@@ -100,10 +100,15 @@ class Core:
         self.record, self.kit = record, kit
         self.corner, self.temp, self.vdd = corner, float(temp), float(vdd)
         self.units = {}
-        for name in CORE:
+        self.cascode = CASCODE in record.devices
+        self.last_g6 = None
+        for name in CORE + ((CASCODE,) if self.cascode else ()):
             device = record.devices[name]
             unit = device.unit
             self.units[name] = (kit.mos(unit.device, w=unit.w, l=unit.l, stack=unit.stack), device.count)
+        if self.cascode:
+            unit = record.devices[CASCODE].unit
+            self.body = kit.body(unit.device, unit.w, unit.l)
         pnp = record.pnp
         self.q1 = (kit.pnp(pnp.device), pnp.q1)
         self.q2 = (kit.pnp(pnp.device), pnp.q2)
@@ -131,23 +136,74 @@ class Core:
         pnp, count = transistor
         return pnp.vbe(current / count, self.corner, self.temp)
 
-    # the core for a given I in M1 and M3
-    def core(self, current):
-        n = self.diode("M3", current)
-
-        where = f"at I = {current:.3g} A"
-        current6 = settle(lambda value: self.current("M6", n, self.vdd - self.diode("M9", value)), current,
-                          f"M6 and M9 {where}", current * 1e-10)
-        vsg = self.diode("M9", current6)
-        g = self.vdd - vsg
-
+    def node_r(self, current, vsg, where):
+        """node R, where M11 feeds Q1 and M1 takes I back"""
         def into_q1(r):
             current11 = self.current("M11", vsg, self.vdd - r)
             if current11 <= current:
                 raise SolverError(f"Q1 has no current {where}")
             return self.vbe(self.q1, current11 - current)
 
-        r = settle(into_q1, self.vbe(self.q1, 10 * current), f"node R {where}")
+        return settle(into_q1, self.vbe(self.q1, 10 * current), f"node R {where}")
+
+    def shift(self, vsb, current):
+        """threshold shift of MC6, whose body is on VSS, and gmb / gm"""
+        return self.body.shift(vsb, current / self.units[CASCODE][1], self.corner, self.temp)
+
+    def cascode_source(self, n, r, g, where):
+        """node G6, where MC6 passes what M6 sinks at its drain, and that current"""
+        def balance(g6):
+            current6 = self.current("M6", n, g6)
+            room = r - g6 - self.vgs(CASCODE, current6, g - g6)
+            # the shift only lowers the room, so a G6 that leaves none is too high whatever the body does
+            return room if room <= 0 else room - self.shift(g6, current6)[0]
+
+        def solved(low, high):
+            g6 = self.last_g6 = brentq(balance, low, high, xtol=1e-9)
+            return g6, self.current("M6", n, g6)
+
+        # the balance falls with G6; the last G6 found brackets most calls, and the scan skips the low end,
+        # where M6 starves below the tables
+        low, high = VDS_FLOOR, min(r, g - VDS_FLOOR)
+        if self.last_g6 is not None:
+            near = max(low, self.last_g6 - 0.01), min(high, self.last_g6 + 0.01)
+            try:
+                if balance(near[0]) > 0 >= balance(near[1]):
+                    return solved(*near)
+            except tables.TableError:
+                pass
+        previous = None
+        for g6 in np.linspace(low, high, 41):
+            try:
+                value = balance(g6)
+            except tables.TableError:
+                continue
+            if value <= 0:
+                if previous is None:
+                    break
+                return solved(previous, g6)
+            previous = g6
+        raise SolverError(f"M6 and MC6 find no common current between G6 = {low:g} V and {high:.3f} V {where}")
+
+    # the core for a given I in M1 and M3
+    def core(self, current):
+        n = self.diode("M3", current)
+
+        where = f"at I = {current:.3g} A"
+        if self.cascode:
+            # the gate of MC6 sits on R, which the mirror feeds, so the leg and R are settled together
+            def leg(value):
+                vsg = self.diode("M9", value)
+                r = self.node_r(current, vsg, where)
+                return self.cascode_source(n, r, self.vdd - vsg, where)[1]
+
+            current6 = settle(leg, current, f"M6, MC6 and M9 {where}", current * 1e-10)
+        else:
+            current6 = settle(lambda value: self.current("M6", n, self.vdd - self.diode("M9", value)), current,
+                              f"M6 and M9 {where}", current * 1e-10)
+        vsg = self.diode("M9", current6)
+        g = self.vdd - vsg
+        r = self.node_r(current, vsg, where)
         current11 = self.current("M11", vsg, self.vdd - r)
 
         state = {}
@@ -183,6 +239,9 @@ class Core:
                     "M6": current6, "M9": current6,
                     "M10": state["current10"], "M11": current11, "Q1": current11 - current,
                     "Q2": state["current10"] - state["current4"]}
+        if self.cascode:
+            nodes["G6"] = self.cascode_source(n, r, g, where)[0]
+            currents[CASCODE] = current6
         return current1 / current, nodes, currents
 
     def follower(self, nodes):
@@ -248,16 +307,24 @@ class Core:
         nodes["IBIAS"] = load
         idd = sum(currents[name] for name in ("M9", "M10", "M11", "M12", "M13"))
 
+        vdsat6 = self.vdsat("M6", currents["M6"])
+        if self.cascode:
+            vdsat_c6 = self.vdsat(CASCODE, currents[CASCODE])
+            drain6, leg6 = nodes["G6"], nodes["G6"] + vdsat_c6
+        else:
+            drain6, leg6 = nodes["G"], vdsat6
         margins = {
             "H-M3": equations.headroom_m3(nodes["R"], nodes["N"], self.vdsat("M1", current)),
             "H-M2": equations.headroom_m2(nodes["P"], self.vdsat("M4", currents["M4"])),
             "H-M5 low": equations.headroom_m5_low(nodes["X"], self.vdsat("M5", currents["M5"])),
             "H-M5 high": equations.headroom_m5_high(nodes["VREF"], nodes["X"], self.vdsat("M8", currents["M8"])),
+            "H-M6": equations.headroom_m6(drain6, vdsat6),
             "H-VDD": equations.headroom_vdd(self.vdd, nodes["VREF"], self.vdsat("M12", currents["M12"]),
                                             nodes["R"], self.vdsat("M11", currents["M11"]),
-                                            nodes["S"], self.vdsat("M10", currents["M10"]),
-                                            vsg, self.vdsat("M6", currents["M6"])),
+                                            nodes["S"], self.vdsat("M10", currents["M10"]), vsg, leg6),
         }
+        if self.cascode:
+            margins["H-MC6"] = equations.headroom_mc6(nodes["G"], nodes["G6"], vdsat_c6)
         notes = [] if len(found) == 1 else [f"{len(found)} crossings of the return ratio"]
         return Point(self.corner, self.temp, self.vdd, current, nodes, currents, margins,
                      found, slope, idd, notes)

@@ -1,21 +1,44 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
 from modalvref import bench, spice
 
 DUT = "xdut VDD 0 VREF IBIAS VDD_START VSS_START vref_bandgap"
+CASES = Path(__file__).parent / "cases" / "benches"
+
+# the dead state of the core, where the DC benches start their solve
+NODE_SET = {"xdut.n": "0", "xdut.p": "0", "xdut.r": "0", "xdut.s": "0", "xdut.x": "0", "xdut.g6": "0", "vref": "0",
+            "xdut.g": "{vdd}"}
+DC_BENCHES = ("op", "temp", "line", "noise", "psrr")
+CORE_NODES = ("N", "P", "R", "S", "X", "G6", "G")
+
+# a stand-in with a dead state at G = VDD and a live one with G 1.2 V below VDD, which ngspice finds from zero
+BISTABLE = ["rpull VDD G 1meg", "bsink G VSS i=1.2u / (1 + exp((v(G) - 1.0) / 0.05))",
+            "bvref VREF VSS v=v(VDD) - v(G) - 0.1"]
 
 
-def stand_in(tmp_path, name, lines, corner="tt", temp=27.0, vdd=1.8):
-    """the bench with the reference replaced by sources of a known VREF and start-up current"""
-    text = (bench.BENCHES / f"{name}.sp").read_text()
+def stand_in(tmp_path, name, lines, corner="tt", temp=27.0, vdd=1.8, nodes=CORE_NODES, change=None, benches=None):
+    """the bench with the reference replaced by a cell of sources of known behaviour, with the core's node names"""
+    text = (Path(benches or bench.BENCHES) / f"{name}.sp").read_text()
     assert text.count(DUT) == 1
-    folder = tmp_path / "benches"
-    folder.mkdir(exist_ok=True)
-    (folder / f"{name}.sp").write_text(text.replace(DUT, "\n".join(lines)))
-    log = spice.run(bench.deck(name, corner, temp, vdd, benches=folder), tmp_path / "run", name)
+    cell = [".subckt vref_stand_in VDD VSS VREF IBIAS VDD_START VSS_START", *lines,
+            *(f"rheld_{node.lower()} {node} VSS 1g" for node in nodes), ".ends vref_stand_in",
+            DUT.replace("vref_bandgap", "vref_stand_in")]
+    text = text.replace(DUT, "\n".join(cell))
+    if change:
+        text = change(text)
+    folder = tmp_path / f"{name}_{len(list(tmp_path.glob(f'{name}_*')))}"
+    (folder / "benches").mkdir(parents=True)
+    (folder / "benches" / f"{name}.sp").write_text(text)
+    log = spice.run(bench.deck(name, corner, temp, vdd, benches=folder / "benches"), folder / "run", name)
     return spice.values(log)
+
+
+def without_node_set(text):
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".nodeset"))
 
 
 def test_op_prints_vref_and_the_supply_current(tmp_path):
@@ -56,6 +79,42 @@ def test_line_guard_on_the_low_range_alone(tmp_path):
     assert math.isnan(found["dvref_low_mv"])
 
 
+# supply rejection
+
+def test_psrr_of_a_known_supply_gain(tmp_path):
+    found = stand_in(tmp_path, "psrr", ["bvref VREF 0 v=1.1 + 0.01 * (v(VDD) - 1.8)"])
+    assert found["psrr_1khz_db"] == pytest.approx(40.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("expected", [39.99, 40.01])
+def test_psrr_just_either_side_of_the_row(tmp_path, expected):
+    gain = 10 ** (-expected / 20)
+    found = stand_in(tmp_path, "psrr", [f"bvref VREF 0 v=1.1 + {gain!r} * (v(VDD) - 1.8)"])
+    assert found["psrr_1khz_db"] == pytest.approx(expected, abs=1e-4)
+    assert (found["psrr_1khz_db"] >= 40.0) is (expected > 40.0)
+
+
+def test_psrr_takes_the_magnitude(tmp_path):
+    # the supply reaches VREF through a pole at 1 kHz, 3 dB down and 45 degrees late
+    found = stand_in(tmp_path, "psrr", ["rpole VDD F 1meg", "cpole F 0 159.1549p",
+                                        "bvref VREF 0 v=1.1 + 0.01 * (v(F) - 1.8)"])
+    assert found["psrr_1khz_db"] == pytest.approx(40.0 + 10 * math.log10(2), abs=1e-3)
+
+
+@pytest.mark.parametrize("level, live", [(0.999, False), (1.001, True), (1.299, True), (1.301, False)])
+def test_psrr_guard_edges(tmp_path, level, live):
+    found = stand_in(tmp_path, "psrr", [f"bvref VREF 0 v={level} + 0.01 * (v(VDD) - 1.8)"])
+    assert math.isfinite(found["psrr_1khz_db"]) is live
+
+
+def test_psrr_of_a_dead_reference_is_nan(tmp_path):
+    # a dead core has no supply gain at all, which would meet any minimum
+    found = stand_in(tmp_path, "psrr", ["bvref VREF 0 v=0"])
+    assert math.isnan(found["psrr_1khz_db"])
+
+
+# settling and start-up current
+
 @pytest.mark.parametrize("tau", [5e-6, 20e-6])
 def test_settling_of_an_exponential(tmp_path, tau):
     # from 0 V an exponential is within 1% after tau ln(100); the bench keeps 0.1 us steps
@@ -83,8 +142,62 @@ def test_startup_that_never_settles(tmp_path):
     assert found["t_settle_us"] > 190.0
 
 
-def test_no_bench_holds_a_node_set_or_an_initial_condition():
-    for path in bench.BENCHES.glob("*.sp"):
-        for line in path.read_text().lower().splitlines():
-            assert not line.startswith((".nodeset", ".ic")), path.name
-            assert " uic" not in line, path.name
+# 0.5 nA into VDD_START and 0.5 nA out of VSS_START, and 10 fF on VDD_START driven by a ramp that stops at
+# 150.03 us; the stop is no breakpoint, so the trapezoidal rule rings by 1.2 nA from point to point to the end
+RINGING = ["bvref VREF 0 v=1.1 * (1 - exp(-time / 5u))", "rstart VDD_START 0 3.6g", "rreturn VDD VSS_START 3.6g",
+           "bring RING 0 v=2e5 * (min(max(time, 140u), 150.03u) - 140u)", "cring VDD_START RING 10f"]
+LAST_POINT = "let isu_last_na = (abs(i(vdd_start)[last]) + abs(i(vss_start)[last])) * 1e9\nprint isu_last_na\n.endc"
+
+
+def test_startup_current_is_read_through_the_ringing(tmp_path):
+    steady = stand_in(tmp_path, "startup_op", RINGING, benches=CASES)["isu_op_na"]
+    assert steady == pytest.approx(1.0, rel=1e-6)
+    found = stand_in(tmp_path, "startup", RINGING, change=lambda text: text.replace(".endc", LAST_POINT))
+    assert found["isu_na"] == pytest.approx(steady, rel=0.05)
+    assert abs(found["isu_last_na"] - steady) > 0.05 * steady
+
+
+# node sets
+
+def _node_set(text):
+    lines = [line for line in text.splitlines() if line.lower().startswith(".nodeset")]
+    if not lines:
+        return None
+    assert len(lines) == 1
+    found = {}
+    for word in lines[0].split()[1:]:
+        match = re.fullmatch(r"v\(([\w.]+)\)=(\S+)", word, re.I)
+        assert match, word
+        found[match[1].lower()] = match[2]
+    return found
+
+
+def test_dc_benches_start_from_the_dead_state_and_no_bench_holds_an_initial_condition():
+    benches = {path.stem: path.read_text() for path in bench.BENCHES.glob("*.sp")}
+    assert set(DC_BENCHES) <= set(benches)
+    for name, text in benches.items():
+        for line in text.lower().splitlines():
+            assert not line.startswith(".ic"), name
+            assert not re.search(r"\buic\b", line), name
+        expected = None
+        if name in DC_BENCHES:
+            # the line sweep starts at 1.4 V, where its first point is solved
+            expected = dict(NODE_SET, **{"xdut.g": "1.4"}) if name == "line" else NODE_SET
+            labelled = "let labelled = " + " + ".join(f"v(xdut.{node})" for node in CORE_NODES)
+            assert text.count(labelled) == 1, name
+        assert _node_set(text) == expected, name
+    assert "dc vdd 1.4 " in benches["line"]
+
+
+@pytest.mark.parametrize("name", DC_BENCHES)
+def test_a_node_set_on_a_missing_node_voids_the_run(tmp_path, name):
+    with pytest.raises(spice.SpiceError, match="xdut.g6"):
+        stand_in(tmp_path, name, ["bvref VREF 0 v=1.1"], nodes=("N", "P", "R", "S", "X", "G"))
+
+
+@pytest.mark.parametrize("name, figure", [("op", "vref"), ("temp", "vref_pp_mv"), ("line", "dvref_line_mv"),
+                                          ("line", "dvref_low_mv"), ("noise", "vn_100hz_uv"),
+                                          ("psrr", "psrr_1khz_db")])
+def test_node_set_lands_a_bistable_stand_in_in_its_dead_state(tmp_path, name, figure):
+    assert math.isfinite(stand_in(tmp_path, name, BISTABLE, change=without_node_set)[figure])
+    assert math.isnan(stand_in(tmp_path, name, BISTABLE)[figure])

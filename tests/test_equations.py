@@ -131,6 +131,8 @@ def test_each_headroom_margin_at_the_target(margin, met):
     assert eq.meets(eq.headroom_m5_low(0.10 + margin, 0.10)) is met
     assert eq.meets(eq.headroom_m5_high(1.20, 0.40, 0.80 - margin)) is met
     assert eq.meets(eq.headroom_vdd(1.60, 1.20, 0.40 - margin, 0.70, 0.10, 0.60, 0.10, 0.70, 0.10)) is met
+    assert eq.meets(eq.headroom_m6(0.06 + margin, 0.06)) is met
+    assert eq.meets(eq.headroom_mc6(1.20, 0.25, 0.95 - margin)) is met
 
 
 def test_headroom_values():
@@ -138,6 +140,14 @@ def test_headroom_values():
     assert eq.headroom_m2(-0.03, 0.10) == pytest.approx(-0.13)
     assert eq.headroom_m5_low(0.40, 0.08) == pytest.approx(0.32)
     assert eq.headroom_m5_high(1.20, 0.40, 0.50) == pytest.approx(0.30)
+    assert eq.headroom_m6(0.24, 0.08) == pytest.approx(0.16)
+    assert eq.headroom_mc6(1.22, 0.24, 0.08) == pytest.approx(0.90)
+
+
+def test_vdd_headroom_of_the_cascoded_leg():
+    # with MC6 the leg at G needs V(G6) + VDSsatC6 below G, which binds here
+    margin = eq.headroom_vdd(1.6, 0.80, 0.1, 0.70, 0.1, 0.65, 0.1, 0.6, 0.24 + 0.08)
+    assert margin == pytest.approx(1.6 - 0.92)
 
 
 def test_m5_high_side_is_the_architecture_inequality():
@@ -218,6 +228,13 @@ def test_garbled_ratios_fail(ai, n):
     lambda: eq.headroom_vdd(1.6, 1.2, 0.1, 0.7, 0.1, 0.6, math.nan, 0.7, 0.1),
     lambda: eq.headroom_vdd(0, 1.2, 0.1, 0.7, 0.1, 0.6, 0.1, 0.7, 0.1),
     lambda: eq.headroom_vdd(1.6, None, 0.1, 0.7, 0.1, 0.6, 0.1, 0.7, 0.1),
+    lambda: eq.headroom_vdd(1.6, 1.2, 0.1, 0.7, 0.1, 0.6, 0.1, 0.7, -0.1),
+    lambda: eq.headroom_m6(math.nan, 0.06),
+    lambda: eq.headroom_m6(0.24, -0.01),
+    lambda: eq.headroom_m6(None, 0.06),
+    lambda: eq.headroom_mc6(0, 0.24, 0.06),
+    lambda: eq.headroom_mc6(1.2, None, 0.06),
+    lambda: eq.headroom_mc6(1.2, 0.24, math.inf),
     lambda: eq.meets(math.nan),
     lambda: eq.meets("fifty"),
     lambda: eq.meets({"margin": 0.05}),

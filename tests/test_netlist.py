@@ -1,6 +1,9 @@
 from pathlib import Path
 
+import pytest
+
 from modalvref import ROOT, netlist, record
+from conftest import CASES
 
 
 def test_committed_netlist_is_the_written_one(sizing):
@@ -60,3 +63,30 @@ def test_own_cells_are_repeated_not_multiplied(sizing):
     lines = netlist.bandgap(sizing).splitlines()
     own = [line for line in lines if "vref_pnp_array" in line and line.startswith("x")]
     assert own == ["xpnp R S VSS vref_pnp_array"]
+
+
+def test_cascode_takes_the_drain_of_m6(sizing):
+    found = {fields[0]: fields[1:5] for fields in _devices(sizing)}
+    assert found["xm6"] == ["G6", "N", "VSS", "VSS"]
+    assert found["xmc6"] == ["G", "R", "G6", "VSS"]
+    assert all(fields[1] != "G" for name, fields in found.items() if name.startswith(("xm3", "xm4", "xm5")))
+
+
+def test_without_the_cascode_m6_drains_into_g():
+    sizing = record.load(CASES / "records" / "first_sizing.toml")
+    found = netlist.connections(sizing)
+    assert found["M6"] == ("G", "N", "VSS", "VSS") and "MC6" not in found
+
+
+def test_start_up_devices_stay_off_the_main_rails(sizing):
+    for name in sizing.startup:
+        nodes = netlist.connections(sizing)[name]
+        assert not {"VDD", "VSS"} & set(nodes), name
+        assert nodes[3] in ("VDD_START", "VSS_START"), name
+
+
+@pytest.mark.parametrize("case, rail", [("startup_on_vdd", "S5 touches VDD"), ("startup_well_on_vss", "S6 touches VSS")])
+def test_writer_refuses_a_start_up_device_on_a_main_rail(case, rail):
+    sizing = record.load(CASES / "records" / f"{case}.toml")
+    with pytest.raises(record.RecordError, match=rail):
+        netlist.bandgap(sizing)

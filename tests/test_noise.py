@@ -80,7 +80,14 @@ def test_bench_devices_are_kept_apart():
     assert bench_devices == {"xload": pytest.approx(1e-18)}
 
 
-@pytest.mark.parametrize("instance", ["xm14", "xstart", "xm3.xinner"])
+def test_cascode_and_start_up_devices_are_known():
+    vectors = plot({MOS.format("xm3"): 1e-6, MOS.format("xmc6"): 1e-9, MOS.format("xs4"): 1e-12,
+                    "onoise.m.xdut.xs3.msky130_fd_pr__pfet_01v8_lvt": 1e-12})
+    cell, _ = noise.simulated(vectors)
+    assert set(cell) == {"M3", "MC6", "S3", "S4"}
+
+
+@pytest.mark.parametrize("instance", ["xm14", "xstart", "xm3.xinner", "xmc7", "xs"])
 def test_device_the_budget_does_not_know_fails(instance):
     vectors = plot({MOS.format("xm3"): 1e-6, MOS.format(instance): 1e-9})
     with pytest.raises(noise.NoiseError, match="not in the budget"):
@@ -117,9 +124,41 @@ def test_plot_without_a_total_fails():
 
 def test_budget_knows_every_device(sizing, typical):
     names = {item.device for item in typical.contributions}
-    assert names | set(typical.left_out) == set(sizing.devices) | {"Q1", "Q2"}
-    assert names | set(typical.left_out) == set(noise.TERMINALS)
-    assert set(typical.left_out) == set(noise.STARTUP)
+    assert names == set(sizing.devices) - set(sizing.startup) | {"Q1", "Q2"}
+    assert "MC6" in names
+    assert typical.left_out == list(sizing.startup) == ["S1", "S2", "S3", "S4", "S5", "S6"]
+
+
+def test_model_nodes_follow_the_cascode(sizing):
+    connections = noise.terminals(sizing)
+    assert connections["M6"][0] == "G6" and connections["MC6"] == ("G", "R", "G6", "VSS")
+    assert noise.nodes(connections) == noise.NODES + ("G6",)
+    assert not any(record.is_startup(name) for name in connections)
+    first = noise.terminals(record.load(CASES / "records" / "first_sizing.toml"))
+    assert first["M6"][0] == "G" and "MC6" not in first
+    assert noise.nodes(first) == noise.NODES
+
+
+def test_start_up_device_on_a_main_rail_fails(sizing):
+    import dataclasses
+    device = dataclasses.replace(sizing.devices["S1"], nodes=("VDD", "K", "N", "VSS_START"))
+    odd = dataclasses.replace(sizing, devices=dict(sizing.devices, S1=device))
+    with pytest.raises(record.RecordError, match="VDD_START"):
+        noise.terminals(odd)
+
+
+def test_first_sizing_keeps_its_budget(kit):
+    first = record.load(CASES / "records" / "first_sizing.toml")
+    found = noise.budget(first, kit, solver.solve(first, kit, "tt", 27.0))
+    # 10.912 uV/rtHz in the report of the first sizing's noise budget
+    assert found.total() * 1e6 == pytest.approx(10.912, abs=0.001)
+    assert found.left_out == []
+
+
+def test_body_transconductance_of_the_cascode(sizing, kit, point, tmp_path):
+    gm, _, gmb = noise.conductances(sizing, kit, point)[0]["MC6"]
+    figures = bench.run("cascode_op", tmp_path, "tt", 27.0, 1.8, ["gmb_ratio_c6"], benches=CASES / "benches")
+    assert gmb / gm == pytest.approx(figures["gmb_ratio_c6"], rel=0.05)
 
 
 def test_budget_at_an_unknown_frequency_fails(typical):
@@ -207,9 +246,9 @@ def test_guard_prints_nan_outside_the_window(tmp_path):
         bench.run("noise", tmp_path, "tt", 27.0, 0.9, ["vn_100hz_uv"])
 
 
-def test_transfer_of_m3_against_an_ac_run(typical, tmp_path):
+def test_transfer_of_m3_against_an_ac_run(sizing, typical, tmp_path):
     gains = {item.device: item.transfer for item in typical.contributions}
-    real, imaginary = compare.transfer(tmp_path)
+    real, imaginary = compare.transfer(sizing, tmp_path)
     assert compare.relative_error(gains["M3"] * 1e-6, real) == pytest.approx(0, abs=compare.TOLERANCES["transfer_m3"])
     assert abs(imaginary) < 0.01 * abs(real)
 
@@ -219,7 +258,7 @@ def test_injected_netlist_needs_one_end_line(tmp_path):
     netlists.mkdir()
     (netlists / "vref_bandgap.spice").write_text(".subckt vref_bandgap VDD VSS\n.ends\n")
     with pytest.raises(spice.SpiceError):
-        compare.injected(netlists, tmp_path / "copies", "M3")
+        compare.injected(netlists, tmp_path / "copies", "N", "VSS")
 
 
 def test_budget_scaled_below_the_noise_table_against_ngspice(kit, tmp_path):
@@ -229,5 +268,15 @@ def test_budget_scaled_below_the_noise_table_against_ngspice(kit, tmp_path):
     assert any(note.startswith("M2: ") for note in noise.budget(first, kit, point).notes)
     netlists = tmp_path / "netlists"
     netlist.write(first, netlists)
-    [(_, _, predicted, simulated)] = compare.noise_points(first, tmp_path / "runs", kit, [("fs", 0.0)], netlists=netlists)
+
+    # the bench may set and read every node of the cascoded core, and the first sizing has no G6
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    text = (bench.BENCHES / f"{compare.NOISE_BENCH}.sp").read_text()
+    for cascode in (" v(xdut.G6)=0", " + v(xdut.G6)"):
+        assert text.count(cascode) <= 1
+        text = text.replace(cascode, "")
+    (benches / f"{compare.NOISE_BENCH}.sp").write_text(text)
+    [(_, _, predicted, simulated)] = compare.noise_points(first, tmp_path / "runs", kit, [("fs", 0.0)],
+                                                          netlists=netlists, benches=benches)
     assert compare.Row("vn_100hz_uv", "uV", predicted, simulated, compare.TOLERANCES["vn_100hz_uv"]).passes

@@ -10,7 +10,7 @@ def test_record_loads():
     assert (sizing.pnp.columns, sizing.pnp.rows) == (7, 5)
     assert sizing.pnp.reason
     ratios = sizing.ratios
-    assert (ratios.ai, ratios.n, ratios.m, ratios.r) == (0.5, 3.0, 3.9, 0.25)
+    assert (ratios.ai, ratios.n, ratios.m, ratios.r) == (0.5, 3.0, 4.4, 0.25)
     assert sizing.devices["M2"].unit is sizing.devices["M1"].unit
     assert sizing.devices["M8"].unit.name == "follower"
 
@@ -34,7 +34,8 @@ def test_record_loads():
     ("count_zero", "'count' must be 1 or more"),
     ("m5_all_of_m7", "M5 must have fewer than ten times"),
     ("core_missing", "table 'core' is missing"),
-    ("startup_partial", "devices.S2 is missing; the start-up path has all of S1, S2, S3 or none"),
+    ("startup_three_nodes", "devices.S2: field 'nodes' must name the drain, gate, source, body"),
+    ("cascode_pmos", "devices.MC6: unit source must be a sky130_fd_pr__nfet_01v8"),
     ("shunt_as_pmos", "devices.M7: unit shunt is a sky130_fd_pr__pfet_01v8, not a nfet"),
 ])
 def test_garbled_record_fails_naming_the_field(case, field):
@@ -42,16 +43,20 @@ def test_garbled_record_fails_naming_the_field(case, field):
         record.load(CASES / "records" / f"{case}.toml")
 
 
-def test_record_without_a_start_up_path_loads(tmp_path):
-    text = RECORD.read_text()
-    for line in ('S1 = {unit = "injector", count = 1}\n', 'S2 = {unit = "pullup", count = 1}\n',
-                 'S3 = {unit = "sink", count = 10}\n'):
-        assert text.count(line) == 1
-        text = text.replace(line, "")
+def test_record_without_a_start_up_path_or_cascode_loads(tmp_path):
+    lines = RECORD.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(("S1 =", "S2 =", "S3 =", "S4 =", "S5 =", "S6 =", "MC6 ="))]
+    assert len(lines) - len(kept) == 7
     path = tmp_path / "vref_bandgap.toml"
-    path.write_text(text)
-    assert not set(record.STARTUP) & set(record.load(path).devices)
-    assert set(record.STARTUP) <= set(record.load(RECORD).devices)
+    path.write_text("".join(kept))
+    bare = record.load(path)
+    assert bare.startup == () and record.CASCODE not in bare.devices
+    assert record.load(RECORD).startup == ("S1", "S2", "S3", "S4", "S5", "S6")
+
+
+def test_start_up_names():
+    assert all(record.is_startup(name) for name in ("S1", "S6", "S12"))
+    assert not any(record.is_startup(name) for name in ("S0", "S", "M1", "MC6", "s1", "S1a"))
 
 
 def test_missing_record_fails(tmp_path):

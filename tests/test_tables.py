@@ -1,3 +1,4 @@
+import math
 import shutil
 import timeit
 
@@ -668,3 +669,140 @@ def test_stored_grid_fails_when_nothing_was_checked(name):
     found = _found("mos vgs, grid", 0.1e-3)
     del found[name]
     assert sweep.failures(found) == [f"{name}: no point checked"]
+
+
+# body effect of the nfet units
+
+def test_body_shift_rises_from_zero(kit):
+    body = kit.body(NFET, 2.0, 2.0)
+    assert body.shift(0.0, 30e-9, "tt", 27.0)[0] == 0.0
+    shifts = [body.shift(vsb, 30e-9, "sf", 100.0) for vsb in (0.1, 0.25, 0.5)]
+    assert 0 < shifts[0][0] < shifts[1][0] < shifts[2][0] < 0.2
+    # gmb / gm falls as the depletion under the gate widens
+    assert 0.1 < shifts[2][1] < shifts[1][1] < shifts[0][1] < 0.4
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda body: body.shift(-0.01, 30e-9, "tt", 27.0), "vsb"),
+    (lambda body: body.shift(0.61, 30e-9, "tt", 27.0), "vsb"),
+    (lambda body: body.shift(0.2, 0.9e-9, "tt", 27.0), "current"),
+    (lambda body: body.shift(0.2, 11e-6, "tt", 27.0), "current"),
+    (lambda body: body.shift(0.2, math.nan, "tt", 27.0), "current"),
+    (lambda body: body.shift(0.2, 30e-9, "nokit", 27.0), "nokit"),
+    (lambda body: body.shift(0.2, 30e-9, "tt", 101.0), "temperature"),
+])
+def test_body_shift_outside_the_table_fails(kit, call, message):
+    with pytest.raises(TableError, match=message):
+        call(kit.body(NFET, 2.0, 2.0))
+
+
+@pytest.mark.parametrize("device, w, l", [(LVT, 1.0, 4.0), (NFET, 2.5, 2.0)])
+def test_body_of_a_unit_not_tabulated_fails(kit, device, w, l):
+    with pytest.raises(TableError, match="no body effect"):
+        kit.body(device, w, l)
+
+
+def test_missing_body_table_fails_on_first_use(tmp_path):
+    folder = _copy(tmp_path)
+    (folder / "body.csv").unlink()
+    kit = tables.load(folder)
+    with pytest.raises(TableError, match="body.csv"):
+        kit.body(NFET, 2.0, 2.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda line: line.rsplit(",", 1)[0] + ",0.1x", "not a number"),
+    (lambda line: line.rsplit(",", 1)[0], "fields"),
+    (lambda line: line.replace(",tt,", ",xx,", 1), "corner"),
+    (lambda line: line.replace(",1e-09,", ",2e-09,", 1), "not on the grid"),
+])
+def test_garbled_body_table_fails(tmp_path, change, message):
+    path = _copy(tmp_path) / "body.csv"
+    _edit(path, _first_row(path), change)
+    with pytest.raises(TableError, match=message):
+        tables.load(path.parent).body(NFET, 2.0, 2.0)
+
+
+def test_body_table_without_a_row_fails(tmp_path):
+    path = _copy(tmp_path) / "body.csv"
+    lines = path.read_text().splitlines()
+    del lines[_first_row(path) - 1]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TableError, match="rows, expected"):
+        tables.load(path.parent).body(NFET, 2.0, 2.0)
+
+
+def test_repeated_body_row_fails(tmp_path):
+    path = _copy(tmp_path) / "body.csv"
+    lines = path.read_text().splitlines()
+    lines.insert(_first_row(path), lines[_first_row(path) - 1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TableError, match="repeats row"):
+        tables.load(path.parent).body(NFET, 2.0, 2.0)
+
+
+def test_body_grid_must_start_above_zero(tmp_path):
+    path = _copy(tmp_path) / "body.csv"
+    text = path.read_text()
+    assert text.count("\n# vsb 0.05 ") == 1
+    path.write_text(text.replace("\n# vsb 0.05 ", "\n# vsb 0 "))
+    with pytest.raises(TableError, match="vsb grid"):
+        tables.load(path.parent).body(NFET, 2.0, 2.0)
+
+
+def test_body_deck_holds_the_body_at_ground():
+    deck = sweep.body_deck("ff")
+    assert sum(line.startswith(".lib ") for line in deck.splitlines()) == 1
+    for index, key in enumerate(sweep.BODY):
+        assert f"xb{index} dd{index} g sb 0 {key.device} w={key.w:g} l={key.l:g}" in deck
+    assert f"vds d sb dc {sweep.BODY_VDS:g}" in deck
+
+
+def _body_result(thresholds, corner="tt"):
+    """body sweep results of exponential units whose threshold at each vsb is thresholds(vsb)"""
+    vgs = sweep.grid(sweep.VGS_BOTTOM, sweep.VGS_TOP, sweep.SWEEP_STEP)
+    currents = {(temp, vsb): np.tile(1e-9 * np.exp((vgs - 0.3 - thresholds(vsb)) / 0.04), (len(sweep.BODY), 1))
+                for temp in sweep.TEMPS + sweep.CHECK_TEMPS for vsb in sweep.body_vsb()}
+    return {"corner": corner, "vgs": vgs, "body": currents}
+
+
+def test_body_shift_of_an_exponential_unit():
+    result = _body_result(lambda vsb: 0.4 * vsb)
+    assert sweep.body_shift(result, 0, 27, 0.25, 3e-8) == pytest.approx(0.1, abs=1e-9)
+
+
+def test_current_outside_the_body_sweep_fails():
+    result = _body_result(lambda vsb: 0.4 * vsb)
+    with pytest.raises(TableError, match="not inside the sweep"):
+        sweep.body_shift(result, 0, 27, 0.25, 1e6)
+    with pytest.raises(TableError, match="not inside the sweep"):
+        sweep.body_shift(result, 0, 27, 0.25, 1e-30)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_body_check_names_the_worst_corner(order):
+    class Body:
+        def __init__(self, error):
+            self.error = error
+
+        def shift(self, vsb, current, corner, temp):
+            return 0.4 * vsb + (self.error if corner == "ff" else 0.0), 0.4
+
+    class Kit:
+        def body(self, device, w, l):
+            return Body(0.3e-3)
+
+    results = [_body_result(lambda vsb: 0.4 * vsb, "tt"), _body_result(lambda vsb: 0.4 * vsb, "ff")][::order]
+    found = sweep.check_body(results, Kit())
+    assert found["body shift, grid"][0] == pytest.approx(0.3e-3, abs=1e-8)
+    assert " at ff, " in found["body shift, grid"][1]
+
+
+@pytest.mark.parametrize("value, failed", [(0.4999e-3, False), (0.5001e-3, True), (float("nan"), True)])
+def test_body_check_at_its_limit(value, failed):
+    found = {"body shift, grid": (0.01e-3, ""), "body shift, between": (value, "")}
+    assert bool(sweep.body_failures(found)) is failed
+
+
+def test_body_check_fails_when_nothing_was_checked():
+    assert sweep.body_failures({"body shift, grid": (0.01e-3, "")}) == ["body shift, between: no point checked"]

@@ -26,6 +26,7 @@ NOISE_COLUMNS = ("device", "w", "l", "stack", "corner", "temp", "current",
 PNP_COLUMNS = ("device", "corner", "temp", "vbe0", "log10_ie")
 PNP_NOISE_COLUMNS = ("device", "corner", "temp", "current",
                      "gd", "shot", "flicker_10hz", "flicker_100hz", "flicker_1khz")
+BODY_COLUMNS = ("device", "w", "l", "corner", "temp", "current", "shift")
 NOISE_NAMES = NOISE_COLUMNS[7:]
 PNP_NOISE_NAMES = PNP_NOISE_COLUMNS[4:]
 FREQUENCIES = ("10", "100", "1000")
@@ -397,10 +398,33 @@ class Pnp(Unit):
 
 
 
+class Body:
+    """the shift of vgs at a fixed drain current of one nfet unit whose source sits vsb above its body"""
+
+    def __init__(self, kit, key, values, currents, vsb):
+        self.kit, self.key, self.values = kit, key, values
+        self.currents, self.vsb = currents, vsb
+        self.name = f"{key.device} w={key.w:g} l={key.l:g} body effect"
+
+    def shift(self, vsb, current, corner, temp):
+        """shift in V and its derivative in vsb, the ratio gmb / gm, at one unit's drain current"""
+        where = lambda: f"{self.name} at {corner}, {temp:g} C"  # noqa: E731
+        if (self.key, corner) not in self.values:
+            raise TableError(f"{self.name}: corner {corner!r} is not tabulated ({', '.join(self.kit.corners)})")
+        temp = self.kit.temps.check(temp, where)
+        current = self.currents.check(_value(current, "current", where), where)
+        vsb = self.vsb.check(vsb, where)
+        values = self.values[self.key, corner]
+        temps, currents = self.kit.temps.weights(temp)[0], self.currents.weights(current)[0]
+        weights, slopes, _ = self.vsb.weights(vsb)
+        return (float(np.einsum("t,i,v,tiv->", temps, currents, weights, values)),
+                float(np.einsum("t,i,v,tiv->", temps, currents, slopes, values)))
+
+
 class Table:
     """one table file, read and split into its grid lines and data rows"""
 
-    GRID = ("corners", "temps", "vds", "vgs_step", "vbe_step", "currents", "frequencies")
+    GRID = ("corners", "temps", "vds", "vgs_step", "vbe_step", "currents", "frequencies", "vsb")
 
     def __init__(self, folder, name, columns):
         self.path = Path(folder) / name
@@ -490,6 +514,7 @@ class Kit:
             key, corner = sorted(set(self.pnp_tables) ^ set(self.pnp_noise_tables))[0]
             raise TableError(f"{self.folder}: {key.device} at {corner} is in only one of pnp.csv and pnp_noise.csv")
         self._units = {}
+        self._body = None
 
     def _same_grid(self, table, noise):
         if tuple(table.words("corners")) != self.corners or table.numbers("temps") != self.temps.nodes:
@@ -630,6 +655,53 @@ class Kit:
         if not sizes:
             raise TableError(f"MOS device {device!r} is not tabulated")
         raise TableError(f"{device} w={w:g} l={l:g} stack={stack} is not tabulated ({'; '.join(sizes)})")
+
+    def body(self, device, w, l):
+        """the body effect of an nfet unit, read from body.csv on first use"""
+        if self._body is None:
+            self._body = self._read_body()
+        values, currents, vsb = self._body
+        for key, _ in values:
+            if key.device == device and math.isclose(key.w, w) and math.isclose(key.l, l):
+                return Body(self, key, values, currents, vsb)
+        raise TableError(f"{device} w={w:g} l={l:g} has no body effect in {self.folder / 'body.csv'}")
+
+    def _read_body(self):
+        """{(key, corner): shifts by temperature, current and vsb}, with vsb = 0 and no shift put first"""
+        table = Table(self.folder, "body.csv", BODY_COLUMNS)
+        if tuple(table.words("corners")) != self.corners or table.numbers("temps") != self.temps.nodes:
+            raise TableError(f"{table.path}: corners or temperatures differ from noise.csv")
+        currents = Axis("current", table.numbers("currents"), " A", log=True)
+        vsb = table.numbers("vsb")
+        if vsb[0] <= 0:
+            raise TableError(f"{table.path}: the vsb grid must start above 0 V")
+        vsb = Axis("vsb", [0.0] + vsb, " V")
+        found = {}
+        for number, fields in table.rows:
+            table.fields(number, fields, 6 + vsb.size - 1)
+            where = table.where(number)
+            key = MosKey(fields[0], _number(fields[1], where), _number(fields[2], where), 1)
+            temp = self._corner_temp(table, number, fields[3], fields[4])
+            current = _number(fields[5], where)
+            level = [index for index, value in enumerate(currents.nodes) if math.isclose(current, value, rel_tol=1e-6)]
+            if not level:
+                raise TableError(f"{where}: current {current:g} A is not on the grid")
+            rows = found.setdefault((key, fields[3]), {})
+            if (temp, level[0]) in rows:
+                raise TableError(f"{where}: repeats row {rows[temp, level[0]][0]}")
+            rows[temp, level[0]] = (number, [0.0] + [_number(field, where) for field in fields[6:]])
+        values = {}
+        for (key, corner), rows in found.items():
+            if len(rows) != self.temps.size * currents.size:
+                raise TableError(f"{table.path}: {key.device} w={key.w:g} l={key.l:g} at {corner} has {len(rows)} "
+                                 f"rows, expected {self.temps.size * currents.size}")
+            values[key, corner] = np.empty((self.temps.size, currents.size, vsb.size))
+            for place, (_, row) in rows.items():
+                values[key, corner][place] = row
+        self._every_corner(table, values)
+        if not values:
+            raise TableError(f"{table.path}: no rows")
+        return values, currents, vsb
 
     def pnp(self, device):
         key = PnpKey(device)

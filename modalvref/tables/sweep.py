@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT, spice
-from . import (BOLTZMANN, CHARGE, FIRST_LINE, FOLDER, KELVIN, LN10, MOS_COLUMNS, NOISE_COLUMNS, NOISE_NAMES,
-               PNP_COLUMNS, PNP_NOISE_COLUMNS, PNP_NOISE_NAMES, MosKey, PnpKey, TableError, load)
+from . import (BODY_COLUMNS, BOLTZMANN, CHARGE, FIRST_LINE, FOLDER, KELVIN, LN10, MOS_COLUMNS, NOISE_COLUMNS,
+               NOISE_NAMES, PNP_COLUMNS, PNP_NOISE_COLUMNS, PNP_NOISE_NAMES, MosKey, PnpKey, TableError, load)
 
 LVT = "sky130_fd_pr__pfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -75,6 +75,16 @@ GROUPS = {"mos vgs": ("grid", "temp", "grid vds", "temp vds", "grid low", "temp 
           "pnp vbe": ("grid", "temp"), "pnp gd against the noise run": ("grid", "temp")}
 
 WORK = ROOT / "build" / "tables"
+
+# body effect of the nfet_01v8 units, for a cascode whose source sits above its body: the shift of vgs at
+# a fixed drain current against the source-to-body voltage, with the drain held BODY_VDS above the source
+BODY = [key for key in MOS if key.device == NFET]
+BODY_VSB = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6)
+BODY_CURRENTS = (1e-9, 1e-8, 1e-7, 1e-6, 1e-5)
+BODY_VDS = 0.95
+BODY_CHECK_VSB = (0.25,)
+BODY_CHECK_CURRENTS = (3e-8, 3e-7)
+BODY_ERROR = 0.5e-3
 
 
 def is_pmos(key):
@@ -570,6 +580,102 @@ def check(results, kit):
     return found
 
 
+def body_vsb():
+    return (0.0,) + tuple(sorted(BODY_VSB + BODY_CHECK_VSB))
+
+
+def body_deck(corner):
+    lines = [f"* body effect sweeps at {corner}", spice.header(corner, 27).rstrip("\n"),
+             "vsb sb 0 dc 0", "vgs g sb dc 0", f"vds d sb dc {BODY_VDS:g}"]
+    for index, key in enumerate(BODY):
+        lines += [f"vbd{index} d dd{index} 0", f"xb{index} dd{index} g sb 0 {key.device} w={key.w:g} l={key.l:g}"]
+    probes = " ".join(f"i(vbd{index})" for index in range(len(BODY)))
+    lines += [".control", "set wr_singlescale"]
+    for temp in TEMPS + CHECK_TEMPS:
+        lines.append(f"option temp={temp}")
+        for step, vsb in enumerate(body_vsb()):
+            lines += [f"alter vsb dc = {vsb:g}", f"dc vgs {VGS_BOTTOM:g} {VGS_TOP:g} {SWEEP_STEP:g}",
+                      f"wrdata body_t{temp}_s{step}.txt {probes}", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_body(folder, corner):
+    """drain currents of every body unit against vgs at each temperature and vsb of one corner's run"""
+    folder = Path(folder) / f"body_{corner}"
+    for line in (folder / f"body_{corner}.log").read_text().splitlines():
+        if "error" in line.lower() or "failed" in line.lower():
+            raise spice.SpiceError(f"{folder}/body_{corner}.log: {line.strip()[:160]}")
+    vgs = grid(VGS_BOTTOM, VGS_TOP, SWEEP_STEP)
+    currents = {}
+    for temp in TEMPS + CHECK_TEMPS:
+        for step, vsb in enumerate(body_vsb()):
+            currents[temp, vsb] = _columns(folder / f"body_t{temp}_s{step}.txt", vgs, len(BODY))
+    return {"corner": corner, "vgs": vgs, "body": currents}
+
+
+def level_vgs(vgs, currents, level, where):
+    """vgs at which the current first reaches level, interpolated in log10 of the current"""
+    above = np.nonzero(currents >= level)[0]
+    if not above.size or above[0] == 0 or currents[above[0] - 1] <= 0:
+        raise TableError(f"{where}: {level:g} A is not inside the sweep")
+    index = above[0]
+    low, high = math.log10(currents[index - 1]), math.log10(currents[index])
+    return vgs[index - 1] + (vgs[index] - vgs[index - 1]) * (math.log10(level) - low) / (high - low)
+
+
+def body_shift(result, index, temp, vsb, current):
+    vgs, where = result["vgs"], f"{unit_name(BODY[index])} at {result['corner']}, {temp} C"
+    return (level_vgs(vgs, result["body"][temp, vsb][index], current, f"{where}, vsb {vsb:g} V")
+            - level_vgs(vgs, result["body"][temp, 0.0][index], current, f"{where}, vsb 0 V"))
+
+
+def body_table(results):
+    grid_lines = [("corners", [result["corner"] for result in results]),
+                  ("temps", [f"{temp:g}" for temp in TEMPS]), ("vsb", [f"{vsb:g}" for vsb in BODY_VSB]),
+                  ("currents", [f"{current:g}" for current in BODY_CURRENTS]), ("vds", [f"{BODY_VDS:g}"])]
+    lines = _head("shift in V of the gate-to-source voltage of one nfet unit at the listed drain currents when "
+                  "its source sits vsb above its body, drain held vds above the source; 0 at vsb = 0",
+                  grid_lines, BODY_COLUMNS)
+    for index, key in enumerate(BODY):
+        for result in results:
+            for temp in TEMPS:
+                for current in BODY_CURRENTS:
+                    shifts = [body_shift(result, index, temp, vsb, current) for vsb in BODY_VSB]
+                    lines.append(",".join([key.device, f"{key.w:g}", f"{key.l:g}", result["corner"], f"{temp:g}",
+                                           f"{current:g}"] + [f"{shift:.5f}" for shift in shifts]))
+    return "\n".join(lines) + "\n"
+
+
+def check_body(results, kit):
+    """largest difference of the stored shift from the sweeps, on the grid and between its points"""
+    found = {}
+    for result in results:
+        for index, key in enumerate(BODY):
+            unit = kit.body(key.device, key.w, key.l)
+            for temp in TEMPS + CHECK_TEMPS:
+                for vsb in BODY_VSB + BODY_CHECK_VSB:
+                    for current in BODY_CURRENTS + BODY_CHECK_CURRENTS:
+                        between = temp in CHECK_TEMPS or vsb in BODY_CHECK_VSB or current in BODY_CHECK_CURRENTS
+                        name = f"body shift, {'between' if between else 'grid'}"
+                        error = abs(unit.shift(vsb, current, result["corner"], temp)[0]
+                                    - body_shift(result, index, temp, vsb, current))
+                        if error > found.get(name, (-1.0, ""))[0]:
+                            found[name] = (error, f"{unit_name(key)} at {result['corner']}, {temp} C, "
+                                                  f"vsb {vsb:g} V, {current:g} A")
+    return found
+
+
+def body_failures(found):
+    lines = []
+    for name in ("body shift, grid", "body shift, between"):
+        if name not in found:
+            lines.append(f"{name}: no point checked")
+        elif not found[name][0] <= BODY_ERROR:
+            lines.append(f"{name}: {found[name][0] * 1e3:.3f} mV, above {BODY_ERROR * 1e3:g} mV")
+    return lines
+
+
 def failures(found):
     """the checks of found that exceed their limit or that found nothing to check, as lines of text"""
     lines = []
@@ -620,21 +726,35 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=len(spice.CORNERS))
     parser.add_argument("--out", type=Path, default=FOLDER)
     parser.add_argument("--work", type=Path, default=WORK)
+    parser.add_argument("--body-only", action="store_true",
+                        help="remake body.csv alone, checked against the other tables of --out")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
-        spice.run_all({corner: deck(corner) for corner in spice.CORNERS}, args.work, jobs=args.jobs, timeout=3600)
+        decks = {f"body_{corner}": body_deck(corner) for corner in spice.CORNERS}
+        if not args.body_only:
+            decks.update({corner: deck(corner) for corner in spice.CORNERS})
+        spice.run_all(decks, args.work, jobs=args.jobs, timeout=3600)
         simulated = time.monotonic() - start
-        results = [read(args.work, corner) for corner in spice.CORNERS]
+        bodies = [read_body(args.work, corner) for corner in spice.CORNERS]
 
         # the tables are checked where they are written, and copied out only if they pass
         staged = args.work / "tables"
         shutil.rmtree(staged, ignore_errors=True)
         staged.mkdir(parents=True)
-        for name, text in tables(results).items():
+        if args.body_only:
+            for path in args.out.glob("*.csv"):
+                shutil.copy(path, staged / path.name)
+            written = {"body.csv": body_table(bodies)}
+        else:
+            results = [read(args.work, corner) for corner in spice.CORNERS]
+            written = dict(tables(results), **{"body.csv": body_table(bodies)})
+        for name, text in written.items():
             (staged / name).write_text(text)
         kit = load(staged)
-        found = check(results, kit)
+        found = check_body(bodies, kit)
+        if not args.body_only:
+            found.update(check(results, kit))
     except (spice.SpiceError, TableError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -642,30 +762,33 @@ def main(argv=None):
     print(f"{len(spice.CORNERS)} corners simulated in {simulated:.0f} s with {args.jobs} jobs")
     print("largest differences from the fine sweeps:")
     for name, (value, where) in sorted(found.items()):
-        shown = f"{value * 1e3:.3f} mV" if "vgs" in name or "vbe" in name else f"{value * 100:.2f} %"
+        shown = f"{value * 1e3:.3f} mV" if "vgs" in name or "vbe" in name or "body" in name else f"{value * 100:.2f} %"
         print(f"  {name}: {shown} ({where})")
-    leaks = leaking(results)
-    if leaks:
-        print(f"units above {MOS_WINDOW[0]:g} A at vgs {results[0]['vgs'][0]:g} V, the first stored point:")
-        for line in leaks:
-            print(f"  {line}")
-    short = coverage(results, kit)
-    if short:
-        print(f"diode-connected units that do not span {MOS_RANGE[0]:g} A to {MOS_RANGE[1]:g} A at every corner "
-              f"and temperature within vgs {VGS_TOP:g} V:")
-        for line in short:
-            print(f"  {line}")
-    failed = failures(found)
+    failed = body_failures(found)
+    if not args.body_only:
+        leaks = leaking(results)
+        if leaks:
+            print(f"units above {MOS_WINDOW[0]:g} A at vgs {results[0]['vgs'][0]:g} V, the first stored point:")
+            for line in leaks:
+                print(f"  {line}")
+        short = coverage(results, kit)
+        if short:
+            print(f"diode-connected units that do not span {MOS_RANGE[0]:g} A to {MOS_RANGE[1]:g} A at every corner "
+                  f"and temperature within vgs {VGS_TOP:g} V:")
+            for line in short:
+                print(f"  {line}")
+        failed += failures(found)
     if failed:
         for line in failed:
             print(f"error: {line}", file=sys.stderr)
         return 1
 
     args.out.mkdir(parents=True, exist_ok=True)
-    for path in sorted(staged.glob("*.csv")):
-        shutil.copy(path, args.out / path.name)
-    total = sum(path.stat().st_size for path in args.out.glob("*.csv"))
-    print(f"tables written to {args.out} ({total / 1e6:.2f} MB) in {time.monotonic() - start:.0f} s")
+    for name in sorted(written):
+        shutil.copy(staged / name, args.out / name)
+    total = sum((args.out / name).stat().st_size for name in written)
+    print(f"{', '.join(sorted(written))} written to {args.out} ({total / 1e6:.2f} MB) "
+          f"in {time.monotonic() - start:.0f} s")
     return 0
 
 

@@ -22,9 +22,12 @@ EDITS = {
     "stack_four": ('[unit.conveyor]\ndevice = "sky130_fd_pr__pfet_01v8_lvt"\nw = 1.0\nl = 4.0\n',
                    '[unit.conveyor]\ndevice = "sky130_fd_pr__pfet_01v8_lvt"\nw = 1.0\nl = 4.0\nstack = 4\n'),
     "count_zero": ('M7 = {unit = "shunt", count = 2}', 'M7 = {unit = "shunt", count = 0}'),
-    "m5_all_of_m7": ('M5 = {unit = "sink", count = 39}', 'M5 = {unit = "sink", count = 100}'),
+    "m5_all_of_m7": ('M5 = {unit = "sink", count = 44}', 'M5 = {unit = "sink", count = 100}'),
     "core_missing": ("[core]\n", "[notes]\n"),
-    "startup_partial": ('S2 = {unit = "pullup", count = 1}\n', ""),
+    "startup_three_nodes": ('nodes = ["VDD_START", "K", "R", "VSS_START"]', 'nodes = ["VDD_START", "K", "R"]'),
+    "startup_on_vdd": ('nodes = ["K", "Z", "VDD_START", "VDD_START"]', 'nodes = ["K", "Z", "VDD", "VDD_START"]'),
+    "startup_well_on_vss": ('nodes = ["K", "Z", "VSS_START", "VSS_START"]', 'nodes = ["K", "Z", "VSS_START", "VSS"]'),
+    "cascode_pmos": ('MC6 = {unit = "sink", count = 10}', 'MC6 = {unit = "source", count = 10}'),
     "shunt_as_pmos": ('[unit.shunt]\ndevice = "sky130_fd_pr__nfet_01v8"', '[unit.shunt]\ndevice = "sky130_fd_pr__pfet_01v8"'),
 }
 

@@ -27,11 +27,14 @@ reason = """
 The point of the feasibility study of the core (runs/feasibility.md) with the
 smallest worst-corner drift: a single lvt device of W = 1 um and L = 4 um for
 M1 and M2, four units of M1, n = 3, Ai = 0.5, a sink unit of W = 2 um and
-L = 2 um in ten units for M3, and M8 as one lvt device of W = 1 um and L = 2 um,
-with m = 3.9 from the study's sweep of m in steps of 0.1. With the PMOS mirror
-ideal the study gave 4.95 mV at sf and 1.6 V, against the 3 mV of the drift
-row, and H-M2 and H-M3 short of their 50 mV margins at 100 C. Those misses are
-on the pending list."""
+L = 2 um in ten units for M3, and M8 as one lvt device of W = 1 um and L = 2 um.
+MC6 cascodes M6 with ten sink units and its gate on R, so that the drain of
+M6 no longer follows VDD (runs/supply_path.md). M6 then sits 0.18 V to 0.27 V
+below N and carries a few percent less than M3, which moves the gain, so m was
+chosen again in whole units of M5 with MC6 in place: 44 units give the
+smallest worst-corner drift, 5.84 mV at sf and 1.95 V on the schematic, against
+the 3 mV of the drift row. The study's H-M2 and H-M3 shortfalls at 100 C
+remain. Those misses are on the pending list."""
 
 [unit.conveyor]
 device = "sky130_fd_pr__pfet_01v8_lvt"
@@ -58,25 +61,43 @@ device = "sky130_fd_pr__pfet_01v8_lvt"
 w = 1.0
 l = 4.0
 
-# start-up path: S1 injects from VDD_START into N while K is high; S2 pulls K up while VREF is low, and
-# S3, a copy of M3, pulls it down once the core runs, so S1 ends with its gate below its source
+# start-up path, from VDD_START to VSS_START alone: while K is high, S1 injects into N, which turns on M4
+# and pulls P down so that M1 conducts, and S2 injects into R, which lifts the gate of MC6. S3 copies half
+# the current that passes MC6 into M9, and S4 pulls Z down with about a quarter of the current that S1
+# injects. Once S3 carries more than S4, Z rises, the inverter S5 and S6 takes K to VSS_START and every
+# start-up device is off; S4 then carries nothing, so the path draws only leakage once settled. S3 takes
+# half of the mirror's current and S4 a quarter of the injection, so that with the loop closed S3 always
+# wins and the latch has no balanced state for a DC solve to land in.
 [unit.injector]
 device = "sky130_fd_pr__nfet_01v8"
 w = 0.42
 l = 1.0
 
+[unit.replica]
+device = "sky130_fd_pr__nfet_01v8"
+w = 0.42
+l = 4.0
+
 [unit.pullup]
 device = "sky130_fd_pr__pfet_01v8"
+w = 1.0
+l = 0.5
+
+# long, so that the inverter's threshold sits well above the level of Z while S4 holds it, and its gate
+# holds Z near VSS_START while VDD ramps
+[unit.pulldown]
+device = "sky130_fd_pr__nfet_01v8"
 w = 0.42
-l = 20.0
+l = 8.0
 
 [devices]
 M1 = {unit = "conveyor", count = 4}
 M2 = {unit = "conveyor", count = 12}
 M3 = {unit = "sink", count = 10}
 M4 = {unit = "sink", count = 5}
-M5 = {unit = "sink", count = 39}
+M5 = {unit = "sink", count = 44}
 M6 = {unit = "sink", count = 10}
+MC6 = {unit = "sink", count = 10}
 M7 = {unit = "shunt", count = 2}
 M8 = {unit = "follower", count = 1}
 M9 = {unit = "source", count = 2}
@@ -84,6 +105,9 @@ M10 = {unit = "source", count = 3}
 M11 = {unit = "source", count = 22}
 M12 = {unit = "source", count = 20}
 M13 = {unit = "source", count = 4}
-S1 = {unit = "injector", count = 1}
-S2 = {unit = "pullup", count = 1}
-S3 = {unit = "sink", count = 10}
+S1 = {unit = "injector", count = 1, nodes = ["VDD_START", "K", "N", "VSS_START"]}
+S2 = {unit = "injector", count = 1, nodes = ["VDD_START", "K", "R", "VSS_START"]}
+S3 = {unit = "source", count = 1, nodes = ["Z", "G", "VDD_START", "VDD_START"]}
+S4 = {unit = "replica", count = 1, nodes = ["Z", "K", "N", "VSS_START"]}
+S5 = {unit = "pullup", count = 1, nodes = ["K", "Z", "VDD_START", "VDD_START"]}
+S6 = {unit = "pulldown", count = 1, nodes = ["K", "Z", "VSS_START", "VSS_START"]}
