@@ -163,6 +163,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(FOLDER))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
+    tree = None
     try:
         tree = before_tree(args.before, folder)
         before = {name: simulate(tree, name) for name in BENCHES}
@@ -173,6 +174,9 @@ def main(argv=None):
     except (SupplyError, spice.SpiceError, subprocess.CalledProcessError, OSError) as error:
         print(f"supply: {error}", file=sys.stderr)
         return 2
+    finally:
+        if tree is not None:
+            subprocess.run(["git", "worktree", "remove", "--force", str(tree)], cwd=ROOT, capture_output=True)
     print("\n".join(tables(before, after, leak_before, leak_after)))
     return 0
 
