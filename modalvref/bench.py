@@ -30,8 +30,9 @@ def read(name, benches=BENCHES):
     return path, title, body
 
 
-def deck(name, corner, temp, vdd, netlists=NETLISTS, benches=BENCHES):
-    """a bench of benches/ under the tool's own header: models, temperature, supply and the cells' netlists"""
+def deck(name, corner, temp, vdd, netlists=NETLISTS, benches=BENCHES, settings=()):
+    """a bench of benches/ under the tool's own header: models, temperature, supply, the lines of settings (such
+    as .param lines of the tool's own benches) and the cells' netlists"""
     _, title, body = read(name, benches)
     includes = []
     for cell in CELLS:
@@ -39,7 +40,7 @@ def deck(name, corner, temp, vdd, netlists=NETLISTS, benches=BENCHES):
         if not netlist.is_file():
             raise spice.SpiceError(f"no netlist {netlist}")
         includes.append(f".include {netlist.resolve()}")
-    return "\n".join([title, spice.header(corner, temp, vdd).rstrip(), *includes, body])
+    return "\n".join([title, spice.header(corner, temp, vdd).rstrip(), *settings, *includes, body])
 
 
 def run(name, folder, corner="tt", temp=27.0, vdd=1.8, figures=(), **paths):

@@ -287,11 +287,6 @@ def _name(corner, temp):
     return f"{corner}_{temp:g}"
 
 
-def _deck(cut, corner, temp, vdd, netlists, settings=()):
-    title, _, rest = bench.deck(cut.bench, corner, temp, vdd, netlists=netlists).partition("\n")
-    return "\n".join([title, *settings, rest])
-
-
 def start(log, cut=AT_G):
     """the lines that set the ramps at G going: the grid point at or just above the current that the closed loop
     returns, and a .nodeset at the closed loop's state, read from the log of the bench run with closed = 1"""
@@ -335,9 +330,9 @@ def _measure(cut, copies, corner, temp, folder, vdd):
 
         settings = ()
         if cut.closed_start:
-            closed = _deck(cut, corner, temp, vdd, copies, (".param closed=1 lx_index=0",))
+            closed = bench.deck(cut.bench, corner, temp, vdd, copies, settings=(".param closed=1 lx_index=0",))
             settings = start(spice.run(closed, place, f"{name}_closed"), cut)
-        spice.run(_deck(cut, corner, temp, vdd, copies, settings), place, name)
+        spice.run(bench.deck(cut.bench, corner, temp, vdd, copies, settings=settings), place, name)
         tables = [place / table for table in cut.tables]
         return judge(corner, temp, sweep(*tables) if len(tables) == 1 else joined(*tables), cut)
     except spice.SpiceError as error:

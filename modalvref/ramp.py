@@ -12,7 +12,6 @@ RAMPS = ("1u", "10u", "1m")
 SETTLE_US = 100.0
 AFTER_US = 200.0
 JOBS = 4
-LIVE_WINDOW = (1.0, 1.3)
 
 _SCALE = {"n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -78,12 +77,11 @@ def judge(corner, temp, vdd, ramp, found):
 
 
 def _deck(name, corner, temp, vdd, ramp, netlists):
-    text = bench.deck(name, corner, temp, vdd, netlists=netlists)
-    if ramp is None:
-        return text
-    title, _, body = text.partition("\n")
-    run_time = seconds(ramp) + AFTER_US * 1e-6
-    return f"{title}\n.param ramp_time={seconds(ramp):g} run_time={run_time:g}\n{body}"
+    settings = ()
+    if ramp is not None:
+        run_time = seconds(ramp) + AFTER_US * 1e-6
+        settings = (f".param ramp_time={seconds(ramp):g} run_time={run_time:g}",)
+    return bench.deck(name, corner, temp, vdd, netlists, settings=settings)
 
 
 def _name(corner, temp, vdd, ramp):
