@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 GDS := build/gds/vref_pnp_array.gds
 
-.PHONY: all env netlists layout size compare signoff check-rings check-loop check-ramp pytest test clean
+.PHONY: all env netlists layout size compare signoff check-rings check-loop check-ramp mc pytest test clean
 
 all: netlists layout size signoff
 
@@ -39,6 +39,10 @@ check-loop: netlists
 # the reference starts from 1 us, 10 us and 1 ms supply ramps where a start-up path is weakest
 check-ramp: netlists
 	$(PYTHON) -m modalvref.ramp
+
+# VREF and its drift in 300 mismatch samples at tt, with the report and histograms in runs/
+mc: netlists
+	$(PYTHON) -m modalvref.mc
 
 signoff: netlists layout
 	$(SIGNOFF) run signoff/vref.toml

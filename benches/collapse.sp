@@ -4,7 +4,7 @@ vdd VDD 0 pwl(0 0 10u {vdd})
 vdd_start VDD VDD_START 0
 vss_start VSS_START 0 0
 cload VREF 0 10p
-xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20
+xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 mult=20
 
 * an ideal switch of the bench ties G to VDD from 150 us to 152 us
 vhold hold 0 pwl(0 0 150u 0 150.1u 1 152u 1 152.1u 0)
@@ -23,7 +23,7 @@ meas tran vref_held find v(VREF) at=152u
 let count = vector(length(time))
 let outside = abs(v(VREF) - final) gt 0.01 * final
 let beyond = vecmax(outside * count)
-if final ge 1.0 and final le 1.3 and beyond lt last
+if final ge 0.5 and final le 1.2 and beyond lt last
   let t_restart_us = time[beyond + 1] * 1e6 - 152
 else
   let t_restart_us = nan

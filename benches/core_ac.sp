@@ -4,11 +4,11 @@ vdd VDD 0 {vdd}
 vdd_start VDD VDD_START 0
 vss_start VSS_START 0 0
 cload VREF 0 10p
-xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20
+xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 mult=20
 .control
 op
 set live = 0
-if v(VREF) ge 1.0 and v(VREF) le 1.3
+if v(VREF) ge 0.5 and v(VREF) le 1.2
   set live = 1
 end
 ac lin 1 100 100

@@ -4,10 +4,10 @@ vdd VDD 0 {vdd}
 vdd_start VDD VDD_START 0
 vss_start VSS_START 0 0
 cload VREF 0 10p
-xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20
+xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 mult=20
 .control
 op
-let live = v(VREF) ge 1.0 and v(VREF) le 1.3
+let live = v(VREF) ge 0.5 and v(VREF) le 1.2
 let nan = sqrt(-1)
 if live
   let vref = v(VREF)

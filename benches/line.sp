@@ -4,7 +4,7 @@ vdd VDD 0 {vdd}
 vdd_start VDD VDD_START 0
 vss_start VSS_START 0 0
 cload VREF 0 10p
-xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20
+xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 mult=20
 
 * solve from the dead state, G at 1.4 V, the supply of the first point, where the unbiased diode M9 rests
 .nodeset v(xdut.N)=0 v(xdut.P)=0 v(xdut.R)=0 v(xdut.S)=0 v(xdut.X)=0 v(xdut.G6)=0 v(VREF)=0 v(xdut.G)=1.4
@@ -26,12 +26,12 @@ let line_high = vecmax(vref * line - 10 * (1 - line))
 let line_low = vecmin(vref * line + 10 * (1 - line))
 let low_high = vecmax(vref * low - 10 * (1 - low))
 let low_low = vecmin(vref * low + 10 * (1 - low))
-if line_low ge 1.0 and line_high le 1.3
+if line_low ge 0.5 and line_high le 1.2
   let dvref_line_mv = (line_high - line_low) * 1e3
 else
   let dvref_line_mv = nan
 end
-if low_low ge 1.0 and low_high le 1.3
+if low_low ge 0.5 and low_high le 1.2
   let dvref_low_mv = (low_high - low_low) * 1e3
 else
   let dvref_low_mv = nan

@@ -4,7 +4,7 @@ vdd VDD 0 {vdd}
 vdd_start VDD VDD_START 0
 vss_start VSS_START 0 0
 cload VREF 0 10p
-xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20
+xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 mult=20
 
 * test current into the diode M3, and M1 returning its current into a copy of N
 vlx lx 0 0

@@ -4,7 +4,7 @@ vdd VDD 0 dc {vdd} ac 1
 vdd_start VDD VDD_START 0
 vss_start VSS_START 0 0
 cload VREF 0 10p
-xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20
+xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 mult=20
 
 * solve from the dead state, G at the supply where the unbiased diode M9 rests
 .nodeset v(xdut.N)=0 v(xdut.P)=0 v(xdut.R)=0 v(xdut.S)=0 v(xdut.X)=0 v(xdut.G6)=0 v(VREF)=0 v(xdut.G)={vdd}
@@ -16,7 +16,7 @@ op
 let labelled = v(xdut.N) + v(xdut.P) + v(xdut.R) + v(xdut.S) + v(xdut.X) + v(xdut.G6) + v(xdut.G)
 
 set live = 0
-if v(VREF) ge 1.0 and v(VREF) le 1.3
+if v(VREF) ge 0.5 and v(VREF) le 1.2
   set live = 1
 end
 noise v(VREF) vdd dec 1 10 1000 1

@@ -4,7 +4,7 @@ vdd VDD 0 pwl(0 0 10u {vdd})
 vdd_start VDD VDD_START 0
 vss_start VSS_START 0 0
 cload VREF 0 10p
-xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20
+xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 mult=20
 .control
 tran 0.1u 200u
 
@@ -20,7 +20,7 @@ let final = v(VREF)[last]
 let count = vector(length(time))
 let outside = abs(v(VREF) - final) gt 0.01 * final
 let beyond = vecmax(outside * count)
-if final ge 1.0 and final le 1.3 and beyond lt last
+if final ge 0.5 and final le 1.2 and beyond lt last
   let t_settle_us = time[beyond + 1] * 1e6
   let isu_na = (abs(isu_vdd_start) + abs(isu_vss_start)) * 1e9
 else

@@ -4,7 +4,7 @@ vdd VDD 0 {vdd}
 vdd_start VDD VDD_START 0
 vss_start VSS_START 0 0
 cload VREF 0 10p
-xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20
+xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 mult=20
 
 * solve from the dead state, G at the supply where the unbiased diode M9 rests
 .nodeset v(xdut.N)=0 v(xdut.P)=0 v(xdut.R)=0 v(xdut.S)=0 v(xdut.X)=0 v(xdut.G6)=0 v(VREF)=0 v(xdut.G)={vdd}
@@ -18,7 +18,7 @@ let labelled = v(xdut.N) + v(xdut.P) + v(xdut.R) + v(xdut.S) + v(xdut.X) + v(xdu
 let nan = sqrt(-1)
 let low = vecmin(v(VREF))
 let high = vecmax(v(VREF))
-if low ge 1.0 and high le 1.3
+if low ge 0.5 and high le 1.2
   let vref_pp_mv = (high - low) * 1e3
 else
   let vref_pp_mv = nan

@@ -6,9 +6,9 @@ in ``benches/``, one for each kind of figure. The same decks are run by the
 sizing tool, under a header of its own, and by ``signoff run`` on the
 extracted netlists at the corners tt, ss, ff, sf and fs, with the temperatures
 and supply ends that each specification row adds. Of the benches of the table
-below ``op``, ``temp``, ``line``, ``noise``, ``psrr``, ``startup`` and
+below ``op``, ``temp``, ``line``, ``noise``, ``psrr``, ``startup``, ``mc`` and
 ``loop`` are written, and all but ``loop`` are a ``[[bench]]`` of the
-sign-off. ``rout``, ``mc`` and ``bias`` are not written yet. ``loop`` and the
+sign-off. ``rout`` and ``bias`` are not written yet. ``loop`` and the
 tool benches ``core_op`` and ``core_ac`` are run by the sizing tool alone.
 
 Common set-up
@@ -34,16 +34,54 @@ Guard
 A circuit that rests in one of its zero states must miss a row, not pass it.
 A dead core has no supply gain, no noise and no drift, so it would meet a lone
 maximum or minimum with room to spare. Every bench therefore prints its
-figures as nan unless VREF lies between 1.0 V and 1.3 V where the bench reads
+figures as nan unless VREF lies between 0.5 V and 1.2 V where the bench reads
 it (design review, finding DR-6, and second review of the plan, case 1).
+
+The band lies between the states that the schematic can rest in, not at the
+limits of the vref row, which judges the level on its own. A mismatch sample
+at 0.98 V is live, and its drift is a figure. The states were found with
+operating points of the committed schematic, and of copies with one node held,
+at every corner, at 0 C and 100 C and at 1.4 V, 1.6 V and 1.95 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - State
+     - How it is held
+     - VREF
+   * - live
+     - the committed schematic
+     - 1.023 V to 1.044 V
+   * - dead
+     - the PMOS mirror off (G held at VDD), or a core without its start-up
+       path after a step of the supply from 0 V
+     - 0.12 V, and 0.002 V to 0.02 V
+   * - latched
+     - the start-up path held on (K held at VDD_START)
+     - 1.31 V to 1.89 V, about 70 mV below VDD
+   * - latched
+     - start-up injectors off, sense and latch in place, from a node set near
+       VDD
+     - 1.47 V to 1.60 V at 1.95 V
+
+The lower edge is half the live level, and the upper edge lies between the
+highest live value with four sigma of mismatch (about 1.12 V) and the lowest
+latched one. Below about 1.2 V of supply the core is starved and VREF follows
+VDD within 20 mV (0.88 V at 0.9 V, tt and 27 C), which the band takes for live
+between 0.5 V and 1.2 V of supply. No bench runs there, because the rows start
+at 1.4 V, so the band has no edge on VDD - VREF. ``tests/test_supply.py`` holds the dead and the first latched
+state on the schematic at tt, 27 C and 1.8 V, shows that each lies outside the
+band, and that ``op``, ``mc``, ``temp``, ``line``, ``noise`` and ``psrr`` all
+read nan there and a figure on the committed schematic.
 
 .. list-table::
    :header-rows: 1
    :widths: 25 75
 
    * - Bench
-     - VREF held to 1.0 V to 1.3 V
-   * - op, core_op
+     - VREF held to 0.5 V to 1.2 V
+   * - op, mc, core_op
      - at the operating point
    * - temp
      - at every point of the sweep
@@ -51,7 +89,7 @@ it (design review, finding DR-6, and second review of the plan, case 1).
      - at every point of the range of each figure, each figure on its own
    * - noise, psrr, core_ac
      - at the operating point solved before the noise or AC run
-   * - startup
+   * - startup, ramp, collapse
      - at the end of the run, the value that settling is counted against
    * - loop
      - at the crossing (section Loop crossings)
@@ -59,7 +97,7 @@ it (design review, finding DR-6, and second review of the plan, case 1).
 Node sets
 ---------
 
-The DC benches ``op``, ``temp``, ``line``, ``noise`` and ``psrr`` start their
+The DC benches ``op``, ``mc``, ``temp``, ``line``, ``noise`` and ``psrr`` start their
 solve from the dead state of the core. Each holds one ``.nodeset`` line with
 0 V on N, P, R, S, X, G6 and VREF, and with G at the supply, where the diode
 M9 rests when it carries nothing. A node set acts on the first point of a
@@ -142,8 +180,8 @@ Benches
      - ``.dc`` of the broken outer loop
      - return ratio and V(P) at the crossing, number of crossings
    * - mc
-     - operating point over mismatch samples (40 fixed seeds in CI)
-     - ``vref``
+     - operating point of one mismatch sample (signoff's 40 fixed seeds in CI)
+     - ``vref`` (V)
    * - bias
      - ``.dc`` of each output, with the reference instantiated
      - ``isink_ua``, ``isource_ua``, ``ratio_error_pct``, ``droop_pct``,
@@ -193,7 +231,7 @@ Settling time
 ``startup`` ramps VDD from 0 V to ``{vdd}`` in 10 us and runs 200 us in
 0.1 us steps. ``t_settle_us`` counts from the start of the ramp until VREF
 stays within 1% of its final value, the value at the end of the run, which the
-guard checks. A core that has not started by the end rests below 1.0 V and
+guard checks. A core that has not started by the end rests below 0.5 V and
 prints nan, so it misses the settle row. A VREF still outside the 1% band at
 the last step but one prints a time near 200 us, past the 100 us of the row.
 

@@ -108,7 +108,8 @@ covered yet names the pending row that tracks it.
        printed 5e-8 mV peak to peak, which meets the 3 mV drift row.
      - medium
      - The start-up path acts in DC as well. A DC bench prints its figure as
-       nan when VREF leaves 1.0 V to 1.3 V at any point. A planted fault
+       nan when VREF leaves the live band at any point (0.5 V to 1.2 V, set
+       between the dead and latched states, Testbenches, section Guard). A planted fault
        disables the start-up path and must fail drift and line, not only
        settle.
      - Every DC bench has the guard, and its solve starts from the dead
@@ -186,11 +187,13 @@ by 0.5 V. The startup bench is a transient and lies outside the guard of the
 DC benches, so a run of a few hundred microseconds would end with VREF flat at
 its dead level, take that as the final value and report a settling time under
 100 us and a start-up current under 1 nA. Every bench therefore prints its
-figures as nan unless VREF lies between 1.0 V and 1.3 V at the operating point
-or at the end of the transient.
+figures as nan unless VREF lies in its live band at the operating point or at
+the end of the transient. The band was first the 1.0 V to 1.3 V of the vref
+row, and is now 0.5 V to 1.2 V, between the dead and latched states of the
+schematic, so that a live mismatch sample below 1.0 V still has a drift.
 
-Status: the op, temp, line, noise, psrr and startup benches and the tool
-benches print nan outside the window. The rout bench is not written yet
+Status: the op, mc, temp, line, noise, psrr and startup benches and the tool
+benches print nan outside the band. The rout bench is not written yet
 (``modal:bench:guard_every_bench``).
 
 Case 2. Single loop crossing
@@ -238,8 +241,9 @@ The first measurements of the whole reference on the schematic found that the
 supply reaches VREF through the drain of M6, and the review of the revised
 plan found that its start-up path could not be judged by the benches of the
 time. DR-12 to DR-15 are covered by the cascode MC6 and the new start-up path
-(Supply path and start-up). DR-16 and DR-17 belong to the mismatch budget and
-the refinement, which are not built yet.
+(Supply path and start-up). DR-16 is covered by the netlist writer and the
+mismatch budget (Mismatch budget). DR-17 belongs to the refinement, which is
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -309,10 +313,19 @@ the refinement, which are not built yet.
      - The kit scales its mismatch draw by 1 / sqrt(l w mult) and mult stays
        1 under m=, so a ten-unit device gets the offset of one unit.
      - high
-     - The netlist writer is to give every kit device mult equal to its
-       count, and a mismatch budget is to divide each unit's sigma by the
-       square root of its count.
-     - Not covered yet (``modal:review:DR-16``).
+     - The netlist writer gives every single-device kit unit mult= equal to
+       m=, as the layout will be extracted (netgen's LVS with the kit's setup
+       deletes mult, so the line matches four laid-out units). The mismatch
+       budget divides each unit's sigma by the square root of its count for
+       every core device, M8 and M9 to M13 included.
+     - ``test_ten_unit_device_draws_a_tenth_of_the_variance`` in
+       ``tests/test_mismatch_tables.py`` (0.618 mV against 0.627 mV for ten
+       units of nfet_01v8 2/2, and the unit's own sigma with mult= removed);
+       ``tests/test_netlist.py`` (mult= equals m= on every kit device);
+       ``tests/test_lvs_mult.py`` (netgen on a laid-out cell of four units);
+       the budget against the sign-off's 40 samples within 25% in
+       ``tests/test_mismatch.py`` (22.44 mV against 20.14 mV, and 43.76 mV
+       before the change, Mismatch budget).
    * - DR-17
      - A stretch row inside the refinement's feasibility test would let the
        search chase spread ahead of drift.

@@ -169,6 +169,9 @@ Files
      - one per nfet_01v8 unit, corner, temperature and current, shifts along
        VSB
      - 105 kB
+   * - ``mismatch.csv``
+     - one per unit, at tt and 27 C (section Mismatch)
+     - 2 kB
 
 Each file starts with the line that names the script, a description and the
 grid as comment lines (``# corners``, ``# temps``, ``# vds``, ``# vgs_step``,
@@ -232,6 +235,12 @@ splines of their logs along log(I) and temperature.
    * - ``body.shift(vsb, current, corner, temp)``
      - the shift of VGS (V) at this drain current of one unit with its source
        vsb above its body, and its slope dVGS/dVSB, which is gmb / gm
+   * - ``kit.mismatch(device, w, l, stack=1)``
+     - standard deviation of the gate offset of one MOS unit (V), read from
+       ``mismatch.csv`` on first use
+   * - ``kit.pnp_mismatch(device)``
+     - standard deviation of the VEB of one PNP unit at a fixed emitter
+       current (V)
 
 Arguments may be numbers or numpy arrays. A call at a grid temperature takes
 about 15 us, and up to about 60 us at a temperature and VDS not seen before. Every
@@ -338,6 +347,143 @@ defaults, which runs the five body decks alone (11 s) and writes only
 ``body.csv``, after checking it against the MOS tables already in ``--out``.
 A run without ``--body-only`` makes every table, ``body.csv`` included, and
 has not been run since the body-effect table was added.
+
+Mismatch
+--------
+
+``mismatch.csv`` holds the random offset of every unit of the tables at tt
+and 27 C, as the kit's own mismatch model draws it, for the mismatch budget.
+For a MOS unit it is the standard deviation of VGS at a fixed drain current,
+which is the gate offset of the unit. For a PNP unit it is the standard
+deviation of VEB at a fixed emitter current. The start-up devices are off at
+the operating point and outside the budget, so their units are not
+tabulated.
+
+The kit draws one threshold shift for every MOS instance, with a standard
+deviation of sw_mm_vth0 / sqrt(W L mult), W and L in um. For nfet_01v8 the
+draw is multiplied by the geometry factor of delvto, which is 1.13 at
+W = 2 um and L = 2 um. For pfet_01v8 and pfet_01v8_lvt it is added to delvto
+without that factor. The PNP models have no threshold. They draw is and bf
+with standard deviations of sw_mm_is / sqrt(mult) and sw_mm_bf / sqrt(mult),
+which W3p40L3p40 scales by 0.13 and 0.45. VEB at a fixed emitter current
+then moves by about VT times the relative is draw. Note that the kit leaves
+mult at 1 under m=, so a device written with m=10 alone draws as one unit.
+The netlist writer therefore gives a single-device unit mult= equal to m=.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit constant (sky130A)
+     - Value
+   * - sw_mm_vth0 of nfet_01v8, pfet_01v8, pfet_01v8_lvt
+     - 3.356 mV um, 5.856 mV um, 10.89 mV um
+   * - sw_mm_is and sw_mm_bf of the PNP
+     - 1.662 % and 5.537 %
+
+``mismatch.py`` writes one deck for each unit. The deck loads the tt_mm
+section of the library with ``.option seed`` set to the unit's place in the
+table plus one, and holds 400 copies of the unit. Every copy is
+diode-connected and fed 100 nA by its own current source. NMOS sources and
+the PNP base and collector are at ground, and PMOS sources are on a 1.8 V
+node. A stack is drawn as in the sweeps, with every body on the source at the
+end of the chain. Every instance draws its own sample, so the operating point
+of one deck is a Monte Carlo run of 400 units. ngspice prints each copy's
+voltage with ten digits. A missing, garbled, repeated, non-finite or
+out-of-range value, or fewer values than copies, stops the script. The table
+is written to the work folder, read back through ``modalvref.tables`` and
+only then copied out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column of ``mismatch.csv``
+     - Content
+   * - ``device``
+     - kit device of the unit
+   * - ``w``, ``l``, ``stack``
+     - size of the MOS unit (um), ``-`` for a PNP unit
+   * - ``seed``
+     - seed of the unit's deck
+   * - ``samples``
+     - copies in the deck
+   * - ``mean``
+     - mean VGS or VEB magnitude (mV)
+   * - ``sigma``
+     - sample standard deviation of VGS or VEB (mV, 4 significant digits)
+
+The sample standard deviation of 400 draws is uncertain by about 3.5 %. The
+table against the closed form of the kit, with VT = 25.86 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Closed form (mV)
+     - Table (mV)
+   * - nfet_01v8, W = 2 um, L = 2 um
+     - 3.356 / 2 x 1.024 x 1.0875 x 1.013 = 1.893
+     - 1.984
+   * - pfet_01v8_lvt, W = 1 um, L = 4 um
+     - 10.89 / 2 = 5.445
+     - 4.873
+   * - pfet_01v8_lvt, W = 1 um, L = 2 um
+     - 10.89 / sqrt(2) = 7.700
+     - 7.072
+   * - pnp_05v5_W0p68L0p68
+     - 25.86 x 1.662 % = 0.4299
+     - 0.4466
+   * - pnp_05v5_W3p40L3p40
+     - 25.86 x 0.13 x 1.662 % = 0.0559
+     - 0.0632
+
+The nfet_01v8 and pfet_01v8 units lie within 8 % of the closed form. The lvt
+units lie 8 % to 22 % below it, because the lvt model moves VGS at 100 nA by
+only 0.79 to 0.89 of its threshold shift. That ratio is the slope of VGS
+against the device's own ``vth`` over 40 copies of each unit, and it is 0.99
+to 1.00 for the other devices. For the lvt unit of W = 1 um and L = 4 um it is
+0.86 both diode-connected and with 0.6 V of VDS. A stack of k devices lies
+within 5 % of its single device divided by sqrt(k). VEB also moves with the
+bf draw, because at a fixed emitter current the base current, one part in 14
+at 100 nA, takes its share. This and the emission coefficient of
+W0p68L0p68 (1.028) add about 5 % to its closed form, and the bf draw adds
+about a fifth for W3p40L3p40, whose is draw is the smaller. The is and bf
+draws of one instance are independent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test in ``tests/test_mismatch_tables.py``
+     - Limit
+   * - every single-device MOS unit against sw_mm_vth0 / sqrt(W L) with the
+       kit's delvto factor, both read from ``$PDK_ROOT``
+     - 0.75 to 1.15 times
+   * - every stack against its single device divided by sqrt(k)
+     - 20 %
+   * - both PNP units against VT times the kit's relative is draw
+     - 0.9 to 1.3 times
+   * - the deck of W0p68L0p68 run again gives its row of the table
+     - exact
+   * - 200 nfet_01v8 W = 2 um, L = 2 um devices of ten units from the netlist
+       writer (``m=10 mult=10``) at 1 uA, against the unit's sigma divided by
+       sqrt(10), and 200 of the same without mult= against the unit's sigma
+       (0.618 mV and 2.057 mV, against 0.627 mV and 1.984 mV)
+     - 20 %
+
+The limits catch a factor of 2 or sqrt(2) either way. A missing or damaged
+``mismatch.csv`` fails only the calls of ``kit.mismatch`` and
+``kit.pnp_mismatch``. A wrong first or column line, a short, garbled or
+empty field, a value that is not positive, a PNP row with a size, a repeated
+unit and a unit that is not in the table raise ``tables.TableError``.
+
+The table is made by::
+
+   .venv/bin/python -m modalvref.tables.mismatch [--samples N] [--jobs N] [--folder FOLDER] [--out FOLDER]
+
+``--samples`` is the number of copies (400), ``--jobs`` the number of ngspice
+processes (3), ``--folder`` the work folder (``build/tables/mismatch``) and
+``--out`` the table folder (``modalvref/tables/sky130A``). With the defaults
+the 26 decks ran in 41 s on this machine, and 45 s in a second run that wrote
+the same file byte for byte.
 
 Regenerating
 ------------

@@ -59,7 +59,7 @@ def main(argv=None):
 
 
 def analysis(command, sizing, args):
-    from . import compare, noise, paper, size, solver, tables
+    from . import compare, mismatch, noise, paper, size, solver, tables
     try:
         kit = tables.load()
         if command == "size":
@@ -83,6 +83,11 @@ def analysis(command, sizing, args):
                       f"ln(J1/J2) - ns ln(n/Ai) = {margin:.3f} ({verdict})")
             print()
             print("\n".join(noise_report(sizing, kit, points, args.noise_target * 1e-6)))
+            print()
+            if isinstance(typical, Exception):
+                print("mismatch budget at tt, 27 C: not computed, no operating point")
+            else:
+                print("\n".join(mismatch.report(sizing, kit, typical, mismatch.spread_limit())[1]))
             return 1 if short else 0
         if command == "compare":
             found = compare.run(sizing, args.folder, kit)
@@ -103,7 +108,7 @@ def analysis(command, sizing, args):
         column["I"] = point.current * 1e6
         print("\n".join(paper.comparison(column)))
         return 0
-    except (solver.SolverError, tables.TableError, noise.NoiseError) as error:
+    except (solver.SolverError, tables.TableError, noise.NoiseError, mismatch.MismatchError) as error:
         print(f"modalvref: {error}", file=sys.stderr)
         return 2
 

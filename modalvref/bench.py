@@ -30,9 +30,9 @@ def read(name, benches=BENCHES):
     return path, title, body
 
 
-def deck(name, corner, temp, vdd, netlists=NETLISTS, benches=BENCHES, settings=()):
+def deck(name, corner, temp, vdd, netlists=NETLISTS, benches=BENCHES, settings=(), seed=None):
     """a bench of benches/ under the tool's own header: models, temperature, supply, the lines of settings (such
-    as .param lines of the tool's own benches) and the cells' netlists"""
+    as .param lines of the tool's own benches) and the cells' netlists; a seed draws one mismatch sample"""
     _, title, body = read(name, benches)
     includes = []
     for cell in CELLS:
@@ -40,12 +40,13 @@ def deck(name, corner, temp, vdd, netlists=NETLISTS, benches=BENCHES, settings=(
         if not netlist.is_file():
             raise spice.SpiceError(f"no netlist {netlist}")
         includes.append(f".include {netlist.resolve()}")
-    return "\n".join([title, spice.header(corner, temp, vdd).rstrip(), *settings, *includes, body])
+    return "\n".join([title, spice.header(corner, temp, vdd, seed=seed).rstrip(), *settings, *includes, body])
 
 
-def run(name, folder, corner="tt", temp=27.0, vdd=1.8, figures=(), **paths):
+def run(name, folder, corner="tt", temp=27.0, vdd=1.8, figures=(), seed=None, **paths):
     """run one bench; returns its printed figures, and raises SpiceError on a fault or a missing figure"""
-    log = spice.run(deck(name, corner, temp, vdd, **paths), folder, name)
+    log = spice.run(deck(name, corner, temp, vdd, seed=seed, **paths), folder, name)
     found = spice.values(log)
-    spice.need(found, figures, f"bench {name} at {corner}, {temp:g} C, {vdd:g} V")
+    sample = "" if seed is None else f", seed {seed}"
+    spice.need(found, figures, f"bench {name} at {corner}, {temp:g} C, {vdd:g} V{sample}")
     return found

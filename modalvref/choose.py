@@ -25,7 +25,8 @@ def counts(text):
 
 
 def parameterised(netlists, folder, device):
-    """a copy of the netlists with the m= of one single-line device of vref_bandgap written as m={units}"""
+    """a copy of the netlists with the m= and mult= of one single-line device of vref_bandgap written as
+    m={units} mult={units}"""
     folder = bench.copy_netlists(netlists, folder)
     path = folder / "vref_bandgap.spice"
     if not path.is_file():
@@ -38,10 +39,14 @@ def parameterised(netlists, folder, device):
         raise ChooseError(f"{path}: {device} is not one line with m=, so its count cannot be swept")
     words = lines[found[0]].split()
     places = [index for index, word in enumerate(words) if word.startswith("m=")]
-    if len(places) != 1:
-        raise ChooseError(f"{path}: the line of {device} holds {len(places)} m= fields")
+    mults = [index for index, word in enumerate(words) if word.startswith("mult=")]
+    if len(places) != 1 or len(mults) != 1:
+        raise ChooseError(f"{path}: the line of {device} holds {len(places)} m= and {len(mults)} mult= fields")
     committed = words[places[0]][2:]
+    if words[mults[0]][5:] != committed:
+        raise ChooseError(f"{path}: the line of {device} has mult= apart from m=")
     words[places[0]] = f"m={{{PARAMETER}}}"
+    words[mults[0]] = f"mult={{{PARAMETER}}}"
     lines[found[0]] = " ".join(words)
 
     # alterparam changes a parameter that the deck already holds, so the committed count is its default

@@ -18,7 +18,7 @@ JOBS = 3
 COLUMNS = ("current", "ratio", "p", "vdsat4", "n", "vref")
 MINIMUM_POINTS = 20
 POINTS_PER_DECADE = 20
-LIVE_WINDOW = (1.0, 1.3)
+LIVE_WINDOW = (0.5, 1.2)
 
 _INSTANCE = re.compile(r"^x(mc?\d+)(?:_\S*)?$", re.I)
 

@@ -53,11 +53,15 @@ def _source(record):
 
 
 def device_lines(name, device, drain, gate, source, body):
-    """a single unit is one kit device with m=; a stack is repeated chain by chain, as it is drawn"""
+    """a single unit is one kit device with m= and mult= both at the count; a stack is repeated chain by
+    chain, as it is drawn"""
     unit = device.unit
     size = f"w={unit.w:g} l={unit.l:g}"
+
+    # the kit scales its mismatch draw by 1 / sqrt(l w mult) and leaves mult at 1 under m=
     if unit.stack == 1:
-        return [f"x{name.lower()} {drain} {gate} {source} {body} {unit.device} {size} m={device.count}"]
+        return [f"x{name.lower()} {drain} {gate} {source} {body} {unit.device} {size} "
+                f"m={device.count} mult={device.count}"]
     lines = []
     for chain in range(device.count):
         nodes = [source] + [f"{name.lower()}_{chain}_{link}" for link in range(1, unit.stack)] + [drain]

@@ -240,18 +240,23 @@ def areas(found, target):
         groups = item.groups()
         fixed = sum(entry.density(BINDING) - entry.flicker(BINDING) for entry in item.contributions)
         fixed += sum(entry.flicker(BINDING) for entry in groups.get(PNP_GROUP, []))
-        room = target ** 2 - fixed
         weights = {group: sum(entry.flicker(BINDING) for entry in members) * sum(entry.area for entry in members)
                    for group, members in groups.items() if group != PNP_GROUP}
-        root = sum(math.sqrt(weight) for weight in weights.values())
-        for group, weight in weights.items():
+        for group, needed in least_areas(weights, target ** 2 - fixed).items():
             now = sum(entry.area for entry in groups[group])
-            needed = None if room <= 0 else math.sqrt(weight) * root / room
             if group not in result:
                 result[group] = (now, needed)
             elif result[group][1] is not None:
                 result[group] = (now, None if needed is None else max(result[group][1], needed))
     return result
+
+
+def least_areas(weights, room):
+    """{group: area} with the least total area for which the sum of weight / area over the groups is room, where
+    a group's weight is its part now times its area now: group g needs sqrt(Wg) * sum of sqrt(Wh) / room; None
+    for every group where room is not positive"""
+    root = sum(math.sqrt(weight) for weight in weights.values())
+    return {group: None if room <= 0 else math.sqrt(weight) * root / room for group, weight in weights.items()}
 
 
 # ngspice names a MOS noise source with '.' and a BJT one with '_' after the device

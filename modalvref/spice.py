@@ -33,11 +33,18 @@ def kit_root(kit="sky130A", pdk_root=None):
     return root
 
 
-def header(corner, temp, vdd=None, kit="sky130A", pdk_root=None):
-    """model, temperature and supply lines of a deck at one corner"""
+def header(corner, temp, vdd=None, kit="sky130A", pdk_root=None, seed=None):
+    """model, temperature and supply lines of a deck at one corner; with a seed, the corner's mismatch section
+    of the library draws one mismatch sample, as signoff's samples do"""
     if corner not in CORNERS:
         raise SpiceError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
-    lines = [f".lib {kit_root(kit, pdk_root) / LIBRARY} {corner}", f".temp {temp:g}"]
+    if seed is None:
+        lines = [f".lib {kit_root(kit, pdk_root) / LIBRARY} {corner}"]
+    elif isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise SpiceError(f"seed {seed!r} is not a whole number of 1 or more")
+    else:
+        lines = [f".lib {kit_root(kit, pdk_root) / LIBRARY} {corner}_mm", f".option seed={seed}"]
+    lines.append(f".temp {temp:g}")
     if vdd is not None:
         lines.append(f".param vdd={vdd:g}")
     return "\n".join(lines) + "\n"

@@ -74,7 +74,7 @@ def _chain(name, drain, gate, source, body, unit, count):
     """a unit of count devices in parallel; equal chains in parallel share their inner nodes anyway"""
     w, l, stack = unit
     nodes = [source] + [f"{name}_{link}" for link in range(1, stack)] + [drain]
-    return [f"x{name}_{link} {nodes[link + 1]} {gate} {nodes[link]} {body} {LVT} w={w:g} l={l:g} m={count}"
+    return [f"x{name}_{link} {nodes[link + 1]} {gate} {nodes[link]} {body} {LVT} w={w:g} l={l:g} m={count} mult={count}"
             for link in range(stack)]
 
 
@@ -93,14 +93,14 @@ def core(index, candidate):
     lines += [f"xq2_{i}_{unit} 0 0 S{i} {PNP}" for unit in range(Q2_UNITS)]
     lines += _chain(f"m1_{i}", f"L{i}", f"P{i}", f"R{i}", f"R{i}", candidate.conveyor, candidate.m1)
     lines += _chain(f"m2_{i}", f"P{i}", f"P{i}", f"S{i}", f"S{i}", candidate.conveyor, m2)
-    lines.append(f"xm3_{i} N{i} N{i} 0 0 {NFET} w={sink_w:g} l={sink_l:g} m={SINK_UNITS}")
+    lines.append(f"xm3_{i} N{i} N{i} 0 0 {NFET} w={sink_w:g} l={sink_l:g} m={SINK_UNITS} mult={SINK_UNITS}")
     drain = f"P{i}"
     if candidate.equal_drain:
         # study only: M4 sits at V(N) and its current is drawn from P
         drain = f"D{i}"
         lines += [f"e4_{i} D{i} 0 N{i} 0 1", f"f4_{i} P{i} 0 e4_{i} -1"]
-    lines.append(f"xm4_{i} {drain} N{i} 0 0 {NFET} w={sink_w * candidate.m4_width:g} l={sink_l:g} m={m4}")
-    lines += [f"xm6_{i} G{i} N{i} 0 0 {NFET} w={sink_w:g} l={sink_l:g} m={SINK_UNITS}",
+    lines.append(f"xm4_{i} {drain} N{i} 0 0 {NFET} w={sink_w * candidate.m4_width:g} l={sink_l:g} m={m4} mult={m4}")
+    lines += [f"xm6_{i} G{i} N{i} 0 0 {NFET} w={sink_w:g} l={sink_l:g} m={SINK_UNITS} mult={SINK_UNITS}",
               f"vg{i} G{i} 0 {{vdd - {SOURCE_VSG:g}}}"]
     return lines
 
@@ -191,7 +191,7 @@ def follower_deck(entries, header):
                   f"vs5_{index} X{index} Y{index} 0",
                   f"xm5_{index} Y{index} N{index} 0 0 {NFET} w={sink_w:g} l={sink_l:g}",
                   f"b5_{index} X{index} 0 i={{({SINK_UNITS} * v(mm) - 1) * i(vs5_{index})}}",
-                  f"xm7_{index} V{index} X{index} 0 0 {NFET} w={SHUNT[0]:g} l={SHUNT[1]:g} m={SHUNT[2]}"]
+                  f"xm7_{index} V{index} X{index} 0 0 {NFET} w={SHUNT[0]:g} l={SHUNT[1]:g} m={SHUNT[2]} mult={SHUNT[2]}"]
         lines += _chain(f"m8_{index}", f"X{index}", f"P{index}", f"V{index}", f"V{index}", candidate.m8_unit,
                         candidate.m8)
         vectors.append(f"v(V{index})")

@@ -101,7 +101,7 @@ def leakage(tree, folder, points, jobs=4):
     body = ["* start-up devices at the operating point",
             "xdut VDD 0 VREF IBIAS VDD_START VSS_START vref_bandgap", "vdd VDD 0 {vdd}",
             "vdd_start VDD VDD_START 0", "vss_start VSS_START 0 0", "cload VREF 0 10p",
-            "xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20", ".control", "op",
+            "xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 mult=20", ".control", "op",
             *probes, f"print {' '.join(names)}", ".endc", ".end"]
     decks = {}
     for corner, temp, vdd in points:

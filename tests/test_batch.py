@@ -153,7 +153,7 @@ def test_a_round_must_ask_for_a_figure(tmp_path):
 
 
 def test_batch_matches_single_runs_of_core_op(tmp_path):
-    supplies = (1.6, 1.8, 1.95, 0.8)
+    supplies = (1.6, 1.8, 1.95, 0.45)
     trials = [{"vdd": vdd} for vdd in supplies]
     outcomes = batch.run_round("core_op", trials, ("tt",), tmp_path / "batch", CORE_FIGURES)["tt"]
 
@@ -164,6 +164,6 @@ def test_batch_matches_single_runs_of_core_op(tmp_path):
         alone = spice.need(spice.values(logs[f"vdd_{vdd:g}"]), CORE_FIGURES)["vref"]
         assert abs(outcome.figures["vref"] - alone) < MATCH_TOLERANCE
 
-    # 0.8 V leaves VREF outside the window of the guard
+    # a starved reference follows its supply, so 0.45 V leaves VREF under the live band
     assert not outcomes[3].passes
     assert "nan of the guard" in outcomes[3].reason

@@ -12,7 +12,7 @@ CASES = Path(__file__).parent / "cases" / "benches"
 # the dead state of the core, where the DC benches start their solve
 NODE_SET = {"xdut.n": "0", "xdut.p": "0", "xdut.r": "0", "xdut.s": "0", "xdut.x": "0", "xdut.g6": "0", "vref": "0",
             "xdut.g": "{vdd}"}
-DC_BENCHES = ("op", "temp", "line", "noise", "psrr")
+DC_BENCHES = ("op", "mc", "temp", "line", "noise", "psrr")
 CORE_NODES = ("N", "P", "R", "S", "X", "G6", "G")
 
 # a stand-in with a dead state at G = VDD and a live one with G 1.2 V below VDD, which ngspice finds from zero
@@ -47,7 +47,7 @@ def test_op_prints_vref_and_the_supply_current(tmp_path):
     assert found["idd_ua"] == pytest.approx(10.0 + 1.0, rel=1e-6)
 
 
-@pytest.mark.parametrize("level, live", [(0.999, False), (1.001, True), (1.299, True), (1.301, False)])
+@pytest.mark.parametrize("level, live", [(0.499, False), (0.501, True), (1.199, True), (1.201, False)])
 def test_op_guard_edges(tmp_path, level, live):
     found = stand_in(tmp_path, "op", [f"bvref VREF 0 v={level}"])
     assert math.isfinite(found["vref"]) is live and math.isfinite(found["idd_ua"]) is live
@@ -60,8 +60,8 @@ def test_temp_span_of_a_bow(tmp_path):
 
 
 def test_temp_guard_at_one_end_of_the_sweep(tmp_path):
-    # VREF leaves the window only near 100 C
-    found = stand_in(tmp_path, "temp", ["bvref VREF 0 v=0.95 + 0.1 * (100 - temper) / 100"])
+    # VREF leaves the live band only near 100 C
+    found = stand_in(tmp_path, "temp", ["bvref VREF 0 v=0.45 + 0.1 * (100 - temper) / 100"])
     assert math.isnan(found["vref_pp_mv"])
 
 
@@ -73,8 +73,8 @@ def test_line_ranges_and_their_guards(tmp_path):
 
 
 def test_line_guard_on_the_low_range_alone(tmp_path):
-    # VREF drops out of the window below 1.5 V, which only the low range sees
-    found = stand_in(tmp_path, "line", ["bvref VREF 0 v=v(VDD) > 1.5 ? 1.1 : 0.9"])
+    # VREF drops out of the live band below 1.5 V, which only the low range sees
+    found = stand_in(tmp_path, "line", ["bvref VREF 0 v=v(VDD) > 1.5 ? 1.1 : 0.4"])
     assert found["dvref_line_mv"] == pytest.approx(0.0, abs=1e-6)
     assert math.isnan(found["dvref_low_mv"])
 
@@ -101,7 +101,7 @@ def test_psrr_takes_the_magnitude(tmp_path):
     assert found["psrr_1khz_db"] == pytest.approx(40.0 + 10 * math.log10(2), abs=1e-3)
 
 
-@pytest.mark.parametrize("level, live", [(0.999, False), (1.001, True), (1.299, True), (1.301, False)])
+@pytest.mark.parametrize("level, live", [(0.499, False), (0.501, True), (1.199, True), (1.201, False)])
 def test_psrr_guard_edges(tmp_path, level, live):
     found = stand_in(tmp_path, "psrr", [f"bvref VREF 0 v={level} + 0.01 * (v(VDD) - 1.8)"])
     assert math.isfinite(found["psrr_1khz_db"]) is live
@@ -130,7 +130,7 @@ def test_settling_counts_an_overshoot(tmp_path):
     assert found["t_settle_us"] == pytest.approx(40.0, abs=0.15)
 
 
-@pytest.mark.parametrize("final", [0.9, 1.35])
+@pytest.mark.parametrize("final", [0.45, 1.25])
 def test_startup_guard_on_the_end_value(tmp_path, final):
     found = stand_in(tmp_path, "startup", [f"bvref VREF 0 v={final}"])
     assert math.isnan(found["t_settle_us"]) and math.isnan(found["isu_na"])
@@ -195,7 +195,7 @@ def test_a_node_set_on_a_missing_node_voids_the_run(tmp_path, name):
         stand_in(tmp_path, name, ["bvref VREF 0 v=1.1"], nodes=("N", "P", "R", "S", "X", "G"))
 
 
-@pytest.mark.parametrize("name, figure", [("op", "vref"), ("temp", "vref_pp_mv"), ("line", "dvref_line_mv"),
+@pytest.mark.parametrize("name, figure", [("op", "vref"), ("mc", "vref"), ("temp", "vref_pp_mv"), ("line", "dvref_line_mv"),
                                           ("line", "dvref_low_mv"), ("noise", "vn_100hz_uv"),
                                           ("psrr", "psrr_1khz_db")])
 def test_node_set_lands_a_bistable_stand_in_in_its_dead_state(tmp_path, name, figure):

@@ -20,8 +20,8 @@ def test_copy_sweeps_one_device(tmp_path):
     folder = choose.parameterised(bench.NETLISTS, tmp_path / "copy", "M5")
     text = (folder / "vref_bandgap.spice").read_text()
     assert text.splitlines()[0] == ".param units=44"
-    assert "xm5 X N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m={units}" in text
-    assert text.count("{units}") == 1
+    assert "xm5 X N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m={units} mult={units}" in text
+    assert text.count("{units}") == 2
     assert "m={units}" not in (bench.NETLISTS / "vref_bandgap.spice").read_text()
 
 
@@ -29,6 +29,17 @@ def test_copy_sweeps_one_device(tmp_path):
 def test_copy_of_a_device_without_one_line_fails(tmp_path, device):
     with pytest.raises(choose.ChooseError, match=device):
         choose.parameterised(bench.NETLISTS, tmp_path / "copy", device)
+
+
+@pytest.mark.parametrize("old, new", [(" mult=44", " mult=43"), (" mult=44", "")])
+def test_copy_of_a_device_whose_mult_is_not_its_count_fails(tmp_path, old, new):
+    source = bench.copy_netlists(bench.NETLISTS, tmp_path / "source")
+    path = source / "vref_bandgap.spice"
+    text = path.read_text()
+    assert text.count(" m=44" + old) == 1
+    path.write_text(text.replace(" m=44" + old, " m=44" + new))
+    with pytest.raises(choose.ChooseError, match="mult="):
+        choose.parameterised(source, tmp_path / "copy", "M5")
 
 
 def _outcome(index, count, corner, drift=None, reason=None):

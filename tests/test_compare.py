@@ -77,8 +77,8 @@ def test_guard_turns_a_vref_outside_the_window_into_a_failure(tmp_path):
     benches = tmp_path / "benches"
     benches.mkdir()
     text = (bench.BENCHES / f"{compare.BENCH}.sp").read_text()
-    assert text.count("v(VREF) le 1.3") == 1
-    (benches / f"{compare.BENCH}.sp").write_text(text.replace("v(VREF) le 1.3", "v(VREF) le 0.9"))
+    assert text.count("v(VREF) le 1.2") == 1
+    (benches / f"{compare.BENCH}.sp").write_text(text.replace("v(VREF) le 1.2", "v(VREF) le 0.9"))
     with pytest.raises(spice.SpiceError, match="vref = nan"):
         bench.run(compare.BENCH, tmp_path / "run", figures=["vref"], benches=benches)
 
@@ -91,7 +91,7 @@ def test_missing_bench_fails(tmp_path):
 def test_bench_load_on_ibias_is_the_one_the_solver_assumes(sizing):
     from modalvref import solver
     device, w, l = solver.LOAD
-    line = f"xload IBIAS IBIAS 0 0 {device} w={w:g} l={l:g} m={solver.LOAD_UNITS}"
+    line = f"xload IBIAS IBIAS 0 0 {device} w={w:g} l={l:g} m={solver.LOAD_UNITS} mult={solver.LOAD_UNITS}"
     assert line in (bench.BENCHES / f"{compare.BENCH}.sp").read_text().splitlines()
 
 

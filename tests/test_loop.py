@@ -155,7 +155,7 @@ def test_broken_copy_of_a_single_m1(tmp_path):
     source.mkdir()
     text = (bench.NETLISTS / "vref_bandgap.spice").read_text()
     chains = m1_lines(text)
-    single = "xm1 N P R R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=2"
+    single = "xm1 N P R R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=2 mult=2"
     text = text.replace(chains[0], single)
     for line in chains[1:]:
         text = text.replace(line + "\n", "")
@@ -389,7 +389,7 @@ def test_closed_loop_current_outside_the_inner_points_fails(current):
         loop.start(closed_log(loop_current=current))
 
 
-@pytest.mark.parametrize("vref, passes", [(0.012, False), (0.999, False), (1.0, True), (1.3, True), (1.301, False)])
+@pytest.mark.parametrize("vref, passes", [(0.012, False), (0.499, False), (0.5, True), (1.2, True), (1.201, False)])
 def test_closed_loop_outside_the_live_window_fails(vref, passes):
     if passes:
         assert float(loop.start(closed_log(vref=vref))[-1].split("=")[1]) == vref

@@ -48,6 +48,18 @@ def test_bandgap_units_and_connections(sizing):
     assert (bodies["m1"], bodies["m2"], bodies["m8"]) == ("R", "S", "VREF")
 
 
+@pytest.mark.parametrize("path", [None, Path(__file__).parent / "cases" / "records" / "first_sizing.toml"])
+def test_every_kit_device_draws_the_mismatch_of_its_count(sizing, path):
+    # the kit scales its draw by mult alone and LVS never compares mult, so the writer must keep it at m
+    found = record.load(path) if path else sizing
+    for fields in _devices(found):
+        multiple = [field for field in fields if field.startswith("m=")]
+        mult = [field for field in fields if field.startswith("mult=")]
+        assert len(multiple) == len(mult) <= 1, fields[0]
+        if multiple:
+            assert multiple[0][2:] == mult[0][5:], fields[0]
+
+
 def test_stack_is_a_chain_from_source_to_drain():
     # the first sizing has a stacked conveyor unit
     sizing = record.load(Path(__file__).parent / "cases" / "records" / "first_sizing.toml")

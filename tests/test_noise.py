@@ -241,9 +241,9 @@ def test_largest_area_over_the_points_in_either_order(order):
 # ngspice
 
 def test_guard_prints_nan_outside_the_window(tmp_path):
-    # at 0.9 V the reference cannot hold VREF above 1.0 V
+    # a starved reference follows its supply, so at 0.45 V VREF lies under the live band
     with pytest.raises(spice.SpiceError, match="vn_100hz_uv = nan"):
-        bench.run("noise", tmp_path, "tt", 27.0, 0.9, ["vn_100hz_uv"])
+        bench.run("noise", tmp_path, "tt", 27.0, 0.45, ["vn_100hz_uv"])
 
 
 def test_transfer_of_m3_against_an_ac_run(sizing, typical, tmp_path):

@@ -215,8 +215,8 @@ def test_swept_m_against_a_follower_of_whole_units(committed):
     lines = ["* one follower of 50 units of M5", study.mixed.header("tt", "tt", 30, 1.8, folder / "models").rstrip(),
              f"vn N 0 {nodes['N']:.9g}", f"vp P 0 {nodes['P']:.9g}", "vvdd VDD 0 1.8",
              f"i12 VDD V {10 * nodes['I6']:.9g}",
-             f"xm5 X N 0 0 {study.NFET} w={sink_w:g} l={sink_l:g} m=50",
-             f"xm7 V X 0 0 {study.NFET} w={study.SHUNT[0]:g} l={study.SHUNT[1]:g} m={study.SHUNT[2]}"]
+             f"xm5 X N 0 0 {study.NFET} w={sink_w:g} l={sink_l:g} m=50 mult=50",
+             f"xm7 V X 0 0 {study.NFET} w={study.SHUNT[0]:g} l={study.SHUNT[1]:g} m={study.SHUNT[2]} mult={study.SHUNT[2]}"]
     lines += study._chain("m8", "X", "P", "V", "V", candidate.m8_unit, candidate.m8)
     lines += [".control", "option temp=30", "op", "let vref = v(V)", "print vref", ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", folder / "whole", "whole")

@@ -56,7 +56,7 @@ def test_hidden_leg_against_its_current_on_vdd_start(tmp_path):
                       *[f".include {tree / 'netlists' / f'{cell}.spice'}" for cell in bench.CELLS],
                       "xdut VDD 0 VREF IBIAS VDD_START VSS_START vref_bandgap", "vdd VDD 0 {vdd}",
                       "vdd_start VDD VDD_START 0", "vss_start VSS_START 0 0", "cload VREF 0 10p",
-                      "xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20", ".control", "op",
+                      "xload IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 mult=20", ".control", "op",
                       "let through_na = abs(i(vdd_start)) * 1e9", "print through_na", ".endc", ".end"])
     through = spice.need(spice.values(spice.run(deck, tmp_path / "through")), ["through_na"])["through_na"]
     assert through == pytest.approx(found, rel=0.01)

@@ -87,7 +87,7 @@ def sf_bench(tmp_path_factory):
 def tt_bench(tmp_path_factory):
     key, current = SLOPE
     lines = ["* ptat pair and a weak-inversion lvt unit at tt", spice.header("tt", 27).rstrip("\n"),
-             f"xq1 0 0 e1 {PNP}", "i1 0 e1 5u", f"xq2 0 0 e2 {PNP} m=10", "i2 0 e2 0.5u"]
+             f"xq1 0 0 e1 {PNP}", "i1 0 e1 5u", f"xq2 0 0 e2 {PNP} m=10 mult=10", "i2 0 e2 0.5u"]
     lines += _forced(0, key, current, 0.3)
     lines += [".control", "op", "let ptat = v(e1) - v(e2)", f"let gm = @m.xm0_0.m{key.device}[gm]",
               "print ptat gm", ".endc", ".end"]

@@ -11,6 +11,7 @@ from .. import equations
 
 FOLDER = Path(__file__).parent / "sky130A"
 FIRST_LINE = "# written by modalvref/tables/sweep.py from the sky130A models under $PDK_ROOT; do not edit"
+MISMATCH_FIRST_LINE = "# written by modalvref/tables/mismatch.py from the sky130A models under $PDK_ROOT; do not edit"
 
 BOLTZMANN = float(equations.BOLTZMANN)
 CHARGE = float(equations.CHARGE)
@@ -27,6 +28,7 @@ PNP_COLUMNS = ("device", "corner", "temp", "vbe0", "log10_ie")
 PNP_NOISE_COLUMNS = ("device", "corner", "temp", "current",
                      "gd", "shot", "flicker_10hz", "flicker_100hz", "flicker_1khz")
 BODY_COLUMNS = ("device", "w", "l", "corner", "temp", "current", "shift")
+MISMATCH_COLUMNS = ("device", "w", "l", "stack", "seed", "samples", "mean", "sigma")
 NOISE_NAMES = NOISE_COLUMNS[7:]
 PNP_NOISE_NAMES = PNP_NOISE_COLUMNS[4:]
 FREQUENCIES = ("10", "100", "1000")
@@ -426,13 +428,13 @@ class Table:
 
     GRID = ("corners", "temps", "vds", "vgs_step", "vbe_step", "currents", "frequencies", "vsb")
 
-    def __init__(self, folder, name, columns):
+    def __init__(self, folder, name, columns, first_line=FIRST_LINE):
         self.path = Path(folder) / name
         if not self.path.is_file():
             raise TableError(f"no table {name} in {folder}")
         lines = self.path.read_text().splitlines()
-        if not lines or lines[0] != FIRST_LINE:
-            raise TableError(f"{self.path}:1: the first line is not that of modalvref/tables/sweep.py")
+        if not lines or lines[0] != first_line:
+            raise TableError(f"{self.path}:1: the first line is not that of {first_line.split()[3]}")
         self.grid, self.rows, heading = {}, [], False
         for number, line in enumerate(lines[1:], 2):
             if line.startswith("#"):
@@ -515,6 +517,7 @@ class Kit:
             raise TableError(f"{self.folder}: {key.device} at {corner} is in only one of pnp.csv and pnp_noise.csv")
         self._units = {}
         self._body = None
+        self._mismatch = None
 
     def _same_grid(self, table, noise):
         if tuple(table.words("corners")) != self.corners or table.numbers("temps") != self.temps.nodes:
@@ -703,6 +706,27 @@ class Kit:
             raise TableError(f"{table.path}: no rows")
         return values, currents, vsb
 
+    def mismatch(self, device, w, l, stack=1):
+        """sigma in V of the gate offset of one MOS unit at tt and 27 C, read from mismatch.csv on first use"""
+        for key, sigma in self._mismatch_table().items():
+            if (isinstance(key, MosKey) and key.device == device and key.stack == stack
+                    and math.isclose(key.w, w) and math.isclose(key.l, l)):
+                return sigma
+        raise TableError(f"{device} w={w:g} l={l:g} stack={stack} has no threshold mismatch in "
+                         f"{self.folder / 'mismatch.csv'}")
+
+    def pnp_mismatch(self, device):
+        """sigma in V of the VEB of one PNP unit at a fixed emitter current, tt and 27 C"""
+        sigma = self._mismatch_table().get(PnpKey(device))
+        if sigma is None:
+            raise TableError(f"PNP device {device!r} has no mismatch in {self.folder / 'mismatch.csv'}")
+        return sigma
+
+    def _mismatch_table(self):
+        if self._mismatch is None:
+            self._mismatch = read_mismatch(self.folder)
+        return self._mismatch
+
     def pnp(self, device):
         key = PnpKey(device)
         if (key, self.corners[0]) not in self.pnp_tables:
@@ -710,6 +734,34 @@ class Kit:
         if key not in self._units:
             self._units[key] = Pnp(self, key)
         return self._units[key]
+
+
+def read_mismatch(folder):
+    """{key: sigma in V} of the mismatch.csv of folder; a PNP row has no size, so its w, l and stack are '-'"""
+    table = Table(folder, "mismatch.csv", MISMATCH_COLUMNS, MISMATCH_FIRST_LINE)
+    found = {}
+    for number, fields in table.rows:
+        table.fields(number, fields, len(MISMATCH_COLUMNS))
+        where = table.where(number)
+        pnp = "__pnp_" in fields[0]
+        if pnp and fields[1:4] != ["-", "-", "-"]:
+            raise TableError(f"{where}: a PNP row must have '-' for w, l and stack")
+        values = [_number(field, where) for field in fields[4 if pnp else 1:]]
+        if any(value <= 0 for value in values):
+            raise TableError(f"{where}: a value is not positive")
+        if not pnp and values[2] != int(values[2]):
+            raise TableError(f"{where}: stack {fields[3]!r} is not a whole number")
+        if values[-4] != int(values[-4]):
+            raise TableError(f"{where}: seed {fields[4]!r} is not a whole number")
+        if values[-3] != int(values[-3]) or values[-3] < 2:
+            raise TableError(f"{where}: sample count {fields[5]!r} is not a whole number of 2 or more")
+        key = PnpKey(fields[0]) if pnp else MosKey(fields[0], values[0], values[1], int(values[2]))
+        if key in found:
+            raise TableError(f"{where}: repeats row {found[key][0]}")
+        found[key] = (number, values[-1] * 1e-3)
+    if not found:
+        raise TableError(f"{table.path}: no rows")
+    return {key: sigma for key, (_, sigma) in found.items()}
 
 
 _kits = {}

@@ -8,7 +8,7 @@ rm9 VDD G 1e6
 xmc6 G VDD VSS VSS standin_sink
 vp P VSS 0.3
 vn N VSS 0.6
-xm4 P N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=5
+xm4 P N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5
 vout VREF VSS 1.1
 ribias IBIAS VSS 1e6
 .ends vref_bandgap

@@ -10,7 +10,7 @@ The tool is the Python package `modalvref`. One sizing record, `design/vref_band
 |---|---|
 | `make` | installs the Python dependencies into `.venv`, writes the netlists, builds the layouts, prints the sizing report and runs the sign-off of the cells that exist |
 | `make test` | builds every netlist and layout from source, runs pytest, the guard-ring check, the single-crossing check and the ramp check, runs `signoff run signoff/vref.toml` whole and prints `signoff/pending` |
-| `.venv/bin/modal-vref size` | solves the recorded sizing at the five corners and at 0 C, 27 C and 100 C, and prints I, VREF, P and every headroom margin (the saturation of M6 and its cascode MC6 included), marking each margin under 50 mV, then the noise budget per device at tt and 27 C, largest first, the 100 Hz density at every point and the gate area of each device group for `--noise-target` (10 uV/rtHz by default) |
+| `.venv/bin/modal-vref size` | solves the recorded sizing at the five corners and at 0 C, 27 C and 100 C, and prints I, VREF, P and every headroom margin (the saturation of M6 and its cascode MC6 included), marking each margin under 50 mV, then the noise budget per device at tt and 27 C, largest first, the 100 Hz density at every point and the gate area of each device group for `--noise-target` (10 uV/rtHz by default), and the mismatch budget at tt and 27 C with the gate area of each group that the spread row needs |
 | `.venv/bin/modal-vref compare` | holds the predicted VREF, core current and 100 Hz noise density against ngspice on the schematic at tt and 27 C, with the five largest noise contributors side by side and the transfer of M3 against an `.ac` run; `--corners` adds the noise budget against the noise bench at every corner and temperature |
 | `.venv/bin/modal-vref paper` | prints the paper's Table I sizes and 0.56 uA beside the recorded sizing |
 | `.venv/bin/modal-vref study` | the feasibility study of the core: screens 4160 sizings at every corner from 0 C to 100 C, refines the best at 1.6 V, 1.8 V and 1.95 V, splits the drift of the chosen point into its causes and prints the tables of runs/feasibility.md (about 100 minutes on five cores, with the screen cached in `build/study`) |
@@ -19,6 +19,9 @@ The tool is the Python package `modalvref`. One sizing record, `design/vref_band
 | `make check-ramp` | starts the reference from 1 us, 10 us and 1 ms supply ramps at ss, sf and fs at 0 C and 1.6 V and at ff at 100 C and 1.95 V (`python -m modalvref.ramp`, with `--collapse` for the restart after the mirror is held off); part of `make test` |
 | `.venv/bin/python -m modalvref.choose --device M5 --counts 39:50` | sweeps the units of one device over the temp bench at every corner and at 1.6 V, 1.8 V and 1.95 V with the batch runner and names the count with the smallest worst-corner drift (runs/supply_path.md) |
 | `.venv/bin/python -m modalvref.supply --before COMMIT` | drift, line, PSRR and start-up figures of an earlier commit and of the working tree with today's benches, as the tables of runs/supply_path.md (about a minute) |
+| `.venv/bin/python -m modalvref.mismatch` | the mismatch budget alone; `--check` also holds the five largest sensitivities against gate offsets in ngspice at tt and 27 C within 10% |
+| `make mc` | the mc and temp benches over 300 mismatch samples at tt with the tool's own runner, with the budget's sigma beside the Monte Carlo one, and writes runs/mc.md with its histograms (`python -m modalvref.mc`, about 9 minutes on four cores) |
+| `.venv/bin/python -m modalvref.tables.mismatch` | remakes the kit mismatch table, the gate offset of every tabulated unit from 400 copies at tt and 27 C (about 45 s on three cores) |
 | `.venv/bin/python -m modalvref.tables.sweep` | remakes the kit device tables (about 160 s on five cores); `--body-only` remakes the body-effect table of the nfet units alone |
 
 `.ci/run` installs what it needs and calls `make test`.
@@ -32,7 +35,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, LVS
 | Cell | State |
 |---|---|
 | `vref_pnp_array` | common-centroid array of Q1 and the ten Q2 units, with a ring of dummy units and a substrate guard ring; DRC, LVS and extraction pass in the run of runs/ci_wall_time.md |
-| `vref_bandgap` | schematic written from the sizing record (`netlists/vref_bandgap.spice`), the point of the feasibility study (runs/feasibility.md) with the cascode MC6 and its start-up path (runs/supply_path.md); `signoff run` judges the op, temp, line, noise, psrr and startup benches on the schematic, where every row but drift is met; not laid out yet |
+| `vref_bandgap` | schematic written from the sizing record (`netlists/vref_bandgap.spice`), the point of the feasibility study (runs/feasibility.md) with the cascode MC6 and its start-up path (runs/supply_path.md); `signoff run` judges the op, temp, line, noise, psrr, startup and mc benches on the schematic, where every binding row but drift is met and the spread and drift_mismatch stretch rows are missed over 40 mismatch samples (doc/mismatch.rst); not laid out yet |
 | `vref_bias` | not built yet |
 
-The design review table is in `doc/design_review.rst`, the bench definitions in `doc/benches.rst`, the design equations, loop solver and headroom margins in `doc/sizing.rst`, the cascode of M6 and the start-up path in `doc/startup.rst`, the noise budget in `doc/noise.rst`, and the device tables in `doc/tables.rst`.
+The design review table is in `doc/design_review.rst`, the bench definitions in `doc/benches.rst`, the design equations, loop solver and headroom margins in `doc/sizing.rst`, the cascode of M6 and the start-up path in `doc/startup.rst`, the noise budget in `doc/noise.rst`, the mismatch budget in `doc/mismatch.rst`, and the device tables in `doc/tables.rst`.
