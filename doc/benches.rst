@@ -181,7 +181,8 @@ Benches
      - return ratio and V(P) at the crossing, number of crossings
    * - mc
      - operating point of one mismatch sample (signoff's 40 fixed seeds in CI)
-     - ``vref`` (V)
+     - ``vref`` (V); the budget's sigma is printed beside the Monte Carlo
+       sigma by ``make mc``, not by the bench (Mismatch budget)
    * - bias
      - ``.dc`` of each output, with the reference instantiated
      - ``isink_ua``, ``isource_ua``, ``ratio_error_pct``, ``droop_pct``,

@@ -148,8 +148,10 @@ Against Monte Carlo
 The sign-off's 40 mismatch samples at tt (seeds 1 to 40, the mc bench) give a
 sigma of VREF of 20.14 mV about a mean of 1.0330 V, 1.95% (row spread on the
 schematic in ``signoff run signoff/vref.toml``, and the same 40 seeds through
-the tool's own header). ``make mc`` runs 300 samples (runs/mc.md), whose sigma of 21.83 mV the budget
-meets within 2.8%. The budget's 22.44 mV is 11.4% above it, inside the 25% that
+the tool's own header). ``make mc`` runs the mc and temp benches over 300 samples with the same header
+(runs/mc.md), whose sigma of 21.83 mV the budget meets within 2.8%. The
+sign-off draws its mismatch samples at the typical corner alone, so ``make
+mc`` runs tt by default, and ``python -m modalvref.mc --corner`` adds others. The budget's 22.44 mV is 11.4% above it, inside the 25% that
 ``tests/test_mismatch.py`` allows, because the sigma of 40 draws is itself
 uncertain by about 11%.
 

@@ -1,8 +1,8 @@
-Written by `python -m modalvref.mc` at commit 0c9c4a8 (dirty), from the figures of that run.
+Written by `python -m modalvref.mc` at commit 7e6fcd7, from the figures of that run.
 
 # Mismatch spread of VREF
 
-VREF of `vref_bandgap` was simulated in 300 mismatch samples (seeds 1 to 300) at tt, 27 C and 1.8 V. The netlists are written from design/vref_bandgap.toml at commit 0c9c4a8 (dirty). A sample is the pair of the mc and temp testbenches run with one seed, so that the mismatch section of the model library draws the same devices in both. The mc testbench gives VREF at the operating point, and the temp testbench gives the peak-to-peak VREF from 0 C to 100 C. The 600 runs took 532 s on 4 ngspice processes of one thread each.
+VREF of `vref_bandgap` was simulated in 300 mismatch samples (seeds 1 to 300) at tt, 27 C and 1.8 V. The netlists are written from design/vref_bandgap.toml at commit 7e6fcd7. A sample is the pair of the mc and temp testbenches run with one seed, so that the mismatch section of the model library draws the same devices in both. The mc testbench gives VREF at the operating point, and the temp testbench gives the peak-to-peak VREF from 0 C to 100 C. The 600 runs took 564 s on 4 ngspice processes of one thread each.
 
 A testbench prints nan when VREF lies outside 0.5 V to 1.2 V, where the reference is dead or latched. Such a sample is counted in the table and left out of every statistic, and it counts as a miss of the drift count. Sigma is taken with ddof 1.
 
