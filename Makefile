@@ -34,7 +34,7 @@ check-rings:
 
 # one falling crossing of the broken outer loop with M4 saturated, at every corner and 0, 27 and 100 C
 check-loop: netlists
-	$(PYTHON) -m modalvref.loop
+	$(PYTHON) -m modalvref.sizing.loop
 
 # the reference starts from 1 us, 10 us and 1 ms supply ramps where a start-up path is weakest
 check-ramp: netlists

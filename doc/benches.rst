@@ -401,7 +401,7 @@ must also be saturated at both neighbours of the crossing, because a crossing
 between a saturated and a triode point is a jump between two DC states. The
 guard is applied at the crossing, because VREF follows Ix along the sweep. The
 worst point of a break is a failing point if there is one, and otherwise the
-passing point with the least P - vdsat4. ``python -m modalvref.loop``
+passing point with the least P - vdsat4. ``python -m modalvref.sizing.loop``
 (``make check-loop``, part of ``make test``) runs both breaks, 45 ngspice runs
 with at most three at once. It prints one line for each break and point and
 the worst point of each break, and exits non-zero if any point of either break
@@ -442,7 +442,7 @@ a set of values of ``.param`` parameters of a deck, such as ``vdd`` or a device
 multiplier written as ``m={m5}`` in a copy of a netlist. Since the model
 library takes seconds to load, the batch runner evaluates every trial of a
 round at one corner in one ngspice process, which loads the library once. A
-round is run by ``modalvref.batch.run_round`` with the bench, the trials, the
+round is run by ``modalvref.sim.batch.run_round`` with the bench, the trials, the
 corners and the figures to read.
 
 Each corner has its own ngspice process on one thread, in a run folder of its
@@ -563,7 +563,7 @@ the first trial and fails the round in this way.
 Benchmark
 ~~~~~~~~~
 
-``python -m modalvref.batch --benchmark --jobs N`` runs one round of
+``python -m modalvref.sim.batch --benchmark --jobs N`` runs one round of
 ``core_op``, twelve trials of ``vdd`` from 1.6 V to 1.95 V at tt and ss and
 27 C, once with the batch runner and once with one process for each trial, and
 prints the trials per minute of each, the speed-up and the number of cores.

@@ -8,7 +8,7 @@ root sum of squares over devices of each device's sensitivity times the
 standard deviation of its offset. It is taken at the operating point that the
 loop solver finds at tt, 27 C and 1.8 V, where the sign-off draws its
 mismatch samples, and is printed by ``modal-vref size`` and by
-``python -m modalvref.mismatch``.
+``python -m modalvref.sizing.mismatch``.
 
 Netlist
 -------
@@ -43,7 +43,7 @@ the junction's conductance dIe/dVBE times v. Every core device is included,
 M8 and M9 to M13 among them. The start-up devices are off at the operating
 point and are left out.
 
-``python -m modalvref.mismatch --check`` holds the sensitivities against
+``python -m modalvref.sizing.mismatch --check`` holds the sensitivities against
 ngspice on the schematic at tt, 27 C and 1.8 V. A copy of the netlists gets a
 source of value ``{offset_NAME}`` in series with the gate of every core
 device (every chain of a stack) and with the emitters of Q1 and Q2. The mc
@@ -56,7 +56,7 @@ Figures
 -------
 
 Budget and sensitivities of the committed sizing (``python -m
-modalvref.mismatch --check``, on the netlists of this document's commit):
+modalvref.sizing.mismatch --check``, on the netlists of this document's commit):
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ header and the same seeds). The design review's finding DR-16 has the cause.
 Gate area for the spread row
 ----------------------------
 
-``size`` and ``python -m modalvref.mismatch`` print the gate area of each
+``size`` and ``python -m modalvref.sizing.mismatch`` print the gate area of each
 device group, the unit of the sizing record, with which the budget meets the
 spread row at tt and 27 C with the least total area. The row allows
 13.82 mV at VREF = 1.0362 V. A group's variance is taken to scale as

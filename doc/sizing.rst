@@ -10,7 +10,7 @@ writer builds ``netlists/vref_bandgap.spice`` from the same record.
 Design equations
 ----------------
 
-``modalvref.equations`` holds the equations of the current-conveyor bandgap
+``modalvref.sizing.equations`` holds the equations of the current-conveyor bandgap
 paper as sympy expressions, evaluated with numpy. They give the worked example
 and a first guess. They are not held to the stated tolerances, because the kit
 does not follow the square law at the currents of this design.
@@ -45,7 +45,7 @@ does not follow the square law at the currents of this design.
      - paper, section V
 
 The derived gain and the printed one agree only at Ai = 1. The derived form is
-confirmed by a second simulation: ``modalvref.level1`` writes the whole core
+confirmed by a second simulation: ``modalvref.sizing.level1`` writes the whole core
 with level-1 square-law devices (no body effect, no channel-length modulation)
 and diodes for Q1 and Q2, and ``tests/test_level1.py`` holds the simulated gain
 (V(VREF) - V(S)) / (V(R) - V(S)) within 0.1% of the derived form at two
@@ -59,7 +59,7 @@ mark.
 Loop solver
 -----------
 
-``modalvref.solver`` finds the DC operating point of the whole reference on
+``modalvref.sizing.solver`` finds the DC operating point of the whole reference on
 the device tables of the kit (``doc/tables.rst``) at one corner, temperature
 and supply. It breaks the outer loop at the current I in M1 and M3. For a
 given I it solves the diode M3 (node N), the mirror leg of M6 and M9 (node G),
@@ -234,7 +234,7 @@ H-M3 hold with 50 mV of margin (2 I / gm of M1 and M4 from the kit tables),
 25.5 I stays under 20 uA and VREF stays in 1.0 V to 1.3 V at that m.
 
 The study deck loads the models through a library written by
-``modalvref.mixed``, which can put the MOS devices at one corner and the PNP at
+``modalvref.sim.mixed``, which can put the MOS devices at one corner and the PNP at
 another. The drift is split into its causes with it: the curvature that tt has
 by itself, what the PNP corner adds (MOS at tt) and what the MOS corner adds
 (PNP at tt). The report is ``runs/feasibility.md``.

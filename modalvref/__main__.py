@@ -2,8 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import RECORD, ROOT, netlist, record, spice
+from . import RECORD, ROOT, netlist, record
 from .layout.gds import LayoutError
+from .sim import spice
 
 
 def main(argv=None):
@@ -47,7 +48,7 @@ def main(argv=None):
                 return 1
             print(f"ringcheck: every ring of {args.cell} is present, closed and contacted")
         elif args.command == "study":
-            from . import study
+            from .sizing import study
             _, lines = study.main(sizing, args.jobs, Path(args.folder), log=lambda text: print(text, flush=True))
             print("\n".join(lines))
         elif args.command in ("size", "compare", "paper"):
@@ -59,7 +60,8 @@ def main(argv=None):
 
 
 def analysis(command, sizing, args):
-    from . import compare, mismatch, noise, paper, size, solver, tables
+    from . import tables
+    from .sizing import compare, mismatch, noise, paper, size, solver
     try:
         kit = tables.load()
         if command == "size":
@@ -115,7 +117,7 @@ def analysis(command, sizing, args):
 
 def noise_report(sizing, kit, points, target):
     """the budget at tt, 27 C, the 100 Hz total at every solved point and the gate area of each group for target"""
-    from . import noise
+    from .sizing import noise
     budgets = {where: noise.budget(sizing, kit, point) for where, point in points.items()
                if not isinstance(point, Exception)}
     lines = []

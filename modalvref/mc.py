@@ -14,7 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import RECORD, ROOT, bench, mismatch, record, spice
+from . import RECORD, ROOT, record
+from .sim import bench, spice
+from .sizing import mismatch
 
 LIMITS = ROOT / "signoff" / "vref.limits.toml"
 REPORT = ROOT / "runs" / "mc.md"

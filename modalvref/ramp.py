@@ -4,7 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, bench, spice
+from . import ROOT
+from .sim import bench, spice
 
 # where a start-up path is weakest, after the architecture's section Start-up
 POINTS = (("ss", 0.0, 1.6), ("sf", 0.0, 1.6), ("fs", 0.0, 1.6), ("ff", 100.0, 1.95))

@@ -6,7 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import ROOT, bench, spice
+from . import ROOT
+from .sim import bench, spice
 
 BENCHES = ("temp", "line", "psrr", "startup")
 FIGURES = {"temp": ("vref_pp_mv",), "line": ("dvref_line_mv",), "psrr": ("psrr_1khz_db",),

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from modalvref import batch, bench, mixed, spice
+from modalvref.sim import batch, bench, mixed, spice
 
 CASES = Path(__file__).parent / "cases" / "batch"
 FIGURES = ["figure"]

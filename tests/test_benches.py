@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from modalvref import bench, spice
+from modalvref.sim import bench, spice
 
 DUT = "xdut VDD 0 VREF IBIAS VDD_START VSS_START vref_bandgap"
 CASES = Path(__file__).parent / "cases" / "benches"

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from modalvref import batch, bench, choose
+from modalvref.sim import batch, bench
+from modalvref.sizing import choose
 
 
 @pytest.mark.parametrize("text, values", [("40:42", [40, 41, 42]), ("44:44", [44]), (" 1 : 2 ", [1, 2])])

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from modalvref import bench, compare, spice
+from modalvref.sim import bench, spice
+from modalvref.sizing import compare
 
 
 @pytest.mark.parametrize("name", ["vref", "i_core_ua", "vn_100hz_uv", "transfer_m3"])
@@ -89,7 +90,7 @@ def test_missing_bench_fails(tmp_path):
 
 
 def test_bench_load_on_ibias_is_the_one_the_solver_assumes(sizing):
-    from modalvref import solver
+    from modalvref.sizing import solver
     device, w, l = solver.LOAD
     line = f"xload IBIAS IBIAS 0 0 {device} w={w:g} l={l:g} m={solver.LOAD_UNITS} mult={solver.LOAD_UNITS}"
     assert line in (bench.BENCHES / f"{compare.BENCH}.sp").read_text().splitlines()

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 import sympy as sp
 
-from modalvref import equations as eq
-from modalvref import paper
+from modalvref.sizing import equations as eq
+from modalvref.sizing import paper
 
 
 # paper's worked example, section III

@@ -1,6 +1,7 @@
 import pytest
 
-from modalvref import equations, level1, spice
+from modalvref.sim import spice
+from modalvref.sizing import equations, level1
 
 SIZINGS = [(0.6, 10, 5, 0.5), (0.5, 5, 7, 0.5)]
 
@@ -23,7 +24,7 @@ def test_simulated_current_follows_keff(ai, n, m, r, tmp_path):
 
 
 def test_deck_names_its_writer():
-    assert level1.deck(*SIZINGS[0]).splitlines()[0].startswith("* level-1 square-law core, written by modalvref/level1.py")
+    assert level1.deck(*SIZINGS[0]).splitlines()[0].startswith("* level-1 square-law core, written by modalvref/sizing/level1.py")
 
 
 def test_missing_figure_fails(tmp_path, monkeypatch):

@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from modalvref import bench, loop, netlist, record, spice
+from modalvref import netlist, record
+from modalvref.sim import bench, spice
+from modalvref.sizing import loop
 
 CASES = Path(__file__).parent / "cases" / "loop"
 RECORDS = Path(__file__).parent / "cases" / "records"

@@ -4,9 +4,9 @@ import subprocess
 
 import pytest
 
-from modalvref import spice
 from modalvref.netlist import device_lines
 from modalvref.record import Device, Unit
+from modalvref.sim import spice
 
 KIT = "sky130A"
 MODEL = "sky130_fd_pr__nfet_01v8"

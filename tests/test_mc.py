@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from modalvref import bench, mc, spice
+from modalvref import mc
+from modalvref.sim import bench, spice
 
 NAN = math.nan
 

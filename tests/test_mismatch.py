@@ -3,7 +3,9 @@ import types
 
 import pytest
 
-from modalvref import bench, mismatch, noise, solver, tables
+from modalvref import tables
+from modalvref.sim import bench
+from modalvref.sizing import mismatch, noise, solver
 
 
 @pytest.fixture(scope="module")
@@ -149,7 +151,8 @@ def test_budget_reads_the_unit_sigma_of_every_core_device(sizing, point):
 
 def test_budget_against_the_forty_samples_of_the_sign_off(sizing, tmp_path):
     # the sigma of 40 draws is itself uncertain by about 11%, hence the 25% bound
-    from modalvref import mc, spice
+    from modalvref import mc
+    from modalvref.sim import spice
     decks = {f"seed_{seed}": bench.deck("mc", "tt", 27.0, 1.8, seed=seed) for seed in range(1, 41)}
     logs = spice.run_all(decks, tmp_path)
     values = [mc.figure(logs[f"seed_{seed}"], "vref") for seed in range(1, 41)]

@@ -6,7 +6,8 @@ from functools import lru_cache
 import numpy as np
 import pytest
 
-from modalvref import netlist, record, spice, tables
+from modalvref import netlist, record, tables
+from modalvref.sim import spice
 from modalvref.tables import PnpKey, TableError, mismatch, sweep
 
 NFET = "sky130_fd_pr__nfet_01v8"

@@ -1,6 +1,6 @@
 import pytest
 
-from modalvref import mixed, spice
+from modalvref.sim import mixed, spice
 
 PNP = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 NFET = "sky130_fd_pr__nfet_01v8"

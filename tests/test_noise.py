@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from modalvref import bench, compare, netlist, noise, record, solver, spice, tables
+from modalvref import netlist, record, tables
+from modalvref.sim import bench, spice
+from modalvref.sizing import compare, noise, solver
 from modalvref.tables import FOLDER
 
 CASES = Path(__file__).parent / "cases"

@@ -1,6 +1,6 @@
 import pytest
 
-from modalvref import size, solver
+from modalvref.sizing import size, solver
 
 
 def _point(corner, temp, vref=1.1, margins=None):

@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from modalvref import bench, record, solver, spice, tables
+from modalvref import record, tables
+from modalvref.sim import bench, spice
+from modalvref.sizing import solver
 
 CASES = Path(__file__).parent / "cases"
 # the cascode leg at the point where it sits highest and at the two corners at 100 C where G6 is least
@@ -149,7 +151,7 @@ def test_sweep_keeps_an_unsolved_point_as_an_error(sizing, kit, monkeypatch):
 
 @pytest.mark.xfail(strict=True, reason="listed miss modal:headroom:study_sizing, see signoff/pending")
 def test_committed_sizing_keeps_every_margin(sizing, kit):
-    from modalvref import size
+    from modalvref.sizing import size
     _, short = size.table(solver.sweep(sizing, kit))
     assert short == 0
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from modalvref import spice
+from modalvref.sim import spice
 
 FAILED_RUN = """No. of Data Rows : 11
 Error: measure  t1  when(WHEN) : out of interval

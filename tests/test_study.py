@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from modalvref import bench, spice, study, tables
+from modalvref import tables
+from modalvref.sim import bench, spice
+from modalvref.sizing import study
 
 LOGS = np.arange(study.SWEEP[0], study.SWEEP[1] + study.SWEEP[2] / 2, study.SWEEP[2])
 CANDIDATE = study.Candidate((0.42, 0.35, 3), (1.0, 2.0), 2, 2.5, 0.5)

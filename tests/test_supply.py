@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from modalvref import bench, netlist, record, spice
+from modalvref import netlist, record
+from modalvref.sim import bench, spice
 
 CASES = Path(__file__).parent / "cases" / "benches"
 

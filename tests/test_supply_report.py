@@ -3,7 +3,8 @@ import shutil
 
 import pytest
 
-from modalvref import ROOT, bench, spice, supply
+from modalvref import ROOT, supply
+from modalvref.sim import bench, spice
 from conftest import CASES
 
 PRINTED = """psrr tt temp=0 vdd=1.6: psrr_1khz_db=75.433

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from modalvref import spice, tables
+from modalvref import tables
+from modalvref.sim import spice
 from modalvref.tables import MosKey, TableError, sweep
 
 LVT = "sky130_fd_pr__pfet_01v8_lvt"

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from .. import equations
+from ..sizing import equations
 
 FOLDER = Path(__file__).parent / "sky130A"
 FIRST_LINE = "# written by modalvref/tables/sweep.py from the sky130A models under $PDK_ROOT; do not edit"

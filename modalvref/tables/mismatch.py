@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import ROOT, spice
+from .. import ROOT
+from ..sim import spice
 from . import FOLDER, MISMATCH_COLUMNS, MISMATCH_FIRST_LINE, MosKey, TableError, read_mismatch
 from .sweep import MOS, PNP, is_pmos, subckt, unit_name
 

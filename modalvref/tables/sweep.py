@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import ROOT, spice
+from .. import ROOT
+from ..sim import spice
 from . import (BODY_COLUMNS, BOLTZMANN, CHARGE, FIRST_LINE, FOLDER, KELVIN, LN10, MOS_COLUMNS, NOISE_COLUMNS,
                NOISE_NAMES, PNP_COLUMNS, PNP_NOISE_COLUMNS, PNP_NOISE_NAMES, MosKey, PnpKey, TableError, load)
 

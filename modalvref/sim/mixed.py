@@ -3,7 +3,8 @@ import re
 import threading
 from pathlib import Path
 
-from . import ROOT, spice
+from .. import ROOT
+from . import spice
 
 FOLDER = ROOT / "build" / "mixed"
 

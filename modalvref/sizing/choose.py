@@ -4,7 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-from . import ROOT, batch, bench, spice
+from .. import ROOT
+from ..sim import batch, bench, spice
 
 VDDS = (1.6, 1.8, 1.95)
 PARAMETER = "units"
@@ -92,7 +93,7 @@ def run(device, values, folder, netlists=bench.NETLISTS, corners=spice.CORNERS, 
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m modalvref.choose",
+    parser = argparse.ArgumentParser(prog="python -m modalvref.sizing.choose",
                                      description="sweep the units of one device over the temp bench at every "
                                                  "corner and supply and pick the smallest worst-corner drift")
     parser.add_argument("--device", default="M5")

@@ -2,7 +2,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, noise, solver, spice, tables
+from .. import tables
+from ..sim import bench, spice
+from . import noise, solver
 
 BENCH = "core_op"
 NOISE_BENCH = "noise"

@@ -1,6 +1,7 @@
 import math
 
-from . import equations, spice
+from ..sim import spice
+from . import equations
 
 TEMPERATURE = 27.0
 VDD = 1.8
@@ -62,7 +63,7 @@ def deck(ai, n, m, r):
     wn, ln = NMOS_UNIT
     wm, lm = MIRROR_UNIT
     nodeset = " ".join(f"v({node})={point[node]:.6f}" for node in ("r", "s", "p", "n", "x", "vref", "g"))
-    return f"""* level-1 square-law core, written by modalvref/level1.py (Ai={ai:g} n={n:g} m={m:g} r={r:g})
+    return f"""* level-1 square-law core, written by modalvref/sizing/level1.py (Ai={ai:g} n={n:g} m={m:g} r={r:g})
 .model plvl1 pmos level=1 vto={VTO_P} kp={KP_P} gamma=0 lambda=0
 .model nlvl1 nmos level=1 vto={VTO_N} kp={KP_N} gamma=0 lambda=0
 .model dunit d is={IS} n=1

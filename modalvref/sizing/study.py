@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, mixed, record, spice, tables
+from .. import ROOT, record, tables
+from ..sim import mixed, spice
 
 LVT = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8"

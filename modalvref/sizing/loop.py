@@ -8,7 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, bench, solver, spice
+from .. import ROOT
+from ..sim import bench, spice
+from . import solver
 
 CELL = "vref_bandgap"
 DUT = "xdut"
@@ -406,7 +408,7 @@ def passes(points, cuts=CUTS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m modalvref.loop",
+    parser = argparse.ArgumentParser(prog="python -m modalvref.sizing.loop",
                                      description="count the crossings of T = 1 of the outer loop broken at the drain "
                                                  "of M1 and at G, at every corner and at 0 C, 27 C and 100 C")
     parser.add_argument("--folder", default=str(ROOT / "build" / "loop"))

@@ -4,8 +4,9 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from . import equations, tables
-from .record import CASCODE, DEVICES as CORE
+from .. import tables
+from ..record import CASCODE, DEVICES as CORE
+from . import equations
 
 TEMPERATURES = (0.0, 27.0, 100.0)
 # the NMOS diode that the benches hang on IBIAS

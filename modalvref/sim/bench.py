@@ -1,7 +1,8 @@
 import shutil
 from pathlib import Path
 
-from . import ROOT, spice
+from .. import ROOT
+from . import spice
 
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "netlists"

@@ -5,7 +5,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, RECORD, batch, bench, noise, record as record_mod, solver, spice, tables
+from .. import ROOT, RECORD, record as record_mod, tables
+from ..sim import batch, bench, spice
+from . import noise, solver
 
 LIMITS = ROOT / "signoff" / "vref.limits.toml"
 FOLDER = ROOT / "build" / "mismatch"
@@ -240,7 +242,7 @@ def compared(predicted, found, count=CHECKED):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m modalvref.mismatch")
+    parser = argparse.ArgumentParser(prog="python -m modalvref.sizing.mismatch")
     parser.add_argument("--record", default=str(RECORD))
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("--check", action="store_true",
@@ -268,7 +270,7 @@ def main(argv=None):
         return 0 if passed else 1
     except (record_mod.RecordError, tables.TableError, solver.SolverError, noise.NoiseError, spice.SpiceError,
             MismatchError) as error:
-        print(f"modalvref.mismatch: {error}", file=sys.stderr)
+        print(f"modalvref.sizing.mismatch: {error}", file=sys.stderr)
         return 2
 
 

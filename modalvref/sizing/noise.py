@@ -4,8 +4,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import netlist, solver, tables
-from . import record as record_mod
+from .. import netlist, tables
+from .. import record as record_mod
+from . import solver
 
 FREQUENCIES = (10.0, 100.0, 1000.0)
 FLICKER = ("flicker_10hz", "flicker_100hz", "flicker_1khz")

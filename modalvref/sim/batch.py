@@ -11,7 +11,8 @@ from dataclasses import dataclass, field
 from itertools import zip_longest
 from pathlib import Path
 
-from . import ROOT, bench, spice
+from .. import ROOT
+from . import bench, spice
 
 FOLDER = ROOT / "build" / "batch"
 BENCHMARK_BENCH = "core_op"
@@ -285,7 +286,7 @@ def benchmark(folder, jobs, count=BENCHMARK_TRIALS, corners=BENCHMARK_CORNERS, t
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m modalvref.batch",
+    parser = argparse.ArgumentParser(prog="python -m modalvref.sim.batch",
                                      description="batch ngspice runner of the refinement")
     parser.add_argument("--benchmark", action="store_true",
                         help="time one round of core_op by the batch runner and by one process a trial")

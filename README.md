@@ -4,6 +4,8 @@ modal-vref sizes, lays out and signs off a resistorless bandgap reference withou
 
 The tool is the Python package `modalvref`. One sizing record, `design/vref_bandgap.toml`, is the single source of every netlist and layout. It gives every device of the reference as a whole number of units. The design equations of the paper are held as sympy expressions, and the operating point of the whole reference is predicted by a loop solver on tables of the kit's own devices, made by ngspice sweeps and committed in `modalvref/tables/sky130A/`. Layouts are placed with laygo2 on the project's own template and grid set for sky130A and written to GDS with klayout.db.
 
+The package is grouped by concern. `modalvref/sim` holds the ngspice plumbing (decks, the batch runner, the mixed-corner library), `modalvref/sizing` the sizing analyses (design equations, loop solver, loop crossings, noise and mismatch budgets, feasibility study, the choice of a count and the prediction comparison), `modalvref/tables` the kit device tables and their scripts, `modalvref/layout` and `modalvref/checks` the layout generators and their checks. The sizing record, the netlist writer and the characterisation commands of the reference (ramp, supply paths, Monte Carlo) sit at the top.
+
 ## Commands
 
 | Command | What it does |
@@ -14,12 +16,12 @@ The tool is the Python package `modalvref`. One sizing record, `design/vref_band
 | `.venv/bin/modal-vref compare` | holds the predicted VREF, core current and 100 Hz noise density against ngspice on the schematic at tt and 27 C, with the five largest noise contributors side by side and the transfer of M3 against an `.ac` run; `--corners` adds the noise budget against the noise bench at every corner and temperature |
 | `.venv/bin/modal-vref paper` | prints the paper's Table I sizes and 0.56 uA beside the recorded sizing |
 | `.venv/bin/modal-vref study` | the feasibility study of the core: screens 4160 sizings at every corner from 0 C to 100 C, refines the best at 1.6 V, 1.8 V and 1.95 V, splits the drift of the chosen point into its causes and prints the tables of runs/feasibility.md (about 100 minutes on five cores, with the screen cached in `build/study`) |
-| `.venv/bin/python -m modalvref.batch --benchmark` | trials per minute of the batch ngspice runner against one process per trial (runs/batch_benchmark.md) |
+| `.venv/bin/python -m modalvref.sim.batch --benchmark` | trials per minute of the batch ngspice runner against one process per trial (runs/batch_benchmark.md) |
 | `make check-loop` | the single-crossing check of the committed sizing on the outer loop broken at the drain of M1 and at G, at every corner and at 0 C, 27 C and 100 C; part of `make test` |
 | `make check-ramp` | starts the reference from 1 us, 10 us and 1 ms supply ramps at ss, sf and fs at 0 C and 1.6 V and at ff at 100 C and 1.95 V (`python -m modalvref.ramp`, with `--collapse` for the restart after the mirror is held off); part of `make test` |
-| `.venv/bin/python -m modalvref.choose --device M5 --counts 39:50` | sweeps the units of one device over the temp bench at every corner and at 1.6 V, 1.8 V and 1.95 V with the batch runner and names the count with the smallest worst-corner drift (runs/supply_path.md) |
+| `.venv/bin/python -m modalvref.sizing.choose --device M5 --counts 39:50` | sweeps the units of one device over the temp bench at every corner and at 1.6 V, 1.8 V and 1.95 V with the batch runner and names the count with the smallest worst-corner drift (runs/supply_path.md) |
 | `.venv/bin/python -m modalvref.supply --before COMMIT` | drift, line, PSRR and start-up figures of an earlier commit and of the working tree with today's benches, as the tables of runs/supply_path.md (about a minute) |
-| `.venv/bin/python -m modalvref.mismatch` | the mismatch budget alone; `--check` also holds the five largest sensitivities against gate offsets in ngspice at tt and 27 C within 10% |
+| `.venv/bin/python -m modalvref.sizing.mismatch` | the mismatch budget alone; `--check` also holds the five largest sensitivities against gate offsets in ngspice at tt and 27 C within 10% |
 | `make mc` | the mc and temp benches over 300 mismatch samples at tt with the tool's own runner, with the budget's sigma beside the Monte Carlo one, and writes runs/mc.md with its histograms (`python -m modalvref.mc`, about 9 minutes on four cores) |
 | `.venv/bin/python -m modalvref.tables.mismatch` | remakes the kit mismatch table, the gate offset of every tabulated unit from 400 copies at tt and 27 C (about 45 s on three cores) |
 | `.venv/bin/python -m modalvref.tables.sweep` | remakes the kit device tables (about 160 s on five cores); `--body-only` remakes the body-effect table of the nfet units alone |
