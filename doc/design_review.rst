@@ -242,8 +242,8 @@ supply reaches VREF through the drain of M6, and the review of the revised
 plan found that its start-up path could not be judged by the benches of the
 time. DR-12 to DR-15 are covered by the cascode MC6 and the new start-up path
 (Supply path and start-up). DR-16 is covered by the netlist writer and the
-mismatch budget (Mismatch budget). DR-17 belongs to the refinement, which is
-not built yet.
+mismatch budget (Mismatch budget), and DR-17 by the refinement (Sizing,
+section Refinement).
 
 .. list-table::
    :header-rows: 1
@@ -290,9 +290,10 @@ not built yet.
        check-ramp`` starts the reference from 1 us, 10 us and 1 ms ramps at
        ss, sf and fs at 0 C and 1.6 V and at ff at 100 C and 1.95 V, and a
        sizing without the start-up path fails it (``tests/test_ramp.py``);
-       ``make check-loop`` with both breaks. The refinement that is to run
-       the ramp on every round's best is not built yet
-       (``modal:refine:optuna``), and a collapse of the core while VDD stays
+       ``make check-loop`` with both breaks. The refinement runs the 10 us
+       ramp at the same four points on each round's best before it can be
+       written, and a sizing that does not start is never chosen
+       (``tests/test_refine.py``). A collapse of the core while VDD stays
        up is not restarted by the path (``modal:startup:restart_after_collapse``).
    * - DR-15
      - The start-up leg S2 to S3 drew 16.1 nA from VDD to VSS at ff, 100 C
@@ -333,4 +334,7 @@ not built yet.
      - Feasibility holds the binding rows other than drift, the headroom, one
        loop crossing and the ramp start-up; drift is the objective and sigma
        only breaks near-ties.
-     - Not covered yet (``modal:review:DR-17``).
+     - ``tests/test_refine.py``: every sigma scaled by 100 or reversed leaves
+       the search and the chosen trial unchanged, and within 0.2 mV of the
+       least drift the lower sigma is chosen in either order; the run of
+       runs/refine.md reports the sigma of every simulated trial.

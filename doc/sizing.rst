@@ -251,6 +251,89 @@ this schematic with or without the path, so the solver's single live crossing
 says nothing about start-up, which only the ramp of the startup testbench
 shows.
 
+Refinement
+----------
+
+``python -m modalvref.sizing.refine`` searches the sizing with Optuna's TPE
+sampler, a fixed seed and a fixed trial count, in rounds of ten trials. A
+round is asked of the sampler, simulated together and told before the next
+round is asked. Trial 0 is the recorded sizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Variable
+     - Range
+   * - conveyor, follower and source units (pfet_01v8_lvt)
+     - every lvt unit of the kit tables, series stacks of two and three
+       included
+   * - sink and shunt units (nfet_01v8)
+     - every nfet_01v8 unit of the kit tables
+   * - Ai
+     - 1/4, 1/3, 1/2, 2/3 or 3/4, with M3 and M4 whole multiples of its
+       denominator and numerator (M3 at least 2 units)
+   * - m
+     - 1.5 to 9, M5 the nearest whole count below 10 M3
+   * - M1 and n
+     - 2 to 8 units, n from 1.5 to 6 (M2 at least M1 + 1)
+   * - MC6, M7, M8
+     - 2 to 20, 1 to 4 and 1 to 4 units
+   * - start-up lengths
+     - S1 and S2 0.5, 1 or 2 um, S4 2, 4 or 8 um, S6 4, 8 or 16 um
+
+M9 takes the denominator of Ai, so that M10 = M9 (1 + Ai), M11 = 11 M9,
+M12 = 10 M9 and M13 = 2 M9 are whole, and M6 = M3. The units come from the
+kit tables alone, so that the loop solver and both budgets can read every
+trial. The mirrors M3 to M6 stay nfet_01v8. M7 stays nfet_01v8 as well,
+because the tables hold no nfet_01v8_lvt unit, and the gate of MC6 stays on
+R, because a gate on VREF never starts (design review, finding DR-14). MC6's
+bias is therefore set by its size alone.
+
+A trial is first solved on the kit tables at every corner at 0 C and 100 C.
+One that does not solve with one clean falling crossing everywhere is not
+simulated. Every other trial runs the temp bench at 1.6 V, 1.8 V and 1.95 V,
+the line bench at 0 C, 27 C and 100 C, the psrr bench at 0 C and 100 C and
+1.6 V and 1.95 V, and the noise and op benches at 0 C, 27 C and 100 C, at all
+five corners. Each corner and bench is one ngspice process on the batch
+runner, which loads the models once and sets each trial's sizes with
+``alterparam`` and ``reset``, and its temperature with ``option temp`` after
+the reset. The netlist of the trials has every count, W and L as a parameter.
+A stackable unit is drawn as three links with a resistor across each link
+beyond the stack's depth (1 mOhm across, 1 TOhm otherwise), and equal chains
+share their inner nodes, so the netlist holds every stack depth at once. With
+the recorded sizing it gives VREF 0.03 mV from the writer's own netlist at tt,
+27 C and 1.8 V.
+
+A trial is feasible when the line, psrr, noise, supply_current and vref rows
+hold at every point run, every headroom margin of the solver is at least
+50 mV, and every point has one clean crossing. Its infeasibility is the smallest normalised margin: the
+distance to each row over the row's limit, and each headroom margin less
+50 mV over 50 mV. A loop that does not solve with one clean crossing ranks
+below any headroom shortfall, by the share of points that fail. A trial
+that ngspice cannot run, or whose guard reads nan, is a miss. The sampler is
+told the worst drift of a feasible trial, and a penalty above every drift
+for the others. The mismatch budget's sigma at tt and 27 C is kept for every
+trial. It never makes a trial infeasible, because spread is a stretch row,
+and it decides only between feasible trials within 0.2 mV of the least drift
+(design review, finding DR-17).
+
+No DC analysis shows that a circuit starts (finding DR-14), so the best trial
+of each round, where it would replace the best that started so far, is run
+through the 10 us ramp of ``make check-ramp`` at ss, sf and fs at 0 C and
+1.6 V and at ff at 100 C and 1.95 V, with the netlist writer's own netlist.
+One that does not settle is a miss and the next best is tried, up to three a
+round. Only a trial that started can be written. Where no trial is feasible,
+the started trial with the largest margin is the run's best.
+
+``--report`` writes ``runs/refine.md`` from the run's results, with the
+recorded and the chosen sizing simulated again on their own netlists at every
+corner and supply and the chosen drift split into its causes as in the
+feasibility study, and ``--write`` writes the chosen sizing over the record.
+``tests/test_refine.py`` holds the search on analytic objectives: it beats an
+equal count of random trials with the same seed, a change of every sigma does
+not move the chosen point, and a sizing that does not start is never chosen.
+
 Recorded sizing
 ---------------
 

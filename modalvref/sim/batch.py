@@ -22,6 +22,9 @@ BENCHMARK_SUPPLIES = (1.6, 1.95)
 BENCHMARK_TRIALS = 12
 
 _NAME = re.compile(r"^[A-Za-z_]\w*$")
+
+# a trial key that sets the circuit temperature in C rather than a parameter
+TEMP = "temp"
 _MARKER = re.compile(r"^batch_(trial \d+ (?:begin|end)|round end)$")
 _PRINTED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 _NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
@@ -88,8 +91,12 @@ def deck(name, corner, temp, vdd, trials, header=spice.header, netlists=bench.NE
     text = [title, header(corner, temp, vdd).rstrip("\n"), *includes, *lines[:starts[0]], ".control"]
     for index, trial in enumerate(checked(trials)):
         text.append(f"echo batch_trial {index} begin")
-        text += [f"alterparam {parameter}={value!r}" for parameter, value in trial]
-        text += ["reset", *control, "destroy all", f"echo batch_trial {index} end"]
+        text += [f"alterparam {parameter}={value!r}" for parameter, value in trial if parameter != TEMP]
+        text.append("reset")
+
+        # the option holds only until the next reset, so it follows each one
+        text += [f"option temp={value!r}" for parameter, value in trial if parameter == TEMP]
+        text += [*control, "destroy all", f"echo batch_trial {index} end"]
 
     # ngspice exits with 1 and "no simulations run" after the control section when the last trial's op
     # fails, so the round ends with quit once its closing marker is out.
