@@ -268,8 +268,10 @@ round is asked. Trial 0 is the recorded sizing.
    * - conveyor, follower and source units (pfet_01v8_lvt)
      - every lvt unit of the kit tables, series stacks of two and three
        included
-   * - sink and shunt units (nfet_01v8)
+   * - sink unit (nfet_01v8)
      - every nfet_01v8 unit of the kit tables
+   * - shunt unit of M7
+     - every nfet_01v8 and nfet_01v8_lvt unit of the kit tables
    * - Ai
      - 1/4, 1/3, 1/2, 2/3 or 3/4, with M3 and M4 whole multiples of its
        denominator and numerator (M3 at least 2 units)
@@ -285,10 +287,11 @@ round is asked. Trial 0 is the recorded sizing.
 M9 takes the denominator of Ai, so that M10 = M9 (1 + Ai), M11 = 11 M9,
 M12 = 10 M9 and M13 = 2 M9 are whole, and M6 = M3. The units come from the
 kit tables alone, so that the loop solver and both budgets can read every
-trial. The mirrors M3 to M6 stay nfet_01v8. M7 stays nfet_01v8 as well,
-because the tables hold no nfet_01v8_lvt unit, and the gate of MC6 stays on
-R, because a gate on VREF never starts (design review, finding DR-14). MC6's
-bias is therefore set by its size alone.
+trial. The mirrors M3 to M6 stay nfet_01v8. V(X) is VGS7, so the flavour of
+M7 sets the drain room of M8 (H-M5 high): at fs, 100 C an lvt M7 of the
+recorded size moves that margin from -70.4 mV to +24.7 mV on the tables. The
+gate of MC6 stays on R, because a gate on VREF never starts (design review,
+finding DR-14), so MC6's bias is set by its size alone.
 
 A trial is first solved on the kit tables at every corner at 0 C and 100 C.
 One that does not solve with one clean falling crossing everywhere is not
@@ -301,7 +304,9 @@ runner, which loads the models once and sets each trial's sizes with
 the reset. The netlist of the trials has every count, W and L as a parameter.
 A stackable unit is drawn as three links with a resistor across each link
 beyond the stack's depth (1 mOhm across, 1 TOhm otherwise), and equal chains
-share their inner nodes, so the netlist holds every stack depth at once. With
+share their inner nodes, so the netlist holds every stack depth at once. M7
+is drawn once in each flavour, each with a resistor in series with its drain
+(1 mOhm for the trial's flavour, 1 POhm for the other). With
 the recorded sizing it gives VREF 0.03 mV from the writer's own netlist at tt,
 27 C and 1.8 V.
 

@@ -46,6 +46,10 @@ for a cascode whose source sits above its body (section Body effect).
      - 1.0, 2.0
      - 0.5, 1, 2, 4
      - 1
+   * - ``sky130_fd_pr__nfet_01v8_lvt``
+     - 1.0, 2.0
+     - 0.5, 1, 2
+     - 1
    * - ``sky130_fd_pr__pnp_05v5_W0p68L0p68``
      - fixed layout
      -
@@ -375,14 +379,16 @@ The netlist writer therefore gives a single-device unit mult= equal to m=.
 
    * - Kit constant (sky130A)
      - Value
-   * - sw_mm_vth0 of nfet_01v8, pfet_01v8, pfet_01v8_lvt
-     - 3.356 mV um, 5.856 mV um, 10.89 mV um
+   * - sw_mm_vth0 of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt
+     - 3.356 mV um, 5.456 mV um, 5.856 mV um, 10.89 mV um
    * - sw_mm_is and sw_mm_bf of the PNP
      - 1.662 % and 5.537 %
 
 ``mismatch.py`` writes one deck for each unit. The deck loads the tt_mm
 section of the library with ``.option seed`` set to the unit's place in the
-table plus one, and holds 400 copies of the unit. Every copy is
+table plus one, and holds 400 copies of the unit. The nfet_01v8_lvt units
+were added after the first table and take the seeds after the PNP units, so
+that the rows already tabulated keep theirs. Every copy is
 diode-connected and fed 100 nA by its own current source. NMOS sources and
 the PNP base and collector are at ground, and PMOS sources are on a 1.8 V
 node. A stack is drawn as in the sweeps, with every body on the source at the
@@ -482,8 +488,9 @@ The table is made by::
 ``--samples`` is the number of copies (400), ``--jobs`` the number of ngspice
 processes (3), ``--folder`` the work folder (``build/tables/mismatch``) and
 ``--out`` the table folder (``modalvref/tables/sky130A``). With the defaults
-the 26 decks ran in 41 s on this machine, and 45 s in a second run that wrote
-the same file byte for byte.
+the first 26 decks ran in 41 s on this machine, and 45 s in a second run that
+wrote the same file byte for byte. The 32 decks of today's table ran in 26 s
+with ``--jobs 8``, and the 26 rows of the first table came out unchanged.
 
 Regenerating
 ------------

@@ -493,6 +493,19 @@ def test_stacked_conveyor_matches_the_netlist_writer(tmp_path):
     assert abs(found[0] - found[1]) < 1e-3
 
 
+def test_lvt_shunt_of_the_trial_netlist_matches_the_netlist_writer(sizing, tmp_path):
+    # the committed shunt is nfet_01v8, so the switch of the trial netlist picks the other flavour here
+    lvt = refine.sizing(sizing, dict(refine.variables_of(sizing), shunt="nfet_01v8_lvt w=2 l=1 stack=1"))
+    assert lvt.devices["M7"].unit.device == refine.NFET_LVT
+    own = netlist.write(lvt, tmp_path / "own")[0].parent
+    outcomes = batch.run_corner("op", [refine.parameters(lvt)], "fs", tmp_path / "round", ["vref"],
+                                netlists=refine.write_netlists(sizing, tmp_path / "trial"))
+    assert outcomes[0].passes, outcomes[0].reason
+    alone = bench.run("op", tmp_path / "own_run", "fs", 27.0, 1.8, ["vref"], netlists=own)["vref"]
+    assert abs(outcomes[0].figures["vref"] - alone) < 0.1e-3
+    assert abs(alone - bench.run("op", tmp_path / "committed", "fs", 27.0, 1.8, ["vref"])["vref"]) > 1e-3
+
+
 # batch temperature
 
 def test_batch_temperature_matches_single_runs(tmp_path):

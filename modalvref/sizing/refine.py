@@ -43,12 +43,14 @@ UNCLEAN = -5.0
 
 LVT = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 
 # every unit comes from the kit tables, so that the solver and the budgets can read each trial; the conveyor,
 # follower and source units may be series stacks, which the trial netlist draws as three links with a
-# bypass across each link beyond the stack's depth
+# bypass across each link beyond the stack's depth, and M7's unit may be of either nfet flavour, which it
+# draws as one device of each with a switch in series
 STACKED = ("conveyor", "follower", "source")
-UNITS = {"conveyor": LVT, "follower": LVT, "source": LVT, "sink": NFET, "shunt": NFET}
+UNITS = {"conveyor": (LVT,), "follower": (LVT,), "source": (LVT,), "sink": (NFET,), "shunt": (NFET, NFET_LVT)}
 
 # Ai as M4 : M3 in whole units; M9 takes the denominator so that M10 = M9 (1 + Ai) is whole
 AI = ((1, 4), (1, 3), (1, 2), (2, 3), (3, 4))
@@ -112,16 +114,19 @@ def limits(path=LIMITS):
 
 # search space
 
-def unit_label(key):
-    return f"w={key.w:g} l={key.l:g} stack={key.stack}"
+def unit_label(key, flavoured=False):
+    size = f"w={key.w:g} l={key.l:g} stack={key.stack}"
+    return f"{key.device.split('__')[-1]} {size}" if flavoured else size
 
 
-def unit_choices(kit, device, stacked):
-    found = sorted(key for key in kit.units() if isinstance(key, tables.MosKey) and key.device == device
-                   and (stacked or key.stack == 1))
-    if not found:
-        raise RefineError(f"the kit tables hold no unit of {device}")
-    return [unit_label(key) for key in found]
+def unit_choices(kit, devices, stacked):
+    devices = (devices,) if isinstance(devices, str) else tuple(devices)
+    found = sorted((key for key in kit.units() if isinstance(key, tables.MosKey) and key.device in devices
+                    and (stacked or key.stack == 1)), key=lambda key: (devices.index(key.device), key))
+    missing = [device for device in devices if not any(key.device == device for key in found)]
+    if missing:
+        raise RefineError(f"the kit tables hold no unit of {missing[0]}")
+    return [unit_label(key, len(devices) > 1) for key in found]
 
 
 def suggest(trial, kit):
@@ -142,11 +147,13 @@ def suggest(trial, kit):
     return found
 
 
-def _unit(label, name, device):
-    match = re.fullmatch(r"w=([\d.]+) l=([\d.]+) stack=(\d)", label)
-    if not match:
-        raise RefineError(f"unit {name}: {label!r} is not a unit label")
-    return record_mod.Unit(name, device, float(match[1]), float(match[2]), int(match[3]))
+def _unit(label, name, devices):
+    match = re.fullmatch(r"(?:(\w+) )?w=([\d.]+) l=([\d.]+) stack=(\d)", str(label))
+    flavours = {device.split("__")[-1]: device for device in devices}
+    if not match or (len(devices) > 1) != bool(match[1]) or (match[1] and match[1] not in flavours):
+        raise RefineError(f"unit {name}: {label!r} is not a unit label of {', '.join(devices)}")
+    device = flavours[match[1]] if match[1] else devices[0]
+    return record_mod.Unit(name, device, float(match[2]), float(match[3]), int(match[4]))
 
 
 def sizing(base, variables):
@@ -179,7 +186,9 @@ def variables_of(found, kit=None):
     counts = {name: device.count for name, device in found.devices.items()}
     divisor = math.gcd(counts["M3"], counts["M4"])
     num, den = counts["M4"] // divisor, counts["M3"] // divisor
-    variables = {name: unit_label(tables.MosKey(unit.device, unit.w, unit.l, unit.stack))
+    if any(found.units[name].device not in devices for name, devices in UNITS.items()):
+        return None
+    variables = {name: unit_label(tables.MosKey(unit.device, unit.w, unit.l, unit.stack), len(UNITS[name]) > 1)
                  for name, unit in found.units.items() if name in UNITS}
     # a ratio that rounds to the same counts is held inside its range
     variables.update({"ai": f"{num}/{den}", "sink_scale": divisor, "m": min(max(counts["M5"] / counts["M3"], 1.5), 9.0),
@@ -215,6 +224,8 @@ def parameters(found):
         values[f"l_{name}"] = unit.l
         if name in STACKED:
             values[f"stack_{name}"] = unit.stack
+        if len(UNITS.get(name, ())) > 1:
+            values[f"flavour_{name}"] = UNITS[name].index(unit.device)
     for name, device in found.devices.items():
         values[f"count_{name.lower()}"] = device.count
     return values
@@ -231,6 +242,13 @@ def trial_netlist(base):
         unit = device.unit
         size = f"w={{w_{unit.name}}} l={{l_{unit.name}}} m={{count_{name.lower()}}} mult={{count_{name.lower()}}}"
         prefix = f"x{name.lower()}"
+        if len(UNITS.get(unit.name, ())) > 1:
+            for index, flavour in enumerate(UNITS[unit.name]):
+                inner = f"{name.lower()}_flavour_{index}"
+                lines += [f"{prefix}_flavour_{index} {inner} {gate} {source} {body} {flavour} {size}",
+                          f"r{name.lower()}_flavour_{index} {drain} {inner} "
+                          f"{{flavour_{unit.name} == {index} ? 1e-3 : 1e15}}"]
+            continue
         if unit.name not in STACKED:
             lines.append(f"{prefix} {drain} {gate} {source} {body} {unit.device} {size}")
             continue
@@ -480,6 +498,9 @@ def record_text(text, found, reason):
             continue
         if line.startswith("["):
             unit = None
+        if unit in found.units and line.startswith("device = "):
+            out.append(f'device = "{found.units[unit].device}"')
+            continue
         if unit in found.units and re.match(r"^(w|l|stack) = ", line):
             if line.startswith("stack = "):
                 continue

@@ -11,7 +11,7 @@ import numpy as np
 from .. import ROOT
 from ..sim import spice
 from . import FOLDER, MISMATCH_COLUMNS, MISMATCH_FIRST_LINE, MosKey, TableError, read_mismatch
-from .sweep import MOS, PNP, is_pmos, subckt, unit_name
+from .sweep import MOS, NFET_LVT, PNP, is_pmos, subckt, unit_name
 
 CORNER = "tt"
 TEMP = 27
@@ -20,7 +20,8 @@ SAMPLES = 400
 SUPPLY = 1.8
 WORK = ROOT / "build" / "tables" / "mismatch"
 
-UNITS = list(MOS) + list(PNP)
+# a unit added after the first table takes the next seed, so that the rows already tabulated keep theirs
+UNITS = [key for key in MOS if key.device != NFET_LVT] + list(PNP) + [key for key in MOS if key.device == NFET_LVT]
 
 _LINE = re.compile(r"^voltage(\d+)\s*=\s*(\S+)\s*$")
 

@@ -15,6 +15,7 @@ from . import (BODY_COLUMNS, BOLTZMANN, CHARGE, FIRST_LINE, FOLDER, KELVIN, LN10
 LVT = "sky130_fd_pr__pfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 
 MOS = (
     [MosKey(LVT, 0.42, length, 1) for length in (0.35, 0.5, 1, 2, 4)]
@@ -22,6 +23,7 @@ MOS = (
     + [MosKey(LVT, 1.0, length, 1) for length in (0.35, 1, 2, 4)]
     + [MosKey(PFET, 1.0, length, 1) for length in (1, 2, 4)]
     + [MosKey(NFET, width, length, 1) for width in (1.0, 2.0) for length in (0.5, 1, 2, 4)]
+    + [MosKey(NFET_LVT, width, length, 1) for width in (1.0, 2.0) for length in (0.5, 1, 2)]
 )
 PNP = [PnpKey("sky130_fd_pr__pnp_05v5_W0p68L0p68"), PnpKey("sky130_fd_pr__pnp_05v5_W3p40L3p40")]
 
