@@ -329,7 +329,12 @@ through the 10 us ramp of ``make check-ramp`` at ss, sf and fs at 0 C and
 1.6 V and at ff at 100 C and 1.95 V, with the netlist writer's own netlist.
 One that does not settle is a miss and the next best is tried, up to three a
 round. Only a trial that started can be written. Where no trial is feasible,
-the started trial with the largest margin is the run's best.
+the run's best is the trial with the least drift among those that meet every
+binding row with one clean crossing, whatever their headroom, run through the
+same ramp when the report is written and passed over where it does not
+start. The largest margin decides only where no such trial starts, because
+the least infeasible trial of a search that cannot meet the headroom margins
+chases those margins alone and can miss the rows that the record meets.
 
 ``--report`` writes ``runs/refine.md`` from the run's results, with the
 recorded and the chosen sizing simulated again on their own netlists at every

@@ -191,6 +191,47 @@ def test_chosen_takes_the_best_that_started():
     assert refine.chosen([started, better]) is better and refine.chosen([better, started]) is better
 
 
+def _short(number, drift, starts=None, sigma=1e-3, rows=0.5):
+    # meets every binding row with one clean crossing, and misses a headroom margin
+    result = _result(number, drift=drift, sigma=sigma, starts=starts)
+    result.margins = {name: rows for name in refine.ROWS} | {"H-M2": -0.5}
+    return result
+
+
+def test_written_takes_a_feasible_trial_that_started():
+    feasible, short = _result(0, drift=2.0, starts=True), _short(1, drift=1.0, starts=True)
+    assert refine.written([feasible, short], lambda result: True) is feasible
+    assert refine.written([short, feasible], lambda result: True) is feasible
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_written_without_a_feasible_trial_takes_the_least_drift_that_meets_the_rows(order):
+    low, high = _short(0, drift=5.0), _short(1, drift=9.0, starts=True)
+    wide = _result(2, drift=100.0, margin=-0.1, starts=True)
+    checked = []
+    found = refine.written([low, high, wide][::order], lambda result: checked.append(result.number) or True)
+    assert found is low and checked == [0] and low.starts
+
+
+def test_written_passes_over_a_trial_that_does_not_start():
+    low, high = _short(0, drift=5.0), _short(1, drift=5.1, sigma=2e-3)
+    found = refine.written([low, high], lambda result: result.number == 1)
+    assert found is high and low.starts is False
+
+
+def test_written_within_the_tie_takes_the_lower_sigma():
+    low, high = _short(0, drift=5.0, sigma=3e-3), _short(1, drift=5.19, sigma=1e-3)
+    assert refine.written([low, high], lambda result: True) is high
+    assert refine.written([high, low], lambda result: True) is high
+
+
+def test_written_of_a_trial_that_misses_a_row_is_the_largest_margin():
+    missed = _short(0, drift=5.0, rows=-0.01)
+    wide = _result(1, drift=100.0, margin=-0.1, starts=True)
+    assert refine.written([missed, wide], lambda result: True) is wide
+    assert refine.written([_short(2, drift=5.0)], lambda result: False) is None
+
+
 # score
 
 # benign figures at tt and the given ones at sf

@@ -431,14 +431,19 @@ def best(results, tie=TIE):
     none is feasible, the result with the largest margin that is no miss; None where every result is a miss"""
     feasible = [result for result in results if result.feasible]
     if feasible:
-        least = min(result.drift for result in feasible)
-        near = [result for result in feasible if result.drift <= least + tie]
-        return min(near, key=lambda result: (math.inf if result.sigma is None else result.sigma, result.drift,
-                                             result.number))
+        return least_drift(feasible, tie)
     scored = [result for result in results if result.margin > MISS]
     if not scored:
         return None
     return min(scored, key=lambda result: (not result.worst, -result.margin, result.number))
+
+
+def least_drift(results, tie=TIE):
+    """the result with the smallest drift, and among those within tie of it the smallest sigma"""
+    least = min(result.drift for result in results)
+    near = [result for result in results if result.drift <= least + tie]
+    return min(near, key=lambda result: (math.inf if result.sigma is None else result.sigma, result.drift,
+                                         result.number))
 
 
 def search(draw, evaluate, check, trials=TRIALS, size=ROUND, seed=SEED, sampler=None, first=None, tries=3,
@@ -476,6 +481,34 @@ def search(draw, evaluate, check, trials=TRIALS, size=ROUND, seed=SEED, sampler=
 def chosen(results):
     """the result to write: the best of the results that were run through the ramp and started"""
     return best([result for result in results if result.starts])
+
+
+# the binding rows and the loop, without the headroom margins
+ROWS = ("line", "psrr", "noise", "supply", "vref", "crossing")
+
+
+def meets_rows(result):
+    return not result.miss and bool(result.worst) and all(result.margins.get(name, -math.inf) >= 0
+                                                          for name in ROWS)
+
+
+def written(results, check):
+    """the result to write: a feasible trial that started; where there is none, the trial with the least drift
+    (sigma breaking ties within TIE) among those that meet every binding row with one clean crossing, whatever
+    their headroom, run through check where it was not yet, and passed over where it does not start; where
+    none of those starts either, chosen"""
+    top = chosen(results)
+    if top is not None and top.feasible:
+        return top
+    remaining = [result for result in results if meets_rows(result) and result.starts is not False]
+    while remaining:
+        picked = least_drift(remaining)
+        if picked.starts is None:
+            picked.starts = check(picked)
+        if picked.starts:
+            return picked
+        remaining.remove(picked)
+    return top
 
 
 # the record
@@ -644,7 +677,7 @@ def report(base, folder, jobs, write, path):
     rows = limits()
     for result in results:
         result.record = sizing(base, result.variables)
-    top = chosen(results)
+    top = written(results, checker(folder / "report"))
     if top is None:
         raise RefineError("no trial of the run started from the ramp, so there is nothing to report as chosen")
     before = results[0]
@@ -664,6 +697,13 @@ def report(base, folder, jobs, write, path):
     batch_rate = speed_row["trials"] / (speed_row["batch_s"] / 60)
     single_rate = speed_row["trials"] / (speed_row["single_s"] / 60)
     drift_met = top.feasible and top.drift <= rows.drift
+    if top.feasible:
+        reason = "a feasible trial"
+    elif meets_rows(top):
+        reason = ("as no trial is feasible the started trial with the least drift among those that meet every "
+                  "binding row with one clean crossing, whatever their headroom")
+    else:
+        reason = "as no trial is feasible or meets every binding row the started trial with the largest margin"
 
     lines = [f"Written by `python -m modalvref.sizing.refine --report` from the results of `{data['command']}` "
              f"(build/refine/results.json), with the benches run again on the recorded and the chosen sizing in "
@@ -703,7 +743,7 @@ def report(base, folder, jobs, write, path):
               f"Every simulated trial with a budget sigma is shown ({len(simulated)} trials, {len(feasible)} of "
               f"them feasible).", "",
               "## Chosen sizing", "",
-              f"Trial {top.number} is chosen, {'a feasible trial' if top.feasible else 'the trial with the largest margin, as no trial is feasible'}"
+              f"Trial {top.number} is chosen, {reason}"
               f", with a margin of {top.margin:+.3f} (recorded sizing {before.margin:+.3f}), a worst drift of "
               f"{top.drift:.3f} mV (recorded {before.drift:.3f} mV) and a budget sigma of "
               f"{'-' if top.sigma is None else f'{top.sigma * 1e3:.2f}'} mV (recorded "
