@@ -1,10 +1,9 @@
 import argparse
 import dataclasses
 import json
-import resource
 import math
-import os
 import re
+import resource
 import sys
 import textwrap
 import time
