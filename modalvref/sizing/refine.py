@@ -684,8 +684,9 @@ def report(base, folder, jobs, write, path):
         raise RefineError(f"{path} is not the record that the run started from (its trial 0)")
 
     start = time.monotonic()
-    figures = {"recorded": bench_figures(base, folder / "report" / "recorded", jobs),
-               "chosen": bench_figures(top.record, folder / "report" / "chosen", jobs)}
+    figures = {"recorded": bench_figures(base, folder / "report" / "recorded", jobs)}
+    if top.number != before.number:
+        figures["chosen"] = bench_figures(top.record, folder / "report" / "chosen", jobs)
     vdd = top.worst["drift"][3] if top.worst else 1.8
     split = causes(top.record, folder / "report" / "split", vdd, jobs)
     scatter(results, REPORT.parent / "refine_drift_sigma.png")
@@ -757,7 +758,8 @@ def report(base, folder, jobs, write, path):
         lines.append(f"| {name} | {device.unit.w:g}/{device.unit.l:g} stack {device.unit.stack} x{device.count} | "
                      f"{new.unit.w:g}/{new.unit.l:g} stack {new.unit.stack} x{new.count} |")
     for label, found in figures.items():
-        lines += ["", f"### {label.capitalize()} sizing on its own netlist", ""]
+        title = "Recorded and chosen sizing" if len(figures) == 1 else f"{label.capitalize()} sizing"
+        lines += ["", f"### {title} on its own netlist", ""]
         lines += figure_table(found)
     lines += [f"## Drift row", "",
               f"The drift row ({rows.drift:g} mV at every corner and supply) is "
