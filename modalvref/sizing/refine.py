@@ -669,6 +669,11 @@ def progress_line(results, found, seconds):
 
 # report
 
+def _shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def report(base, folder, jobs, write, path):
     """runs/refine.md from the results of a finished run: the run, its convergence, drift against sigma, the
     chosen sizing beside the recorded one at every corner and supply, and the split of the chosen drift"""
@@ -698,15 +703,16 @@ def report(base, folder, jobs, write, path):
     single_rate = speed_row["trials"] / (speed_row["single_s"] / 60)
     drift_met = top.feasible and top.drift <= rows.drift
     if top.feasible:
-        reason = "a feasible trial"
+        reason = "the feasible trial with the least drift"
     elif meets_rows(top):
-        reason = ("as no trial is feasible the started trial with the least drift among those that meet every "
-                  "binding row with one clean crossing, whatever their headroom")
+        reason = ("because no trial is feasible, as the started trial with the least drift among those that meet "
+                  "every binding row with one clean crossing, whatever their headroom")
     else:
-        reason = "as no trial is feasible or meets every binding row the started trial with the largest margin"
+        reason = ("because no trial is feasible and none that meets every binding row starts, as the started trial "
+                  "with the largest margin")
 
     lines = [f"Written by `python -m modalvref.sizing.refine --report` from the results of `{data['command']}` "
-             f"(build/refine/results.json), with the benches run again on the recorded and the chosen sizing in "
+             f"({_shown(folder / 'results.json')}), with the benches run again on the recorded and the chosen sizing in "
              f"{time.monotonic() - start:.0f} s.", "",
              "# Refinement of the reference", "",
              f"Optuna's TPE sampler (seed {data['seed']}) ran {len(results)} trials in rounds of {data['round']}, "
