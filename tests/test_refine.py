@@ -579,3 +579,41 @@ def test_a_round_with_an_unfit_temperature_fails(tmp_path, trials):
     with pytest.raises(spice.SpiceError):
         batch.run_corner("op", trials, "sf", tmp_path, ["vref"])
     assert not (tmp_path / "op.sp").exists()
+
+
+# report
+
+def _run_file(tmp_path, results, **changes):
+    data = {"command": "python -m modalvref.sizing.refine", "trials": len(results), "round": 10, "seed": 15,
+            "jobs": 8, "wall_s": 60.0, "cpu_s": 480.0, "speed": {}}
+    data.update(changes)
+    refine.save(tmp_path / "results.json", results, data)
+    return tmp_path / "results.json"
+
+
+def test_run_file_reads_back(tmp_path):
+    results = [_result(0, drift=5.0, starts=True), _short(1, drift=4.0)]
+    data, found = refine.load_run(_run_file(tmp_path, results))
+    assert [result.number for result in found] == [0, 1] and data["seed"] == 15
+    assert found[1].worst["drift"] == (4.0, "tt", 27.0, 1.8) and found[0].starts is True
+    assert refine.meets_rows(found[1]) and found[1].margins == results[1].margins
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "unfinished", "short"])
+def test_run_file_missing_garbled_or_unfinished_fails(tmp_path, change):
+    path = _run_file(tmp_path, [_result(0)], **({"trials": 2} if change == "short" else {}))
+    if change == "missing":
+        path.unlink()
+    elif change == "garbled":
+        path.write_text(path.read_text()[:-20])
+    elif change == "unfinished":
+        refine.save(path, [_result(0)])
+    with pytest.raises(refine.RefineError):
+        refine.load_run(path)
+
+
+def test_convergence_keeps_the_best_so_far():
+    results = [_result(0, drift=5.0, margin=-0.5), _result(1, drift=4.0, margin=0.1),
+               _result(2, drift=6.0, margin=-0.2), _result(3, drift=3.0, margin=0.2)]
+    assert refine.convergence(results, step=2) == [(2, 0.1, 4.0), (4, 0.2, 3.0)]
+    assert refine.convergence(results[:1], step=2) == [(1, -0.5, None)]
