@@ -344,6 +344,14 @@ feasibility study, and ``--write`` writes the chosen sizing over the record.
 equal count of random trials with the same seed, a change of every sigma does
 not move the chosen point, and a sizing that does not start is never chosen.
 
+The run of ``runs/refine.md`` (1000 trials, seed 15, 97 minutes on eight
+processes) found no feasible trial. Its best margin is -0.099, and the four
+trials that hold every headroom margin run the conveyor at n of about 6 and
+miss the noise, vref and psrr rows with over 120 mV of drift. The recorded
+sizing and one other trial meet every binding row, and the recorded sizing
+has the less drift, so it stays. The report splits its drift and proposes the
+change of the core for the third attempt at the drift row.
+
 Recorded sizing
 ---------------
 

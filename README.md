@@ -21,7 +21,7 @@ The package is grouped by concern. `modalvref/sim` holds the ngspice plumbing (d
 | `make check-ramp` | starts the reference from 1 us, 10 us and 1 ms supply ramps at ss, sf and fs at 0 C and 1.6 V and at ff at 100 C and 1.95 V (`python -m modalvref.ramp`, with `--collapse` for the restart after the mirror is held off); part of `make test` |
 | `.venv/bin/python -m modalvref.sizing.choose --device M5 --counts 39:50` | sweeps the units of one device over the temp bench at every corner and at 1.6 V, 1.8 V and 1.95 V with the batch runner and names the count with the smallest worst-corner drift (runs/supply_path.md) |
 | `.venv/bin/python -m modalvref.supply --before COMMIT` | drift, line, PSRR and start-up figures of an earlier commit and of the working tree with today's benches, as the tables of runs/supply_path.md (about a minute) |
-| `.venv/bin/python -m modalvref.sizing.refine` | the refinement: Optuna's TPE sampler over whole-unit counts, units, MC6 and the start-up lengths, 1000 trials in rounds of ten on the batch runner at every corner and supply, each round's best run through the supply ramp (about 90 minutes on eight cores); `--report` writes runs/refine.md from the last run and `--write` writes its best over the record |
+| `.venv/bin/python -m modalvref.sizing.refine` | the refinement: Optuna's TPE sampler over whole-unit counts, units, MC6 and the start-up lengths, 1000 trials in rounds of ten on the batch runner at every corner and supply, each round's best run through the supply ramp (97 minutes on eight cores in the run of runs/refine.md); `--report` writes runs/refine.md from the last run and `--write` writes its best over the record |
 | `.venv/bin/python -m modalvref.sizing.mismatch` | the mismatch budget alone; `--check` also holds the five largest sensitivities against gate offsets in ngspice at tt and 27 C within 10% |
 | `make mc` | the mc and temp benches over 300 mismatch samples at tt with the tool's own runner, with the budget's sigma beside the Monte Carlo one, and writes runs/mc.md with its histograms (`python -m modalvref.mc`, about 9 minutes on four cores) |
 | `.venv/bin/python -m modalvref.tables.mismatch` | remakes the kit mismatch table, the gate offset of every tabulated unit from 400 copies at tt and 27 C (about 45 s on three cores) |
@@ -38,7 +38,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, LVS
 | Cell | State |
 |---|---|
 | `vref_pnp_array` | common-centroid array of Q1 and the ten Q2 units, with a ring of dummy units and a substrate guard ring; DRC, LVS and extraction pass in the run of runs/ci_wall_time.md |
-| `vref_bandgap` | schematic written from the sizing record (`netlists/vref_bandgap.spice`), the point of the feasibility study (runs/feasibility.md) with the cascode MC6 and its start-up path (runs/supply_path.md); `signoff run` judges the op, temp, line, noise, psrr, startup and mc benches on the schematic, where every binding row but drift is met and the spread and drift_mismatch stretch rows are missed over 40 mismatch samples (doc/mismatch.rst); not laid out yet |
+| `vref_bandgap` | schematic written from the sizing record (`netlists/vref_bandgap.spice`), the point of the feasibility study (runs/feasibility.md) with the cascode MC6 and its start-up path (runs/supply_path.md); `signoff run` judges the op, temp, line, noise, psrr, startup and mc benches on the schematic, where every binding row but drift is met and the spread and drift_mismatch stretch rows are missed over 40 mismatch samples (doc/mismatch.rst); the refinement of runs/refine.md found no better sizing; not laid out yet |
 | `vref_bias` | not built yet |
 
 The design review table is in `doc/design_review.rst`, the bench definitions in `doc/benches.rst`, the design equations, loop solver and headroom margins in `doc/sizing.rst`, the cascode of M6 and the start-up path in `doc/startup.rst`, the noise budget in `doc/noise.rst`, the mismatch budget in `doc/mismatch.rst`, and the device tables in `doc/tables.rst`.
