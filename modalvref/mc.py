@@ -7,18 +7,16 @@ import subprocess
 import sys
 import textwrap
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import RECORD, ROOT, record
+from . import LIMITS, RECORD, ROOT, SpecificationError, record, specification
 from .sim import bench, spice
 from .sizing import mismatch
 
-LIMITS = ROOT / "signoff" / "vref.limits.toml"
 REPORT = ROOT / "runs" / "mc.md"
 FOLDER = ROOT / "build" / "mc"
 SAMPLES = 300
@@ -68,13 +66,10 @@ class Figures:
 
 def limits(path=LIMITS):
     """the spread and drift_mismatch rows of the specification"""
-    path = Path(path)
-    if not path.is_file():
-        raise McError(f"no specification {path}")
     try:
-        rows = {row.get("name"): row for row in tomllib.loads(path.read_text()).get("spec", [])}
-    except tomllib.TOMLDecodeError as error:
-        raise McError(f"{path}: {error}") from None
+        rows = specification(path)
+    except SpecificationError as error:
+        raise McError(str(error)) from None
     for name, figure in (("spread", "mc.vref"), ("drift_mismatch", "temp.vref_pp_mv")):
         if name not in rows:
             raise McError(f"{path}: no {name} row")

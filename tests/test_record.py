@@ -71,3 +71,20 @@ def test_cases_are_current():
     spec.loader.exec_module(module)
     for name, text in module.cases():
         assert (CASES / "records" / f"{name}.toml").read_text() == text, name
+
+
+def test_specification_rows_by_name():
+    import modalvref
+    rows = modalvref.specification()
+    assert rows["drift"]["max"] == 3.0 and rows["spread"]["statistic"] == "sigma/mean"
+
+
+@pytest.mark.parametrize("text", [None, "[[spec]\nname = 'a'", "spec = 'line'", "spec = [1, 2]",
+                                  "[[spec]]\nname = 'a'\n[[spec]]\nname = 'a'"])
+def test_specification_missing_garbled_or_repeated_fails(tmp_path, text):
+    import modalvref
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(modalvref.SpecificationError):
+        modalvref.specification(path)

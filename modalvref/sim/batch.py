@@ -21,10 +21,10 @@ BENCHMARK_CORNERS = ("tt", "ss")
 BENCHMARK_SUPPLIES = (1.6, 1.95)
 BENCHMARK_TRIALS = 12
 
-_NAME = re.compile(r"^[A-Za-z_]\w*$")
-
 # a trial key that sets the circuit temperature in C rather than a parameter
 TEMP = "temp"
+
+_NAME = re.compile(r"^[A-Za-z_]\w*$")
 _MARKER = re.compile(r"^batch_(trial \d+ (?:begin|end)|round end)$")
 _PRINTED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 _NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")

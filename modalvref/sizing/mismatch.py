@@ -1,15 +1,13 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import ROOT, RECORD, record as record_mod, tables
+from .. import LIMITS, ROOT, RECORD, SpecificationError, record as record_mod, specification, tables
 from ..sim import batch, bench, spice
 from . import noise, solver
 
-LIMITS = ROOT / "signoff" / "vref.limits.toml"
 FOLDER = ROOT / "build" / "mismatch"
 OFFSET_BENCH = "mc"
 
@@ -97,16 +95,12 @@ def predicted_sigma(record, kit=None):
 
 def spread_limit(path=LIMITS):
     """the largest sigma over mean of VREF that the spread row allows"""
-    path = Path(path)
-    if not path.is_file():
-        raise MismatchError(f"no limits file {path}")
     try:
-        rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("name") == "spread"]
-    except tomllib.TOMLDecodeError as error:
-        raise MismatchError(f"{path}: {error}") from None
-    if len(rows) != 1:
-        raise MismatchError(f"{path}: {len(rows)} rows named spread, expected one")
-    row = rows[0]
+        row = specification(path).get("spread")
+    except SpecificationError as error:
+        raise MismatchError(str(error)) from None
+    if row is None:
+        raise MismatchError(f"{path}: no row named spread")
     limit = row.get("max")
     if row.get("statistic") != "sigma/mean" or isinstance(limit, bool) or not isinstance(limit, (int, float)) \
             or not 0 < limit < 1:

@@ -7,7 +7,6 @@ import resource
 import sys
 import textwrap
 import time
-import tomllib
 import warnings
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -15,13 +14,12 @@ from pathlib import Path
 
 import optuna
 
-from .. import RECORD, ROOT, netlist, ramp, record as record_mod, tables
+from .. import LIMITS, RECORD, ROOT, SpecificationError, netlist, ramp, record as record_mod, specification, tables
 from ..sim import batch, bench, spice
 from . import equations, mismatch, solver
 
 FOLDER = ROOT / "build" / "refine"
 REPORT = ROOT / "runs" / "refine.md"
-LIMITS = ROOT / "signoff" / "vref.limits.toml"
 SEED = 15
 TRIALS = 1000
 ROUND = 10
@@ -85,16 +83,10 @@ class Limits:
 
 def limits(path=LIMITS):
     """the binding rows that a trial is held to, read from the specification"""
-    path = Path(path)
-    if not path.is_file():
-        raise RefineError(f"no specification {path}")
     try:
-        specs = tomllib.loads(path.read_text()).get("spec", [])
-    except tomllib.TOMLDecodeError as error:
-        raise RefineError(f"{path}: {error}") from None
-    if not isinstance(specs, list) or not all(isinstance(row, dict) for row in specs):
-        raise RefineError(f"{path}: spec is not an array of tables")
-    rows = {row.get("name"): row for row in specs}
+        rows = specification(path)
+    except SpecificationError as error:
+        raise RefineError(str(error)) from None
 
     def bound(name, figure, key):
         row = rows.get(name)
