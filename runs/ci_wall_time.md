@@ -14,6 +14,7 @@
 | `.ci/run` on a clean clone, HOME an empty folder, pip cache empty | 4b88c3f | 8 | 513 s |
 | `.ci/run` on a clean clone, HOME an empty folder, pip cache empty | 18665c8 | 8 | 673 s |
 | `.ci/run` on a clean clone, HOME an empty folder, pip cache empty | cea6770 | 8 | 652 s |
+| `.ci/run` on a clean clone, HOME an empty folder, pip cache empty | 369947e | 8 | 619 s |
 
 The runs were made on 2026-12-25 with `time` around the command. The clone was made with `git clone` from the working repository into a new folder, and `.ci/run` was started under `env -i` with only PATH, HOME, PDK_ROOT, PDK, FLOW_HOME, PYTHON_EXE and LANG set. The verdict of every run was SIGNOFF OPEN: drc, lvs, pex and faults passed for `vref_pnp_array`, and spec was open on the pending list. The lock check can only run beside the locked files, so it was N/A in the clones and passed in the working repository.
 
