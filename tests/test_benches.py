@@ -13,6 +13,8 @@ CASES = Path(__file__).parent / "cases" / "benches"
 NODE_SET = {"xdut.n": "0", "xdut.p": "0", "xdut.r": "0", "xdut.s": "0", "xdut.x": "0", "xdut.g6": "0", "vref": "0",
             "xdut.g": "{vdd}"}
 DC_BENCHES = ("op", "mc", "temp", "line", "noise", "psrr")
+# benches that solve an operating point from the dead state before their own analysis
+SOLVED_FROM_DEAD = DC_BENCHES + ("rout",)
 CORE_NODES = ("N", "P", "R", "S", "X", "G6", "G")
 
 # a stand-in with a dead state at G = VDD and a live one with G 1.2 V below VDD, which ngspice finds from zero
@@ -174,13 +176,13 @@ def _node_set(text):
 
 def test_dc_benches_start_from_the_dead_state_and_no_bench_holds_an_initial_condition():
     benches = {path.stem: path.read_text() for path in bench.BENCHES.glob("*.sp")}
-    assert set(DC_BENCHES) <= set(benches)
+    assert set(SOLVED_FROM_DEAD) <= set(benches)
     for name, text in benches.items():
         for line in text.lower().splitlines():
             assert not line.startswith(".ic"), name
             assert not re.search(r"\buic\b", line), name
         expected = None
-        if name in DC_BENCHES:
+        if name in SOLVED_FROM_DEAD:
             # the line sweep starts at 1.4 V, where its first point is solved
             expected = dict(NODE_SET, **{"xdut.g": "1.4"}) if name == "line" else NODE_SET
             labelled = "let labelled = " + " + ".join(f"v(xdut.{node})" for node in CORE_NODES)
@@ -201,3 +203,23 @@ def test_a_node_set_on_a_missing_node_voids_the_run(tmp_path, name):
 def test_node_set_lands_a_bistable_stand_in_in_its_dead_state(tmp_path, name, figure):
     assert math.isfinite(stand_in(tmp_path, name, BISTABLE, change=without_node_set)[figure])
     assert math.isnan(stand_in(tmp_path, name, BISTABLE)[figure])
+
+
+# row conditions
+
+def test_a_parameter_override_comes_after_the_bench_default(tmp_path):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "load.sp").write_text("* load\n.param cload=10p\ncload VREF 0 {cload}\n.control\nop\n.endc\n.end\n")
+    text = bench.deck("load", "tt", 27.0, 1.8, benches=benches, params={"cload": "1p"})
+    lines = text.splitlines()
+    assert lines.index(".param cload=1p") > lines.index(".param cload=10p")
+    assert lines.index(".param cload=1p") < lines.index(".end") and lines.index(".param cload=1p") > lines.index(".endc")
+
+
+def test_a_parameter_override_needs_the_end_line(tmp_path):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "load.sp").write_text("* load\n.param cload=10p\ncload VREF 0 {cload}\n.control\nop\n.endc\n")
+    with pytest.raises(spice.SpiceError, match="no .end line"):
+        bench.deck("load", "tt", 27.0, 1.8, benches=benches, params={"cload": "1p"})
