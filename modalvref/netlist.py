@@ -70,6 +70,15 @@ def device_lines(name, device, drain, gate, source, body):
     return lines
 
 
+def compensation_lines(record):
+    """CC as repeated MIM units: the kit's first terminal is the top plate, which goes on X, and the bottom plate
+    (metal 3) goes on VREF, where its parasitic only adds to the load"""
+    cap = record.compensation
+    if cap is None:
+        return []
+    return [f"xcc_{index} X VREF {cap.device} w={cap.w:g} l={cap.l:g}" for index in range(cap.count)]
+
+
 def bandgap(record):
     lines = [
         f"* vref_bandgap, written by modalvref.netlist from {_source(record)}; do not edit",
@@ -78,6 +87,7 @@ def bandgap(record):
     ]
     for name, connection in connections(record).items():
         lines += device_lines(name, record.devices[name], *connection)
+    lines += compensation_lines(record)
     lines.append(".ends vref_bandgap")
     return "\n".join(lines) + "\n"
 

@@ -55,6 +55,15 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    device: str
+    w: float
+    l: float
+    count: int
+    reason: str
+
+
+@dataclass(frozen=True)
 class Ratios:
     ai: float
     n: float
@@ -72,6 +81,7 @@ class Record:
     units: dict
     devices: dict
     reason: str
+    compensation: Capacitor = None
 
     @property
     def kit_path(self):
@@ -268,6 +278,38 @@ def _devices(data, units, where):
     return devices
 
 
+# CC, the follower's compensation from X to VREF, in units of the kit's MIM capacitor; a unit stays within the
+# 2 um to 30 um square that Magic's device generator draws
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIM_SIDE_UM = (2.0, 30.0)
+MIM_UNITS = 16
+
+
+def _compensation(table, kit_path, where="compensation"):
+    if not isinstance(table, dict):
+        raise RecordError(f"{where} must be a table")
+    unknown = set(table) - {"device", "w", "l", "count", "reason"}
+    if unknown:
+        raise RecordError(f"{where}: unknown field {sorted(unknown)[0]!r}")
+    device = _need(table, "device", str, where)
+    model = kit_path / "libs.ref" / "sky130_fd_pr" / "spice" / f"{device}.model.spice"
+    if device != MIM or not model.is_file():
+        raise RecordError(f"{where}: field 'device' names {device!r}, which is not the MIM capacitor {MIM} "
+                          f"of {kit_path}")
+    w = _need(table, "w", float, where)
+    l = _need(table, "l", float, where)
+    low, high = MIM_SIDE_UM
+    if not (low <= w <= high and low <= l <= high):
+        raise RecordError(f"{where}: W = {w} um and L = {l} um lie outside the {low:g} um to {high:g} um of a unit")
+    count = _need(table, "count", int, where)
+    if not 1 <= count <= MIM_UNITS:
+        raise RecordError(f"{where}: field 'count' must lie between 1 and {MIM_UNITS}, not {count}")
+    reason = _need(table, "reason", str, where).strip()
+    if not reason:
+        raise RecordError(f"{where}: field 'reason' is empty")
+    return Capacitor(device, w, l, count, reason)
+
+
 def load(path, pdk_root=None):
     path = Path(path)
     if not path.is_file():
@@ -298,4 +340,7 @@ def load(path, pdk_root=None):
     reason = _need(core, "reason", str, "core").strip()
     if not reason:
         raise RecordError("core: field 'reason' is empty")
-    return Record(path, kit, pdk_root, pnp, rings, units, devices, reason)
+    compensation = None
+    if "compensation" in data:
+        compensation = _compensation(data["compensation"], pdk_root / kit)
+    return Record(path, kit, pdk_root, pnp, rings, units, devices, reason, compensation)

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -102,3 +103,17 @@ def test_writer_refuses_a_start_up_device_on_a_main_rail(case, rail):
     sizing = record.load(CASES / "records" / f"{case}.toml")
     with pytest.raises(record.RecordError, match=rail):
         netlist.bandgap(sizing)
+
+
+def test_compensation_is_repeated_from_x_to_vref(sizing):
+    # the kit's first terminal is the top plate, which goes on the high-impedance X
+    cap = sizing.compensation
+    lines = [line.split() for line in netlist.bandgap(sizing).splitlines() if line.startswith("xcc")]
+    assert [fields[0] for fields in lines] == [f"xcc_{index}" for index in range(cap.count)]
+    assert all(fields[1:4] == ["X", "VREF", "sky130_fd_pr__cap_mim_m3_1"] for fields in lines)
+    assert all(fields[4:] == [f"w={cap.w:g}", f"l={cap.l:g}"] for fields in lines)
+
+
+def test_without_compensation_no_capacitor_is_written(sizing):
+    bare = dataclasses.replace(sizing, compensation=None)
+    assert not any(line.startswith("xcc") for line in netlist.bandgap(bare).splitlines())

@@ -88,3 +88,48 @@ def test_specification_missing_garbled_or_repeated_fails(tmp_path, text):
         path.write_text(text)
     with pytest.raises(modalvref.SpecificationError):
         modalvref.specification(path)
+
+
+# compensation
+
+def _with_compensation(tmp_path, **fields):
+    table = {"device": '"sky130_fd_pr__cap_mim_m3_1"', "w": "30.0", "l": "30.0", "count": "1",
+             "reason": '"""\nfor the load step"""'}
+    table.update(fields)
+    lines = [f"{key} = {value}" for key, value in table.items() if value is not None]
+    text = RECORD.read_text()
+    if "[compensation]" in text:
+        text = text[:text.index("[compensation]")]
+    path = tmp_path / "vref_bandgap.toml"
+    path.write_text(text.rstrip("\n") + "\n\n[compensation]\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_compensation_loads(tmp_path):
+    found = record.load(_with_compensation(tmp_path, count="3", w="20.0", l="25.0")).compensation
+    assert (found.device, found.w, found.l, found.count) == ("sky130_fd_pr__cap_mim_m3_1", 20.0, 25.0, 3)
+
+
+@pytest.mark.parametrize("side, holds", [(1.99, False), (2.0, True), (30.0, True), (30.01, False)])
+def test_compensation_unit_side_either_side_of_the_generator_range(tmp_path, side, holds):
+    path = _with_compensation(tmp_path, w=repr(side))
+    if holds:
+        assert record.load(path).compensation.w == side
+    else:
+        with pytest.raises(record.RecordError, match="outside the 2 um to 30 um"):
+            record.load(path)
+
+
+@pytest.mark.parametrize("fields, message", [
+    ({"device": '"nokit"'}, "not the MIM capacitor"),
+    ({"device": '"sky130_fd_pr__cap_mim_m4_2"'}, "not the MIM capacitor"),
+    ({"count": "0"}, "'count' must lie between 1 and 16"),
+    ({"count": "17"}, "'count' must lie between 1 and 16"),
+    ({"count": "1.5"}, "'count' must be a whole number"),
+    ({"reason": '" "'}, "'reason' is empty"),
+    ({"l": None}, "'l' is missing"),
+    ({"stack": "2"}, "unknown field 'stack'"),
+])
+def test_garbled_compensation_fails(tmp_path, fields, message):
+    with pytest.raises(record.RecordError, match=message):
+        record.load(_with_compensation(tmp_path, **fields))

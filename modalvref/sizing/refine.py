@@ -251,6 +251,7 @@ def trial_netlist(base):
         for link in (1, 2):
             lines.append(f"r{name.lower()}_bypass_{link} {nodes[link + 1]} {nodes[link]} "
                          f"{{stack_{unit.name} > {link} ? 1e12 : 1e-3}}")
+    lines += netlist.compensation_lines(base)
     lines.append(".ends vref_bandgap")
     return "\n".join(lines) + "\n"
 
