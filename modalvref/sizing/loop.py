@@ -40,13 +40,22 @@ class Cut:
     where: str
     tables: tuple
     closed_start: bool = False
+    terminal: str = "drain"
+    probes: tuple = ()
 
+
+TERMINALS = {"drain": 1, "gate": 2}
 
 # the sink on G is MC6, or M6 in a record without the cascode
-AT_M1 = Cut("M1", "loop", "vref_bandgap_loop", "N", "NM1", ("M1",), "the drain of M1", ("loop.txt",))
+AT_M1 = Cut("M1", "loop", "vref_bandgap_loop", "N", "NM1", ("M1",), "the drain of M1", ("loop.txt",),
+            probes=("M4",))
 AT_G = Cut("G", "loop_g", "vref_bandgap_loop_g", "G", "GM6", ("MC6", "M6"), "G",
-           ("loop_down.txt", "loop_up.txt"), closed_start=True)
+           ("loop_down.txt", "loop_up.txt"), closed_start=True, probes=("M4",))
 CUTS = (AT_M1, AT_G)
+
+# the follower loop through X and VREF, broken at the gate of the shunt
+AT_M7 = Cut("M7", "follower", "vref_bandgap_follower", "X", "XM7", ("M7",), "the gate of M7", ("follower.txt",),
+            terminal="gate")
 
 
 def _device(line):
@@ -56,8 +65,8 @@ def _device(line):
 
 
 def broken(netlists, folder, cut=AT_M1, cell=CELL):
-    """a copy of the netlists with the cell of the cut added: the cell with the drain of every instance of the cut
-    device on the cut node moved to a new pin, and the cut node brought out as a pin"""
+    """a copy of the netlists with the cell of the cut added: the cell with the drain (or the cut's own terminal)
+    of every instance of the cut device on the cut node moved to a new pin, and the cut node brought out as a pin"""
     folder = bench.copy_netlists(netlists, folder)
     path = folder / f"{cell}.spice"
     if not path.is_file():
@@ -75,13 +84,15 @@ def broken(netlists, folder, cut=AT_M1, cell=CELL):
     if cut.pin in taken or cut.node in {port.upper() for port in ports}:
         raise spice.SpiceError(f"{path}: {cut.pin} or {cut.node} is already a pin or node of {cell}")
 
-    # the bench reads vdsat of M4 by instance name, which only a single kit device has
-    sinks = [line for line in body if _device(line) == "M4"]
-    if len(sinks) != 1 or sinks[0].split()[0].lower() != "xm4":
-        raise spice.SpiceError(f"{path}: the loop bench reads M4 as the single device xm4, "
-                               f"found {len(sinks)} M4 lines")
+    # a bench that reads a device parameter by instance name needs that device as a single kit device
+    for probe in cut.probes:
+        found = [line for line in body if _device(line) == probe]
+        if len(found) != 1 or found[0].split()[0].lower() != f"x{probe.lower()}":
+            raise spice.SpiceError(f"{path}: the {cut.bench} bench reads {probe} as the single device "
+                                   f"x{probe.lower()}, found {len(found)} {probe} lines")
 
-    # move the drain
+    # move the terminal
+    terminal = TERMINALS[cut.terminal]
     present = {_device(line) for line in body}
     device = next((name for name in cut.devices if name in present), None)
     if device is None:
@@ -89,13 +100,13 @@ def broken(netlists, folder, cut=AT_M1, cell=CELL):
     copy, moved = [], 0
     for line in body:
         words = line.split()
-        if _device(line) == device and len(words) > 1 and words[1].upper() == cut.node:
-            words[1] = cut.pin
+        if _device(line) == device and len(words) > terminal and words[terminal].upper() == cut.node:
+            words[terminal] = cut.pin
             line = " ".join(words)
             moved += 1
         copy.append(line)
     if moved == 0:
-        raise spice.SpiceError(f"{path}: no {device} line of {cell} has its drain on {cut.node}")
+        raise spice.SpiceError(f"{path}: no {device} line of {cell} has its {cut.terminal} on {cut.node}")
 
     loop = [f".subckt {cut.cell} {' '.join(ports)} {cut.node} {cut.pin}", *copy, f".ends {cut.cell}"]
     path.write_text("\n".join(lines + loop) + "\n")
