@@ -6,9 +6,9 @@ in ``benches/``, one for each kind of figure. The same decks are run by the
 sizing tool, under a header of its own, and by ``signoff run`` on the
 extracted netlists at the corners tt, ss, ff, sf and fs, with the temperatures
 and supply ends that each specification row adds. Of the benches of the table
-below ``op``, ``temp``, ``line``, ``noise``, ``psrr``, ``startup``, ``mc`` and
-``loop`` are written, and all but ``loop`` are a ``[[bench]]`` of the
-sign-off. ``rout`` and ``bias`` are not written yet. ``loop`` and the
+below ``op``, ``temp``, ``line``, ``noise``, ``psrr``, ``startup``, ``mc``,
+``rout`` and ``loop`` are written, and all but ``loop`` are a ``[[bench]]`` of
+the sign-off. ``bias`` is not written yet. ``loop``, ``follower`` and the
 tool benches ``core_op`` and ``core_ac`` are run by the sizing tool alone.
 
 Common set-up
@@ -91,13 +91,18 @@ read nan there and a figure on the committed schematic.
      - at the operating point solved before the noise or AC run
    * - startup, ramp, collapse
      - at the end of the run, the value that settling is counted against
+   * - rout
+     - at the settled value ahead of the step and at the end of each edge
+   * - follower
+     - at the operating point solved before the AC runs
    * - loop
      - at the crossing (section Loop crossings)
 
 Node sets
 ---------
 
-The DC benches ``op``, ``mc``, ``temp``, ``line``, ``noise`` and ``psrr`` start their
+The DC benches ``op``, ``mc``, ``temp``, ``line``, ``noise`` and ``psrr``, and
+the operating point that ``rout`` starts its transient from, start their
 solve from the dead state of the core. Each holds one ``.nodeset`` line with
 0 V on N, P, R, S, X, G6 and VREF, and with G at the supply, where the diode
 M9 rests when it carries nothing. A node set acts on the first point of a
@@ -174,11 +179,19 @@ Benches
      - ``t_settle_us``, ``isu_na`` (current in VDD_START and VSS_START,
        averaged over the last 10 us)
    * - rout
-     - ``.tran``, 0.2 uA load step on VREF with load ``{cload}``
-     - ``rout_ohm``, ``overshoot_pct``
+     - ``.tran``, 0.2 uA drawn from VREF at 5 us and released at 25 us, load
+       ``{cload}`` (10 pF unless a row sets it)
+     - ``rout_ohm``, ``overshoot_pct``, ``ring_pct``, each the worse of the
+       two edges, and the same per edge (``_on`` where the load is drawn,
+       ``_off`` where it is released) with ``peak_on_uv`` and ``peak_off_uv``
    * - loop
      - ``.dc`` of the broken outer loop
      - return ratio and V(P) at the crossing, number of crossings
+   * - follower
+     - ``.ac`` from 1 kHz to 1 GHz twice, with a voltage and then a current
+       injected at the gate of M7 in a broken copy of the cell
+     - ``follower.txt`` with both runs; the tool prints the loop gain's
+       phase margin (Output stage and compensation, section Phase margin)
    * - mc
      - operating point of one mismatch sample (signoff's 40 fixed seeds in CI)
      - ``vref`` (V); the budget's sigma is printed beside the Monte Carlo
@@ -265,13 +278,71 @@ the end of the run. The test holds ``isu_na`` within 5% of the stand-in's own
 operating-point current of 1.0 nA, and the last point of the same run misses it
 by more than that (1.2 nA).
 
-Overshoot
+Load step
 ~~~~~~~~~
 
-``overshoot_pct`` is the first swing past the settled value to the opposite
-side, divided by the deviation of the first peak from the settled value. The
-25% limit of the stability row therefore corresponds to a damping of about
-0.4.
+``rout`` solves the operating point from the node set of the dead state, then
+runs 45 us of transient with a largest step of 2 ns, because the follower
+rings at up to 12.5 MHz with 1 pF and no compensation. A current source behind
+the 0 V source ``vload`` draws 0.2 uA from VREF at 5 us and releases it at
+25 us, each edge in 1 ns. The deck prints no figure. It writes time, V(VREF)
+and the load current to ``rout.txt`` with ``wrdata``, and the sign-off's
+``post`` command, ``python -m modalvref.sim.step``, reads that file in the
+run folder and prints the figures.
+
+The measure finds both edges from the load current itself and takes the step
+from it. Each edge starts at the first point where the load has left its level
+by 1% of the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Figure
+     - Value on each edge
+   * - settled value
+     - time average of VREF over the last 2 us of the edge's interval, and
+       over the 1 us ahead of the first edge for the value before it
+   * - ``rout_*_ohm``
+     - settled change of VREF over the change of load current, positive when
+       VREF falls while the load is drawn
+   * - ``peak_*_uv``
+     - deviation of the first peak, the lowest VREF after the load is drawn
+       or the highest after it is released, from the edge's settled value
+   * - ``overshoot_*_pct``
+     - largest swing past the settled value to the opposite side after the
+       first peak, over the first peak's deviation, and 0 when VREF reaches
+       its settled value without passing it
+   * - ``ring_*_pct``
+     - second swing over the first, from the first three extremes after the
+       first peak with a hysteresis of 1% of the first peak's deviation
+
+``overshoot_pct`` and ``ring_pct`` are the larger of the two edges.
+``rout_ohm`` is the larger of the two when both are positive and the smaller
+otherwise, so a wrong sense on one edge is never hidden. Every figure prints
+nan when VREF still moves by more than 2% of the first peak's deviation (or of
+the settled change, for an edge without a first peak) over the last 2 us of
+any interval, when a settled value lies outside the band of the guard, or when
+VREF does not move at all. A file that is missing, has a wrong header or a
+short or non-numeric row, has fewer than 100 points, or holds no single rise
+and fall of the load current cannot be read, and the command exits with 2.
+
+For a second-order response the first swing past the settled value over the
+first peak's deviation is exp(-pi zeta / sqrt(1 - zeta^2)), so the 25% limit of
+the stability row is a damping of about 0.4 (design review, second review of
+the plan, case 3). The response of the reference is not second order. A slow
+tail of about 1 us, which the follower's phase margin does not show, can hold
+VREF on one side of its settled value while the follower rings, and
+``overshoot_pct`` then reads the ring low: without CC at tt, 27 C and 10 pF it
+read 0% while the ring's own decrement was 24%. ``ring_pct`` takes the
+decrement of the first two swings, which the tail moves little, and the
+compensation is sized to hold both (Output stage and compensation).
+
+A stand-in with a source resistance of 1 kOhm reads 1000 Ohm, and a dead one
+reads nan. On the committed schematic at tt, 27 C and 1.8 V, ``rout_on_ohm``
+and ``rout_off_ohm`` are held within 1% of the change of VREF between two
+operating points, without and with the 0.2 uA drawn (a ``.dc`` run,
+``tests/test_rout.py``).
 
 Loop crossings
 ~~~~~~~~~~~~~~

@@ -129,7 +129,16 @@ covered yet names the pending row that tracks it.
        follower (damping 0.5 to 0.6 in the same model). The load step is
        0.2 uA, and a binding stability row limits the overshoot to 25% with
        1 pF and 10 pF of load.
-     - Not covered yet (``modal:review:DR-7``).
+     - The ``rout`` bench judges the stability row at its 20 points in
+       ``signoff run``. CC, three MIM units of 20 um by 20 um (about
+       2.4 pF), is sized by ``python -m modalvref.sizing.compensation``, and
+       the worst overshoot on the schematic is 15.5% at ss, 0 C and 10 pF,
+       against 43.5% without CC at ss, 0 C and 1 pF. The phase margin from
+       the follower's loop gain (53.9 to 54.6 degrees with 10 pF) predicts
+       the overshoot within 1.4 points at tt, 27 C and fs, 0 C
+       (``tests/test_compensation.py``). M7 carries 0.831 uA at its least
+       during the step at fs and 0 C (``runs/load_step.md``,
+       ``doc/follower.rst``).
    * - DR-8
      - The CI budget assumed bench runs in series. About 205 runs plus 15 for
        each spec fault, with about 8 s of model loading each, take about
@@ -192,9 +201,9 @@ the end of the transient. The band was first the 1.0 V to 1.3 V of the vref
 row, and is now 0.5 V to 1.2 V, between the dead and latched states of the
 schematic, so that a live mismatch sample below 1.0 V still has a drift.
 
-Status: the op, mc, temp, line, noise, psrr and startup benches and the tool
-benches print nan outside the band. The rout bench is not written yet
-(``modal:bench:guard_every_bench``).
+Status: built. The op, mc, temp, line, noise, psrr, startup and rout benches
+and the tool benches print nan outside the band (``tests/test_benches.py``,
+``tests/test_rout.py``).
 
 Case 2. Single loop crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -219,7 +228,15 @@ percent, and taken as a percentage of VREF, a ringing follower would pass.
 side, divided by the deviation of the first peak from the settled value, so
 the 25% limit corresponds to a damping of about 0.4.
 
-Status: not built yet, tracked by ``modal:bench:overshoot_base``.
+Status: built in the measure of the ``rout`` bench (``modalvref.sim.step``,
+``tests/test_rout.py``). On the reference the base has one weakness. A slow
+tail of about 1 us can hold VREF on one side of its settled value while the
+follower rings, so ``overshoot_pct`` read 0% without compensation at 0 C and
+10 pF at every corner, while each swing of the ring was still 28% to 32% of
+the one before. The bench therefore also
+prints ``ring_pct``, the decrement of the first two swings, and CC is sized to
+hold both figures (Output stage and compensation). The stability row judges
+``overshoot_pct`` alone.
 
 Case 4. Load on IBIAS
 ~~~~~~~~~~~~~~~~~~~~~

@@ -344,3 +344,13 @@ def load(path, pdk_root=None):
     if "compensation" in data:
         compensation = _compensation(data["compensation"], pdk_root / kit)
     return Record(path, kit, pdk_root, pnp, rings, units, devices, reason, compensation)
+
+
+def load_text(path, text, pdk_root=None):
+    """the record that text would give if written over path, loaded from a staged copy beside it"""
+    staged = Path(path).with_suffix(".staged.toml")
+    staged.write_text(text)
+    try:
+        return load(staged, pdk_root)
+    finally:
+        staged.unlink(missing_ok=True)

@@ -133,3 +133,11 @@ def test_compensation_unit_side_either_side_of_the_generator_range(tmp_path, sid
 def test_garbled_compensation_fails(tmp_path, fields, message):
     with pytest.raises(record.RecordError, match=message):
         record.load(_with_compensation(tmp_path, **fields))
+
+
+def test_load_text_leaves_no_staged_copy(tmp_path):
+    path = tmp_path / "vref_bandgap.toml"
+    assert record.load_text(path, RECORD.read_text()).devices["M5"].count == 44
+    with pytest.raises(record.RecordError, match="Invalid value"):
+        record.load_text(path, RECORD.read_text().replace("q1 = 1\n", "q1 = \n"))
+    assert list(tmp_path.iterdir()) == []

@@ -559,12 +559,7 @@ def write_record(path, found, reason):
     """write the record of found over path after loading it back; returns the loaded record"""
     path = Path(path)
     text = record_text(path.read_text(), found, reason)
-    staged = path.with_suffix(".staged.toml")
-    staged.write_text(text)
-    try:
-        loaded = record_mod.load(staged)
-    finally:
-        staged.unlink(missing_ok=True)
+    loaded = record_mod.load_text(path, text)
     if any(loaded.devices[name].count != device.count or loaded.devices[name].unit != dataclasses.replace(
             device.unit) for name, device in found.devices.items()):
         raise RefineError(f"{path}: the written record does not read back as the chosen sizing")

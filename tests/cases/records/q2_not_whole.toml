@@ -111,3 +111,19 @@ S3 = {unit = "source", count = 1, nodes = ["Z", "G", "VDD_START", "VDD_START"]}
 S4 = {unit = "replica", count = 1, nodes = ["Z", "K", "N", "VSS_START"]}
 S5 = {unit = "pullup", count = 1, nodes = ["K", "Z", "VDD_START", "VDD_START"]}
 S6 = {unit = "pulldown", count = 1, nodes = ["K", "Z", "VSS_START", "VSS_START"]}
+
+# CC, the follower's compensation from X to VREF, in units of the kit's MIM capacitor; written by
+# python -m modalvref.sizing.compensation --write
+[compensation]
+device = "sky130_fd_pr__cap_mim_m3_1"
+w = 20.0
+l = 20.0
+count = 3
+reason = """
+The smallest of the MIM arrays tried, smallest area first, whose worst
+overshoot and worst ring decrement on the 0.2 uA load step of the rout bench
+stay within 20 % at the stability row's 20 points on the schematic, which
+leaves 5 points of the row's 25 % for the parasitics of the layout. 3 x 20 um
+x 20 um (1200 um2) gives 15.5 % of overshoot at ss, 0 C, 10pF and a ring of
+16.6 % at ss, 0 C, 10pF. The next smaller array, 1 x 30 um x 30 um, reaches
+21.1 % at ss, 0 C, 10pF."""

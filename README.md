@@ -23,6 +23,8 @@ The package is grouped by concern. `modalvref/sim` holds the ngspice plumbing (d
 | `.venv/bin/python -m modalvref.supply --before COMMIT` | drift, line, PSRR and start-up figures of an earlier commit and of the working tree with today's benches, as the tables of runs/supply_path.md (about a minute) |
 | `.venv/bin/python -m modalvref.sizing.refine` | the refinement: Optuna's TPE sampler over whole-unit counts, units, MC6 and the start-up lengths, 1000 trials in rounds of ten on the batch runner at every corner and supply, each round's best run through the supply ramp (97 minutes on eight cores in the run of runs/refine.md); `--report` writes runs/refine.md from the last run and `--write` writes its best over the record |
 | `.venv/bin/python -m modalvref.sizing.mismatch` | the mismatch budget alone; `--check` also holds the five largest sensitivities against gate offsets in ngspice at tt and 27 C within 10% |
+| `.venv/bin/python -m modalvref.sizing.compensation` | sizes CC, the follower's MIM compensation from X to VREF: runs the rout bench at the stability row's 20 points for MIM arrays of one to four square units, smallest area first, and names the first whose overshoot and ring decrement hold 20 % at every point (about 4 minutes on six cores); `--write` writes it into the record, and `--report` writes runs/load_step.md at the recorded sizing |
+| `.venv/bin/python -m modalvref.sizing.follower` | the loop gain of the super source follower by voltage and current injection at the gate of M7, with its unity-gain frequency, phase margin and the overshoot of a second-order loop with that margin (`--corner`, `--temp`, `--cload`) |
 | `make mc` | the mc and temp benches over 300 mismatch samples at tt with the tool's own runner, with the budget's sigma beside the Monte Carlo one, and writes runs/mc.md with its histograms (`python -m modalvref.mc`, about 9 minutes on four cores) |
 | `.venv/bin/python -m modalvref.tables.mismatch` | remakes the kit mismatch table, the gate offset of every tabulated unit from 400 copies at tt and 27 C (about 45 s on three cores) |
 | `.venv/bin/python -m modalvref.tables.sweep` | remakes the kit device tables (about 160 s on five cores); `--body-only` remakes the body-effect table of the nfet units alone |
@@ -38,7 +40,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, LVS
 | Cell | State |
 |---|---|
 | `vref_pnp_array` | common-centroid array of Q1 and the ten Q2 units, with a ring of dummy units and a substrate guard ring; DRC, LVS and extraction pass in the run of runs/ci_wall_time.md |
-| `vref_bandgap` | schematic written from the sizing record (`netlists/vref_bandgap.spice`), the point of the feasibility study (runs/feasibility.md) with the cascode MC6 and its start-up path (runs/supply_path.md); `signoff run` judges the op, temp, line, noise, psrr, startup and mc benches on the schematic, where every binding row but drift is met and the spread and drift_mismatch stretch rows are missed over 40 mismatch samples (doc/mismatch.rst); the refinement of runs/refine.md found no better sizing; not laid out yet |
+| `vref_bandgap` | schematic written from the sizing record (`netlists/vref_bandgap.spice`), the point of the feasibility study (runs/feasibility.md) with the cascode MC6 and its start-up path (runs/supply_path.md); CC, a MIM capacitor of three 20 um by 20 um units from X to VREF, compensates the follower (runs/load_step.md); `signoff run` judges the op, temp, line, noise, psrr, startup, rout and mc benches on the schematic, where every binding row but drift is met and the spread and drift_mismatch stretch rows are missed over 40 mismatch samples (doc/mismatch.rst); the refinement of runs/refine.md found no better sizing; not laid out yet |
 | `vref_bias` | not built yet |
 
-The design review table is in `doc/design_review.rst`, the bench definitions in `doc/benches.rst`, the design equations, loop solver and headroom margins in `doc/sizing.rst`, the cascode of M6 and the start-up path in `doc/startup.rst`, the noise budget in `doc/noise.rst`, the mismatch budget in `doc/mismatch.rst`, and the device tables in `doc/tables.rst`.
+The design review table is in `doc/design_review.rst`, the bench definitions in `doc/benches.rst`, the design equations, loop solver and headroom margins in `doc/sizing.rst`, the cascode of M6 and the start-up path in `doc/startup.rst`, the follower, its compensation and the load step in `doc/follower.rst`, the noise budget in `doc/noise.rst`, the mismatch budget in `doc/mismatch.rst`, and the device tables in `doc/tables.rst`.
