@@ -2,7 +2,7 @@ PYTHON_BIN ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
-GDS := build/gds/vref_pnp_array.gds
+RING_CELLS := vref_pnp_array vref_nmirror vref_pmirror
 
 .PHONY: all env netlists layout size compare signoff check-rings check-loop check-ramp mc pytest test clean
 
@@ -28,9 +28,11 @@ size: env
 compare: netlists
 	$(PYTHON) -m modalvref compare
 
-# reads the built layout as it is, so that a planted fault is seen
+# reads the built layouts as they are, so that a planted fault is seen
 check-rings:
-	$(PYTHON) -m modalvref ringcheck --gds $(GDS) --cell vref_pnp_array
+	@status=0; for cell in $(RING_CELLS); do \
+	$(PYTHON) -m modalvref ringcheck --gds build/gds/$$cell.gds --cell $$cell || status=1; \
+	done; exit $$status
 
 # one falling crossing of the broken outer loop with M4 saturated, at every corner and 0, 27 and 100 C
 check-loop: netlists

@@ -108,7 +108,36 @@ def pnp_array(record):
     return "\n".join(lines) + "\n"
 
 
-WRITERS = {"vref_pnp_array": pnp_array, "vref_bandgap": bandgap}
+# the matched banks, each with its ports in order; a port that no device of the record touches is left out
+BANKS = {
+    "vref_nmirror": (("M3", "M4", "M5", "M6", "MC6", "M7"), "N P X G6 G R VREF VSS"),
+    "vref_pmirror": (("M9", "M10", "M11", "M12", "M13"), "G S R VREF IBIAS VDD"),
+}
+
+
+def bank(record, cell):
+    names, ports = BANKS[cell]
+    found = {name: connection for name, connection in connections(record).items() if name in names}
+    nets = {net for connection in found.values() for net in connection}
+    lines = [
+        f"* {cell}, written by modalvref.netlist from {_source(record)}; do not edit",
+        f".subckt {cell} {' '.join(port for port in ports.split() if port in nets)}",
+    ]
+    for name, connection in found.items():
+        lines += device_lines(name, record.devices[name], *connection)
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def nmirror(record):
+    return bank(record, "vref_nmirror")
+
+
+def pmirror(record):
+    return bank(record, "vref_pmirror")
+
+
+WRITERS = {"vref_pnp_array": pnp_array, "vref_nmirror": nmirror, "vref_pmirror": pmirror, "vref_bandgap": bandgap}
 
 
 def write(record, folder):

@@ -16,6 +16,7 @@ class Ring:
     kind: str
     encloses: str
     width_um: float
+    net: str
 
 
 @dataclass(frozen=True)
@@ -157,20 +158,30 @@ def _pnp(table, kit_path, where="pnp"):
     return Pnp(device, layout, reason, q1, q2, tuple(rows), dummies)
 
 
+# what each kind of ring may enclose: a substrate tie around the PNP units or NMOS devices, a well tie around the
+# PMOS devices of its well
+ENCLOSES = {"ptap": ("pnp", "nfet"), "ntap": ("pfet",)}
+NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+
+
 def _ring(table, index):
     where = f"ring[{index}]"
     name = _need(table, "name", str, where)
     cell = _need(table, "cell", str, where)
     kind = _need(table, "kind", str, where)
-    if kind not in ("ptap", "ntap"):
+    if kind not in ENCLOSES:
         raise RecordError(f"{where}: field 'kind' must be ptap or ntap, not {kind!r}")
     encloses = _need(table, "encloses", str, where)
-    if encloses != "pnp":
-        raise RecordError(f"{where}: field 'encloses' must be pnp, not {encloses!r}")
+    if encloses not in ENCLOSES[kind]:
+        raise RecordError(f"{where}: field 'encloses' of a {kind} ring must be {' or '.join(ENCLOSES[kind])}, "
+                          f"not {encloses!r}")
+    net = _need(table, "net", str, where)
+    if not NET.match(net):
+        raise RecordError(f"{where}: field 'net' must name a port, not {net!r}")
     width = _need(table, "width_um", float, where)
     if not 0.3 <= width <= 5.0:
         raise RecordError(f"{where}: field 'width_um' must lie between 0.3 and 5.0, not {width}")
-    return Ring(name, cell, kind, encloses, width)
+    return Ring(name, cell, kind, encloses, width, net)
 
 
 DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13")
@@ -209,6 +220,13 @@ def _unit(table, name, kit_path):
         raise RecordError(f"{where}: field 'device' names {device!r}, which is not a MOS device of {kit_path}")
     if not (0.15 <= l <= 20 and 0.42 <= w <= 100):
         raise RecordError(f"{where}: W = {w} um and L = {l} um lie outside the kit's sizes")
+
+    # a unit that no template draws could never be laid out
+    from .layout.sky130a.templates import TemplateError, mos_sizes, template_of
+    try:
+        mos_sizes(template_of(device), w, l, stack)
+    except TemplateError as error:
+        raise RecordError(f"{where}: {error}") from None
     return Unit(name, device, w, l, stack)
 
 
@@ -329,6 +347,9 @@ def load(path, pdk_root=None):
     rings = tuple(_ring(table, index) for index, table in enumerate(data.get("ring", [])))
     if not rings:
         raise RecordError(f"{path}: no [[ring]] is given")
+    names = [ring.name for ring in rings]
+    if len(set(names)) != len(names):
+        raise RecordError(f"{path}: ring {next(name for name in names if names.count(name) > 1)!r} is given twice")
     tables = data.get("unit")
     if not isinstance(tables, dict) or not tables:
         raise RecordError(f"{path}: no [unit.NAME] is given")

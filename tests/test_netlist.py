@@ -117,3 +117,54 @@ def test_compensation_is_repeated_from_x_to_vref(sizing):
 def test_without_compensation_no_capacitor_is_written(sizing):
     bare = dataclasses.replace(sizing, compensation=None)
     assert not any(line.startswith("xcc") for line in netlist.bandgap(bare).splitlines())
+
+
+# matched banks
+
+BANKS = {"vref_nmirror": ("N P X G6 G R VREF VSS", ("M3", "M4", "M5", "M6", "MC6", "M7")),
+         "vref_pmirror": ("G S R VREF IBIAS VDD", ("M9", "M10", "M11", "M12", "M13"))}
+
+
+def _bank_lines(text):
+    return [line for line in text.splitlines() if line.startswith("x")]
+
+
+def _device(line):
+    return line.split()[0][1:].split("_")[0].upper()
+
+
+@pytest.mark.parametrize("cell", BANKS)
+def test_bank_ports_and_first_line(sizing, cell):
+    lines = netlist.WRITERS[cell](sizing).splitlines()
+    assert lines[0].startswith(f"* {cell}, written by modalvref.netlist from design/vref_bandgap.toml")
+    assert lines[1] == f".subckt {cell} {BANKS[cell][0]}"
+    assert lines[-1] == f".ends {cell}"
+
+
+@pytest.mark.parametrize("cell", BANKS)
+@pytest.mark.parametrize("path", [None, CASES / "records" / "first_sizing.toml"])
+def test_bank_devices_are_the_lines_of_the_bandgap(sizing, cell, path):
+    found = record.load(path) if path else sizing
+    names = BANKS[cell][1]
+    bank = _bank_lines(netlist.WRITERS[cell](found))
+    flat = [line for line in _bank_lines(netlist.bandgap(found)) if _device(line) in names]
+    assert bank == flat
+    assert {_device(line) for line in bank} == {name for name in names if name in found.devices}
+
+
+@pytest.mark.parametrize("cell", BANKS)
+def test_committed_bank_netlist_is_the_written_one(sizing, cell):
+    assert (ROOT / "netlists" / f"{cell}.spice").read_text() == netlist.WRITERS[cell](sizing)
+
+
+def test_bank_ports_without_the_cascode():
+    # M6 drains into G, so G6 and R leave the bank
+    sizing = record.load(CASES / "records" / "first_sizing.toml")
+    assert netlist.nmirror(sizing).splitlines()[1] == ".subckt vref_nmirror N P X G VREF VSS"
+
+
+def test_every_cell_is_written(sizing, tmp_path):
+    written = netlist.write(sizing, tmp_path)
+    assert [path.name for path in written] == ["vref_pnp_array.spice", "vref_nmirror.spice", "vref_pmirror.spice",
+                                               "vref_bandgap.spice"]
+    assert (tmp_path / "vref_bandgap.spice").read_text() == (ROOT / "netlists" / "vref_bandgap.spice").read_text()

@@ -37,6 +37,7 @@ def test_record_loads():
     ("startup_three_nodes", "devices.S2: field 'nodes' must name the drain, gate, source, body"),
     ("cascode_pmos", "devices.MC6: unit source must be a sky130_fd_pr__nfet_01v8"),
     ("shunt_as_pmos", "devices.M7: unit shunt is a sky130_fd_pr__pfet_01v8, not a nfet"),
+    ("shunt_without_template", "unit.shunt: 'sky130_fd_pr__nfet_g5v0d10v5' has no MOS template"),
 ])
 def test_garbled_record_fails_naming_the_field(case, field):
     with pytest.raises(record.RecordError, match=field):

@@ -10,14 +10,86 @@ CONTACT_REACH_NM = 1000
 
 TIES = {"ptap": ("psdm", None), "ntap": ("nsdm", "nwell")}
 
+# the trace climbs from the ring's tap to met3; poly and diffusion are left out, so a trace never crosses a device
+STACK = ("tap", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3")
+PORT_METALS = ("met1", "met2", "met3")
 
-def _own(layout, top, name):
-    """shapes of a layer in the project's own cells, kit cells left out"""
+
+def _all(layout, top, name, kit=True):
+    """merged shapes of a layer through the hierarchy, with or without the kit's cells"""
     shapes = top.begin_shapes_rec(layout.layer(*LAYERS[name]))
-    shapes.unselect_cells(KIT_CELLS)
+    if not kit:
+        shapes.unselect_cells(KIT_CELLS)
     region = db.Region(shapes)
     region.merged_semantics = True
     return region.merged()
+
+
+def _own(layout, top, name):
+    return _all(layout, top, name, kit=False)
+
+
+def _targets(layout, top, encloses):
+    """bounding box of the units the ring must enclose: kit PNP cells, or the gates and diffusion of the MOS
+    devices of one polarity"""
+    target = db.Box()
+    if encloses == "pnp":
+        for instance in top.begin_instances_rec():
+            cell = instance.inst_cell()
+            if cell.name.startswith("sky130_fd_pr__") and encloses in cell.name:
+                target += _placed_box(instance)
+        return target
+    diff = _all(layout, top, "diff")
+    gates = _all(layout, top, "poly") & diff
+    well = _all(layout, top, "nwell")
+    gates = gates & well if encloses == "pfet" else gates - well
+    if gates.is_empty():
+        return target
+    return gates.bbox() + diff.interacting(gates).bbox()
+
+
+def _labels(layout, top, net):
+    """{metal: texts} of the net's port labels, which lie in the top cell on the label and pin layers"""
+    found = {}
+    for metal in PORT_METALS:
+        texts = db.Texts()
+        for purpose in ("label", "pin"):
+            for shape in top.shapes(layout.layer(*LAYERS[f"{metal}_{purpose}"])).each(db.Shapes.STexts):
+                if shape.text_string == net:
+                    texts.insert(shape.text)
+        if not texts.is_empty():
+            found[metal] = texts
+    return found
+
+
+def trace(layout, top, start):
+    """{layer: region} of every shape of STACK conducting to the tap region start"""
+    layers = {name: _all(layout, top, name) for name in STACK}
+
+    # a tap conducts within its own implant only
+    layers["tap"] = (layers["tap"] & _all(layout, top, "psdm")) + (layers["tap"] & _all(layout, top, "nsdm"))
+    reached = {name: db.Region() for name in STACK}
+    reached["tap"] = layers["tap"].interacting(start) + start
+    grown = True
+    while grown:
+        grown = False
+        for lower, upper in zip(STACK, STACK[1:]):
+            for source, target in ((lower, upper), (upper, lower)):
+                more = layers[target].interacting(reached[source]) - reached[target]
+                if not more.is_empty():
+                    reached[target] = (reached[target] + more).merged()
+                    grown = True
+    return reached
+
+
+def _tie(layout, top, ring, found, name):
+    labels = _labels(layout, top, ring.net)
+    if not labels:
+        return [f"{name}: not tied to {ring.net}, the cell has no {ring.net} label on {', '.join(PORT_METALS)}"]
+    reached = trace(layout, top, found)
+    if any(not texts.interacting(reached[metal]).is_empty() for metal, texts in labels.items()):
+        return []
+    return [f"{name}: not tied to {ring.net}, its tap reaches no {ring.net} label through li1 and metal"]
 
 
 def _placed_box(iterator):
@@ -32,11 +104,7 @@ def _point(box):
 
 def check_ring(layout, top, ring):
     name = f"ring {ring.name} of {top.name}"
-    target = db.Box()
-    for instance in top.begin_instances_rec():
-        cell = instance.inst_cell()
-        if cell.name.startswith("sky130_fd_pr__") and ring.encloses in cell.name:
-            target += _placed_box(instance)
+    target = _targets(layout, top, ring.encloses)
     if target.empty():
         return [f"{name}: the cell holds no {ring.encloses} unit for the ring to enclose"]
 
@@ -78,7 +146,7 @@ def check_ring(layout, top, ring):
     far = found - contacts.sized(CONTACT_REACH_NM)
     if not far.is_empty():
         faults.append(f"{name}: not contacted over {far.count()} stretches, first near {_point(far.bbox())}")
-    return faults
+    return faults + _tie(layout, top, ring, found, name)
 
 
 def check(gds, cell, record):

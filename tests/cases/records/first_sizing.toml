@@ -20,6 +20,7 @@ name = "pnp_substrate"
 cell = "vref_pnp_array"
 kind = "ptap"
 encloses = "pnp"
+net = "VSS"
 width_um = 0.68
 
 # core: I in M1 and M3, Ai = M4 / M3, n = M2 / M1, m = M5 / M3, r = M8 / M1

@@ -11,7 +11,12 @@ EDITS = {
     "device_nokit": ('device = "sky130_fd_pr__pnp_05v5_W0p68L0p68"', 'device = "nokit"'),
     "kit_nokit": ('kit = "sky130A"', 'kit = "nokit"'),
     "dummies_one_short": ("dummies = 24\n", "dummies = 23\n"),
-    "ring_width_missing": ("width_um = 0.68\n", ""),
+    "ring_width_missing": ('encloses = "pnp"\nnet = "VSS"\nwidth_um = 0.68\n', 'encloses = "pnp"\nnet = "VSS"\n'),
+    "ring_net_missing": ('encloses = "pfet"\nnet = "VDD"\n', 'encloses = "pfet"\n'),
+    "ring_net_garbled": ('net = "VDD"\n', 'net = "V DD"\n'),
+    "ring_well_around_nfet": ('kind = "ntap"\nencloses = "pfet"\n', 'kind = "ntap"\nencloses = "nfet"\n'),
+    "ring_encloses_unknown": ('encloses = "nfet"\n', 'encloses = "nmos"\n'),
+    "ring_name_twice": ('name = "pmirror_well"\n', 'name = "nmirror_substrate"\n'),
     "garbled": ("q1 = 1\n", "q1 = \n"),
     "m4_missing": ('M4 = {unit = "sink", count = 5}\n', ""),
     "m10_off_ratio": ('M10 = {unit = "source", count = 3}', 'M10 = {unit = "source", count = 4}'),
@@ -28,6 +33,7 @@ EDITS = {
     "startup_on_vdd": ('nodes = ["K", "Z", "VDD_START", "VDD_START"]', 'nodes = ["K", "Z", "VDD", "VDD_START"]'),
     "startup_well_on_vss": ('nodes = ["K", "Z", "VSS_START", "VSS_START"]', 'nodes = ["K", "Z", "VSS_START", "VSS"]'),
     "cascode_pmos": ('MC6 = {unit = "sink", count = 10}', 'MC6 = {unit = "source", count = 10}'),
+    "shunt_without_template": ('[unit.shunt]\ndevice = "sky130_fd_pr__nfet_01v8"', '[unit.shunt]\ndevice = "sky130_fd_pr__nfet_g5v0d10v5"'),
     "shunt_as_pmos": ('[unit.shunt]\ndevice = "sky130_fd_pr__nfet_01v8"', '[unit.shunt]\ndevice = "sky130_fd_pr__pfet_01v8"'),
 }
 

@@ -19,6 +19,23 @@ name = "pnp_substrate"
 cell = "vref_pnp_array"
 kind = "ptap"
 encloses = "pnp"
+net = "VSS"
+width_um = 0.68
+
+[[ring]]
+name = "nmirror_substrate"
+cell = "vref_nmirror"
+kind = "ptap"
+encloses = "nfet"
+net = "VSS"
+width_um = 0.68
+
+[[ring]]
+name = "pmirror_well"
+cell = "vref_pmirror"
+kind = "ntap"
+encloses = "pfet"
+net = "VDD"
 width_um = 0.68
 
 # core: I in M1 and M3, Ai = M4 / M3, n = M2 / M1, m = M5 / M3, r = M8 / M1
