@@ -355,3 +355,77 @@ section Refinement).
        the search and the chosen trial unchanged, and within 0.2 mV of the
        least drift the lower sigma is chosen in either order; the run of
        runs/refine.md reports the sigma of every simulated trial.
+
+Fourth revision: the layout of both blocks
+------------------------------------------
+
+The fourth revision of the plan covers the layout of both blocks and the
+fault and extraction lines of the verification. Its review ran small
+extraction and LVS experiments through the sign-off. The MOS templates and
+the two mirror banks are built (Mirror banks), and the conveyor row, the
+start-up cell, the assembly of ``vref_bandgap`` and the bias block are not
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 34 20
+
+   * - ID
+     - Finding
+     - Severity
+     - Change in the design
+     - Covered by
+   * - DR-18
+     - The Q2-dropped fault cannot be planted in the sizing record, because
+       every row of the array holds an odd count, and turning a Q2 place of
+       the 3-5-3 array into a dummy leaves other emitters floating unless the
+       place lies in the column of Q1.
+     - high
+     - The fault is a patch to a copy of the array generator and the netlist
+       writer that makes a Q2 unit in the column of Q1 a dummy on VSS; LVS of
+       the copy must pass and drift must fail.
+     - Not covered yet: the fault is not written, and it can be judged only
+       once the drift row passes (``modal:fault:q2_dropped``,
+       ``modal:review:DR-11``).
+   * - DR-19
+     - M7 may be nfet_01v8_lvt, and the plan had no lvt NMOS template; a
+       column drawn without lvtn fails LVS against an lvt schematic.
+     - medium
+     - nmos_lvt template with lvtn at the kit's width and spacing; the record
+       refuses a device that no template draws.
+     - ``tests/test_record.py`` (a unit of nfet_g5v0d10v5 is refused) and
+       ``tests/test_mos_templates.py`` (every flavour the record accepts has
+       a template, lvtn on the lvt flavours alone). LVS of a row of three
+       nmos_lvt units between dummies passed, and the same layout against an
+       nfet_01v8 schematic failed ("nfet_01v8_lvt: 1 in the layout, 0 in the
+       schematic"), in a run of the sign-off on a test cell that CI does not
+       repeat. The bank itself is built and checked only with M7 as
+       nfet_01v8, the record's flavour (``modal:review:DR-19``).
+   * - DR-20
+     - The specification asks for Magic RC extraction, and the sign-off's
+       default is capacitance alone.
+     - medium
+     - ``parasitics = "rc"`` on every cell that holds a MOS device, "c" on
+       the PNP array.
+     - ``signoff/vref.toml`` sets "rc" on ``vref_nmirror`` and
+       ``vref_pmirror``, whose extraction passes in ``signoff run``; the
+       PNP array keeps the default.
+   * - DR-21
+     - Nothing checked that a ring is tied to its net; LVS cannot see a
+       contacted ring tied to nothing.
+     - medium
+     - The ring check traces each ring's tap with klayout.db to a label of
+       the net that the record names for it.
+     - ``tests/test_guard_ring.py``: the PNP array and both banks fail with
+       their rail port moved off the ring although the ring is closed and
+       contacted; synthetic ntap and ptap rings tied through metal pass and
+       untied ones fail. The deep n-well ring of the start-up cell waits for
+       that cell (``modal:layout:startup_cell``).
+   * - DR-22
+     - The bias block had no layout in the plan, so its binding rows could
+       never be judged after extraction.
+     - medium
+     - ``vref_bias`` in the layout plan, with interdigitated mirrors, dummies,
+       cascodes, a ring and a schematic of its own.
+     - Not covered yet: the bias block is not built
+       (``modal:layout:vref_bias``).

@@ -36,9 +36,11 @@ def main(argv=None):
             for path in netlist.write(sizing, args.out):
                 print(f"wrote {path}")
         elif args.command == "layout":
-            from .layout import pnp_array
+            from .layout import banks, pnp_array
             path = pnp_array.build(sizing, Path(args.out) / f"{pnp_array.CELL}.gds")
             print(f"wrote {path}")
+            for cell in banks.BANKS:
+                print(f"wrote {banks.build(sizing, cell, Path(args.out) / f'{cell}.gds')}")
         elif args.command == "ringcheck":
             from .checks import guard_ring
             faults = guard_ring.check(args.gds, args.cell, sizing)
@@ -46,7 +48,7 @@ def main(argv=None):
                 print(f"ringcheck: {fault}")
             if faults:
                 return 1
-            print(f"ringcheck: every ring of {args.cell} is present, closed and contacted")
+            print(f"ringcheck: every ring of {args.cell} is present, closed, contacted and tied to its net")
         elif args.command == "study":
             from .sizing import study
             _, lines = study.main(sizing, args.jobs, Path(args.folder), log=lambda text: print(text, flush=True))
