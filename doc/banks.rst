@@ -150,6 +150,19 @@ nothing, because no device has a terminal on it (design review, finding
 DR-21). A copy of each bank whose rail port is moved off the ring fails the
 check (``tests/test_guard_ring.py``).
 
+Sign-off
+--------
+
+Both banks are ``[[cell]]`` entries of ``signoff/vref.toml`` with their ports
+and ``parasitics = "rc"``. The first build of both banks, and every build
+since, had no violation in the kit's KLayout deck or in Magic's full rules,
+and LVS matched 6 devices and 8 ports of ``vref_nmirror`` and 5 devices and
+6 ports of ``vref_pmirror``. Before the banks, the templates passed both decks
+and LVS at the first and last build of a test cell of twelve rows of three
+units, one for each flavour and stack, in a run of the sign-off that CI does
+not repeat. ``vref_nmirror`` takes 3619 um2 (82.4 um by 43.9 um) and
+``vref_pmirror`` 2846 um2 (102.0 um by 27.9 um).
+
 Extracted currents
 ------------------
 

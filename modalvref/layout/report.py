@@ -65,7 +65,7 @@ def lines(record, items, figures, folder, commit):
            f"signoff/vref.toml --only drc,lvs,pex` in build/signoff/vref/report.json, and ngspice runs at tt, 27 C "
            f"and 1.8 V.", ""]
 
-    out += ["## Cells", "", "| cell | area (um2) | width x height (um) | unit pitch x row height (um) | DRC | LVS | "
+    out += ["## Cells", "", "| cell | area (um2) | width x height (um) | unit pitch x unit height (um) | DRC | LVS | "
             "extraction |", "|---|---|---|---|---|---|---|"]
     for cell in banks.BANKS:
         width, height = size(GDS / f"{cell}.gds", cell)

@@ -1,10 +1,10 @@
 # Layout of the two mirror banks
 
-Written by `python -m modalvref.layout.report` at commit 2fa57e1 from the layouts that `python -m modalvref layout` builds from design/vref_bandgap.toml, the items of `signoff run signoff/vref.toml --only drc,lvs,pex` in build/signoff/vref/report.json, and ngspice runs at tt, 27 C and 1.8 V.
+Written by `python -m modalvref.layout.report` at commit bb2096c from the layouts that `python -m modalvref layout` builds from design/vref_bandgap.toml, the items of `signoff run signoff/vref.toml --only drc,lvs,pex` in build/signoff/vref/report.json, and ngspice runs at tt, 27 C and 1.8 V.
 
 ## Cells
 
-| cell | area (um2) | width x height (um) | unit pitch x row height (um) | DRC | LVS | extraction |
+| cell | area (um2) | width x height (um) | unit pitch x unit height (um) | DRC | LVS | extraction |
 |---|---|---|---|---|---|---|
 | vref_nmirror | 3619 | 82.36 x 43.94 | shunt 1.8 x 3.05, sink 2.8 x 3.05 | pass: no violation | pass: 6 devices and 8 ports match | pass: 276.9 fF and 28450 resistors of wiring in build/signoff/vref/netlists/vref_nmirror.spice |
 | vref_pmirror | 2846 | 102.02 x 27.90 | source 4.8 x 2.07 | pass: no violation | pass: 5 devices and 6 ports match | pass: 586.3 fF and 5143 resistors of wiring in build/signoff/vref/netlists/vref_pmirror.spice |
