@@ -398,9 +398,11 @@ yet.
        a template, lvtn on the lvt flavours alone). LVS of a row of three
        nmos_lvt units between dummies passed, and the same layout against an
        nfet_01v8 schematic failed ("nfet_01v8_lvt: 1 in the layout, 0 in the
-       schematic"), in a run of the sign-off on a test cell that CI does not
-       repeat. The bank itself is built and checked only with M7 as
-       nfet_01v8, the record's flavour (``modal:review:DR-19``).
+       schematic"), in a run of the sign-off on a test cell. ``vref_nmirror``
+       built from a copy of the record with M7 as nfet_01v8_lvt passed DRC
+       and LVS (6 devices and 8 ports) in a run of the sign-off on that copy.
+       CI repeats neither run, and signs the bank off with M7 as nfet_01v8,
+       the record's flavour (``modal:review:DR-19``).
    * - DR-20
      - The specification asks for Magic RC extraction, and the sign-off's
        default is capacitance alone.
