@@ -79,7 +79,7 @@ class Builder:
     """one bank: rows of units placed side by side, a channel of tracks above each row, buses at the left and a
     ring around all"""
 
-    def __init__(self, record, bank, rows, templates=None):
+    def __init__(self, record, bank, rows):
         self.record, self.bank, self.rows = record, bank, rows
         self.design = Design(name=bank.cell, libname="modalvref")
         self.grid = PlacementGrid(name="fine", vgrid=OneDimGrid(name="fine_x", scope=[0, GRID], elements=[0]),
@@ -88,12 +88,12 @@ class Builder:
         self.via = via_stack("met1", "met2")
         self.used[self.via.cellname] = self.via
         self.nodes = _connections(record)
-        self.mos = templates or templates_mod.mos
+        self._rails, self._dummy_ties, self._strips = [], [], []
 
     def template(self, device, dummy):
         unit = self.record.devices[device].unit
         flavour = templates_mod.template_of(unit.device)
-        template = self.mos(flavour, unit.w, unit.l, unit.stack, dummy=dummy)
+        template = templates_mod.mos(flavour, unit.w, unit.l, unit.stack, dummy=dummy)
         self.used[template.cellname] = template
         return template
 
@@ -220,7 +220,6 @@ class Builder:
         _rect(self.design, "met2", [x - half, min(y0, y1), x + half, max(y0, y1)])
 
     def generate(self):
-        self._rails, self._dummy_ties, self._strips = [], [], []
         left, widths, height, row_nets, track_y, bus_x = self.build()
         right = _snap(max(widths) + CLEARANCE)
 
@@ -272,12 +271,12 @@ class Builder:
         return self.design, self.used
 
 
-def generate(record, cell, templates=None):
+def generate(record, cell):
     bank = BANKS.get(cell)
     if bank is None:
         raise LayoutError(f"{cell} is not a bank")
     found = pattern_mod.nmirror(record) if cell == "vref_nmirror" else pattern_mod.pmirror(record)
-    return Builder(record, bank, [list(row) for row in found.rows], templates).generate()
+    return Builder(record, bank, [list(row) for row in found.rows]).generate()
 
 
 def build(record, cell, path):
