@@ -73,3 +73,9 @@ def test_ports_are_labelled_on_metal(tmp_path, sizing):
                   for shape in layout.cell(cell).shapes(layout.layer(68 if layer == "met1" else 69, 5)).each()
                   if shape.is_text()}
         assert labels == set(bank.ports), cell
+
+
+def test_a_ring_tied_to_no_port_of_the_bank_fails(sizing):
+    rings = tuple(dataclasses.replace(ring, net="VDD") if ring.cell == "vref_nmirror" else ring for ring in sizing.rings)
+    with pytest.raises(LayoutError, match="tied to VDD, which is no port of vref_nmirror"):
+        banks.generate(dataclasses.replace(sizing, rings=rings), "vref_nmirror")

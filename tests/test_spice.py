@@ -126,3 +126,41 @@ def test_garbled_raw_file_fails(tmp_path, change):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.raw(tmp_path / "plot.raw")
+
+
+# wrdata files
+
+def test_scaled_columns_of_real_and_complex_vectors(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text("1 2 1 3\n2 4 2 5\n")
+    scale, (first,) = spice.scaled(path, 2)
+    assert list(scale) == [1, 2] and first.tolist() == [[2, 4], [3, 5]]
+    path.write_text("1 2 7 1 3 8\n")
+    _, (real, imaginary) = spice.scaled(path, 2, parts=2)
+    assert real.tolist() == [[2], [3]] and imaginary.tolist() == [[7], [8]]
+
+
+@pytest.mark.parametrize("text, message", [("1 2 1\n", "3 columns, expected 4"), ("1 2 1 nan\n", "not finite"),
+                                           ("1 2 1.5 3\n", "scale is not the same"), ("1 2 x 3\n", "not a row")])
+def test_scaled_garbled_fails(tmp_path, text, message):
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.scaled(path, 2)
+
+
+def test_named_columns(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" time  v(vref)\n 0 1.1\n 1e-9 1.2\n")
+    assert spice.named(path, ("time", "v(VREF)")).tolist() == [[0.0, 1.1], [1e-9, 1.2]]
+
+
+@pytest.mark.parametrize("text, message", [(None, "wrote no"), ("", "header ''"), ("time v(x)\n0 1\n", "header"),
+                                           ("time v(vref)\n0\n", "1 values"), ("time v(vref)\n0 1 2\n", "3 values"),
+                                           ("time v(vref)\n0 1x\n", "not a row"), ("time v(vref)\n0 inf\n", "not finite")])
+def test_named_garbled_fails(tmp_path, text, message):
+    path = tmp_path / "data.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.named(path, ("time", "v(VREF)"))

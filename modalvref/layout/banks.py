@@ -27,17 +27,16 @@ STRIP_GAP = 400
 STRIP_CLEARANCE = 600
 
 
+# the ring of each bank, its kind and the net of its rail, comes from the sizing record
 @dataclass(frozen=True)
 class Bank:
     cell: str
-    kind: str
-    rail: str
     ports: tuple
 
 
 BANKS = {
-    "vref_nmirror": Bank("vref_nmirror", "ptap", "VSS", ("N", "P", "X", "G6", "G", "R", "VREF", "VSS")),
-    "vref_pmirror": Bank("vref_pmirror", "ntap", "VDD", ("G", "S", "R", "VREF", "IBIAS", "VDD")),
+    "vref_nmirror": Bank("vref_nmirror", ("N", "P", "X", "G6", "G", "R", "VREF", "VSS")),
+    "vref_pmirror": Bank("vref_pmirror", ("G", "S", "R", "VREF", "IBIAS", "VDD")),
 }
 
 
@@ -89,6 +88,12 @@ class Builder:
         self.used[self.via.cellname] = self.via
         self.nodes = _connections(record)
         self._rails, self._dummy_ties, self._strips = [], [], []
+        self.ring = next((ring for ring in record.rings if ring.cell == bank.cell), None)
+        if self.ring is None:
+            raise LayoutError(f"the record holds no ring for {bank.cell}")
+        if self.ring.net not in bank.ports:
+            raise LayoutError(f"ring {self.ring.name} is tied to {self.ring.net}, which is no port of {bank.cell}")
+        self.rail = self.ring.net
 
     def template(self, device, dummy):
         unit = self.record.devices[device].unit
@@ -119,11 +124,11 @@ class Builder:
                 if device == "dummy":
                     continue
                 drain, gate, source = self.nodes[device]
-                for net in (gate, drain) + (() if source == bank.rail else (source,)):
+                for net in (gate, drain) + (() if source == self.rail else (source,)):
                     if net not in nets:
                         nets.append(net)
             row_nets.append(nets)
-        buses = [port for port in bank.ports if port != bank.rail]
+        buses = [port for port in bank.ports if port != self.rail]
         missing = sorted({net for nets in row_nets for net in nets} - set(buses))
         if missing:
             raise LayoutError(f"{bank.cell}: nets {', '.join(missing)} of the pattern are not ports of the bank")
@@ -198,7 +203,7 @@ class Builder:
                 raise LayoutError(f"{bank.cell}: row {index} has units of more than one source net")
             source_net = nets.pop()
             rail_y0, rail_y1 = y + rail[1], y + rail[3]
-            if source_net == bank.rail:
+            if source_net == self.rail:
                 self._rails.append((rail_y0, rail_y1))
             else:
                 x0 = xs[0] + source[0]
@@ -236,9 +241,7 @@ class Builder:
             self.design.append(Pin(xy=box, layer=["met2", "pin"], netname=net, name=net))
 
         # ring, and the rails and dummy ties out to it
-        ring = next((ring for ring in self.record.rings if ring.cell == self.bank.cell), None)
-        if ring is None:
-            raise LayoutError(f"the record holds no ring for {self.bank.cell}")
+        ring = self.ring
         step = TECH["grid"]["tap"]
         width = round(ring.width_um * 1000)
         inner = [-((RING_CLEARANCE + step - 1) // step) * step, -((RING_CLEARANCE + step - 1) // step) * step,
@@ -257,17 +260,17 @@ class Builder:
                 _rect(self.design, "met1", [x0, y0, inner[2], y1])
         for y in self._strips:
             box = [inner[0] + STRIP_GAP, y, inner[2] - STRIP_GAP, y + STRIP_HEIGHT]
-            shapes = strip_shapes(self.bank.kind, box)
+            shapes = strip_shapes(ring.kind, box)
             for layer, shape in shapes:
                 if layer in ("psdm", "nsdm"):
                     shape = [inner[0], shape[1], inner[2], shape[3]]
                 _rect(self.design, layer, shape)
             _rect(self.design, "li1", [inner[0], y, inner[2], y + STRIP_HEIGHT])
-        if self.bank.kind == "ntap":
+        if ring.kind == "ntap":
             _rect(self.design, "nwell", [inner[0], inner[1], inner[2], inner[3]])
         rail_x = (inner[0] + inner[2]) // 2
         self.design.append(Pin(xy=[[rail_x - 150, inner[1] - width], [rail_x + 150, inner[1]]], layer=["met1", "pin"],
-                               netname=self.bank.rail, name=self.bank.rail))
+                               netname=self.rail, name=self.rail))
         return self.design, self.used
 
 

@@ -133,6 +133,49 @@ def table(path):
     return [list(column) for column in zip(*rows)]
 
 
+def scaled(path, vectors, parts=1, error=SpiceError, what="the scale before each vector"):
+    """(scale, [array]) of a wrdata file that holds its scale before each vector, each vector parts columns wide
+    (2 for a complex one); a wrong count, a value that is not finite or a scale that differs raises error"""
+    columns = table(path)
+    width = 1 + parts
+    if len(columns) != width * vectors:
+        raise error(f"{path}: {len(columns)} columns, expected {width * vectors}, {what}")
+    array = np.array(columns)
+    bad = np.flatnonzero(~np.all(np.isfinite(array), axis=0))
+    if bad.size:
+        raise error(f"{path}: row {bad[0] + 1} holds a value that is not finite")
+    scale = array[0::width]
+    if np.any(scale != scale[0]):
+        raise error(f"{path}: the scale is not the same before every vector")
+    return scale[0], [array[part::width] for part in range(1, width)]
+
+
+def named(path, names):
+    """rows of a wrdata file written with wr_singlescale and wr_vecnames, as an array with one column for each of
+    names; a missing file, another header, a short, long or non-numeric row or a value that is not finite raises"""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(lines[0].lower().split()) != tuple(name.lower() for name in names):
+        found = lines[0].strip()[:80] if lines else ""
+        raise SpiceError(f"{path}: header {found!r}, expected {' '.join(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise SpiceError(f"{path}:{number}: {len(words)} values, expected {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: {line.strip()[:80]!r} is not a row of numbers") from None
+    array = np.array(rows).reshape(len(rows), len(names))
+    finite = np.all(np.isfinite(array), axis=1)
+    if not np.all(finite):
+        raise SpiceError(f"{path}: row {np.flatnonzero(~finite)[0] + 2} holds a value that is not finite")
+    return array
+
+
 def raw(path):
     """{name: numpy array} of a real ascii raw file that ngspice's write left; a complex or garbled file raises"""
     path = Path(path)

@@ -55,27 +55,12 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise StepError(f"no waveform file {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise StepError(f"{path}: empty")
-    names = tuple(lines[0].lower().split())
-    if names != NAMES:
-        raise StepError(f"{path}: header {lines[0].strip()[:80]!r}, expected {' '.join(NAMES)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(NAMES):
-            raise StepError(f"{path}:{number}: {len(words)} values, expected {len(NAMES)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise StepError(f"{path}:{number}: {line.strip()[:80]!r} is not a row of numbers") from None
-    if len(rows) < MINIMUM_POINTS:
-        raise StepError(f"{path}: {len(rows)} points, at least {MINIMUM_POINTS} are needed")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise StepError(f"{path}: row {np.flatnonzero(~np.all(np.isfinite(table), axis=1))[0] + 2} "
-                        f"holds a value that is not finite")
+    try:
+        table = spice.named(path, NAMES)
+    except spice.SpiceError as error:
+        raise StepError(str(error)) from None
+    if len(table) < MINIMUM_POINTS:
+        raise StepError(f"{path}: {len(table)} points, at least {MINIMUM_POINTS} are needed")
     time, vref, load = table.T
     if np.any(np.diff(time) <= 0):
         raise StepError(f"{path}: time does not increase at row {np.flatnonzero(np.diff(time) <= 0)[0] + 3}")

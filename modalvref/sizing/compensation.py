@@ -277,13 +277,11 @@ def shunt(netlists, point, folder, vdd=VDD):
 
     wave = step.read(folder / "rout.txt")
     path = folder / "m7.txt"
-    lines = path.read_text().splitlines() if path.is_file() else []
     try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        table = np.empty((0, 0))
-    if not lines or lines[0].split() != ["time", SHUNT_PROBE] or table.shape != (wave.time.size, 2) \
-            or not np.allclose(table[:, 0], wave.time):
+        table = spice.named(path, ("time", SHUNT_PROBE))
+    except spice.SpiceError as error:
+        raise CompensationError(f"{path}: not the current of M7 at the times of rout.txt ({error})") from None
+    if table.shape != (wave.time.size, 2) or not np.allclose(table[:, 0], wave.time):
         raise CompensationError(f"{path}: not the current of M7 at the times of rout.txt")
     current = np.abs(table[:, 1]) * 1e6
     drawn, released = step.edges(wave)

@@ -58,18 +58,10 @@ def overshoot(zeta):
 # the bench's data
 
 def _columns(path):
-    table = spice.table(path)
-    if len(table) != 3 * len(VECTORS):
-        raise FollowerError(f"{path}: {len(table)} columns, expected {3 * len(VECTORS)}, the frequency, real and "
-                            f"imaginary part of each of {len(VECTORS)} vectors")
-    table = np.array(table)
-    bad = np.flatnonzero(~np.all(np.isfinite(table), axis=0))
-    if bad.size:
-        raise FollowerError(f"{path}: row {bad[0] + 1} holds a value that is not finite")
-    frequency = table[0::3]
-    if np.any(frequency != frequency[0]):
-        raise FollowerError(f"{path}: the frequency is not the same before every vector")
-    return frequency[0], table[1::3] + 1j * table[2::3]
+    frequency, (real, imaginary) = spice.scaled(path, len(VECTORS), parts=2, error=FollowerError,
+                                                what=f"the frequency, real and imaginary part of each of "
+                                                     f"{len(VECTORS)} vectors")
+    return frequency, real + 1j * imaginary
 
 
 def read(path):

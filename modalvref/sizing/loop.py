@@ -125,18 +125,9 @@ class Sweep:
 
 def _table(path, columns=COLUMNS):
     """(scale, vectors) of a table of the loop benches, wrdata's scale before each vector"""
-    table = spice.table(path)
-    if len(table) != 2 * len(columns):
-        raise LoopError(f"{path}: {len(table)} columns, expected {2 * len(columns)}, "
-                        f"the scale before each of {', '.join(columns)}")
-    table = np.array(table)
-    bad = np.flatnonzero(~np.all(np.isfinite(table), axis=0))
-    if bad.size:
-        raise LoopError(f"{path}: row {bad[0] + 1} holds a value that is not finite")
-    scale, found = table[0::2], table[1::2]
-    if np.any(scale != scale[0]):
-        raise LoopError(f"{path}: the scale is not the same before every vector")
-    return scale[0], found
+    scale, (found,) = spice.scaled(path, len(columns), error=LoopError,
+                                   what=f"the scale before each of {', '.join(columns)}")
+    return scale, found
 
 
 def _sweep(scale, found, where):
