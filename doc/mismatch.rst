@@ -202,6 +202,9 @@ variance now and A its area now.
 
 The spread row is a stretch row and is not met (``modal:stretch:spread``).
 About 5 times the conveyor area and 11 times that of M8 would meet it at
-today's sensitivities. The refinement, which is not built yet
-(``modal:refine:optuna``), is to report the budget's sigma for every trial and
-use it to break near-ties of drift, never to reject a trial.
+today's sensitivities. The refinement (Sizing, section Refinement) takes the
+budget's sigma at tt and 27 C for every trial on the kit tables. The sigma
+never rejects a trial, because spread is a stretch row, and it only breaks
+ties between trials whose worst drift lies within 0.2 mV of the least. The
+refinement's report gives the sigma of every simulated trial against its
+drift (Refinement of the reference, section Drift against sigma).

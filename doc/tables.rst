@@ -360,8 +360,11 @@ and 27 C, as the kit's own mismatch model draws it, for the mismatch budget.
 For a MOS unit it is the standard deviation of VGS at a fixed drain current,
 which is the gate offset of the unit. For a PNP unit it is the standard
 deviation of VEB at a fixed emitter current. The start-up devices are off at
-the operating point and outside the budget, so their units are not
-tabulated.
+the operating point and outside the budget, but their units are tabulated as
+well, at every length that the refinement can give the injector, replica and
+pulldown (nfet_01v8, W = 0.42 um, L = 0.5 um to 16 um) and for the pullup
+(pfet_01v8, W = 1 um, L = 0.5 um), so that every unit of a sizing record has
+a row.
 
 The kit draws one threshold shift for every MOS instance, with a standard
 deviation of sw_mm_vth0 / sqrt(W L mult), W and L in um. For nfet_01v8 the
@@ -387,8 +390,9 @@ The netlist writer therefore gives a single-device unit mult= equal to m=.
 ``mismatch.py`` writes one deck for each unit. The deck loads the tt_mm
 section of the library with ``.option seed`` set to the unit's place in the
 table plus one, and holds 400 copies of the unit. The nfet_01v8_lvt units
-were added after the first table and take the seeds after the PNP units, so
-that the rows already tabulated keep theirs. Every copy is
+were added after the first table and take the seeds after the PNP units, and
+the start-up units, added last, take the seeds after those, so that the rows
+already tabulated keep theirs. Every copy is
 diode-connected and fed 100 nA by its own current source. NMOS sources and
 the PNP base and collector are at ground, and PMOS sources are on a 1.8 V
 node. A stack is drawn as in the sweeps, with every body on the source at the
@@ -442,7 +446,9 @@ table against the closed form of the kit, with VT = 25.86 mV:
      - 25.86 x 0.13 x 1.662 % = 0.0559
      - 0.0632
 
-The nfet_01v8 and pfet_01v8 units lie within 8 % of the closed form. The lvt
+The nfet_01v8 and pfet_01v8 units of the sweeps lie within 8 % of the closed
+form, and the start-up units within 11 % (0.90 times for W = 0.42 um and
+L = 2 um). The lvt
 units lie 8 % to 22 % below it, because the lvt model moves VGS at 100 nA by
 only 0.79 to 0.89 of its threshold shift. That ratio is the slope of VGS
 against the device's own ``vth`` over 40 copies of each unit, and it is 0.99
@@ -469,6 +475,11 @@ draws of one instance are independent.
      - 0.9 to 1.3 times
    * - the deck of W0p68L0p68 run again gives its row of the table
      - exact
+   * - every unit of the sizing record, and every start-up unit that the
+       refinement can name, has a row, and a copy of the table without the
+       row of the pullup, the replica or the pulldown of L = 16 um is found
+       short of exactly that unit
+     - present
    * - 200 nfet_01v8 W = 2 um, L = 2 um devices of ten units from the netlist
        writer (``m=10 mult=10``) at 1 uA, against the unit's sigma divided by
        sqrt(10), and 200 of the same without mult= against the unit's sigma
@@ -489,8 +500,10 @@ The table is made by::
 processes (3), ``--folder`` the work folder (``build/tables/mismatch``) and
 ``--out`` the table folder (``modalvref/tables/sky130A``). With the defaults
 the first 26 decks ran in 41 s on this machine, and 45 s in a second run that
-wrote the same file byte for byte. The 32 decks of today's table ran in 26 s
-with ``--jobs 8``, and the 26 rows of the first table came out unchanged.
+wrote the same file byte for byte. The 32 decks of the table before the
+start-up units ran in 26 s with ``--jobs 8``, and the 26 rows of the first
+table came out unchanged. The 39 decks of today's table ran in 96 s with
+``--jobs 2``, and the 32 rows already tabulated came out unchanged.
 
 Regenerating
 ------------

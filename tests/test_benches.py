@@ -55,6 +55,12 @@ def test_op_guard_edges(tmp_path, level, live):
     assert math.isfinite(found["vref"]) is live and math.isfinite(found["idd_ua"]) is live
 
 
+@pytest.mark.parametrize("level, live", [(0.499, False), (0.501, True), (1.199, True), (1.201, False)])
+def test_mc_guard_edges(tmp_path, level, live):
+    found = stand_in(tmp_path, "mc", [f"bvref VREF 0 v={level}"])
+    assert math.isfinite(found["vref"]) is live
+
+
 def test_temp_span_of_a_bow(tmp_path):
     # 1e-6 V/C^2 about 50 C gives 2.5 mV from 0 C or 100 C to 50 C
     found = stand_in(tmp_path, "temp", ["bvref VREF 0 v=1.1 - 1e-6 * (temper - 50) * (temper - 50)"])

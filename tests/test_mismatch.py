@@ -3,7 +3,7 @@ import types
 
 import pytest
 
-from modalvref import tables
+from modalvref import __main__ as command, record, tables
 from modalvref.sim import bench
 from modalvref.sizing import mismatch, noise, solver
 
@@ -175,3 +175,23 @@ def test_command_prints_the_budget_largest_first_and_the_areas(capsys):
 def test_command_without_a_record_fails(tmp_path, capsys):
     assert mismatch.main(["--record", str(tmp_path / "none.toml")]) == 2
     assert "no such sizing record" in capsys.readouterr().err
+
+
+def test_size_prints_the_budget_largest_first_and_the_gate_area_of_each_group(sizing, capsys):
+    assert command.main(["size"]) in (0, 1)
+    lines = capsys.readouterr().out.splitlines()
+    first = lines.index(next(line for line in lines if line.startswith("mismatch budget at tt, 27 C, 1.8 V")))
+    total = lines.index(next(line for line in lines[first:] if line.startswith("total")))
+    rows = [line.split() for line in lines[first + 2:total]]
+    sigmas = [float(row[5]) for row in rows]
+    assert sigmas == sorted(sigmas, reverse=True)
+    assert {"M8", "M9", "M10", "M11", "M12", "M13", "Q1", "Q2"} <= {row[0] for row in rows}
+
+    heading = lines.index(next(line for line in lines[total:] if line.startswith("group")))
+    printed = {line.split()[0]: float(line.split()[1]) for line in lines[heading + 1:]}
+    areas = {}
+    for name, device in sizing.devices.items():
+        if not record.is_startup(name):
+            unit = device.unit
+            areas[unit.name] = areas.get(unit.name, 0.0) + device.count * unit.stack * unit.w * unit.l
+    assert printed == pytest.approx(areas, abs=0.05)

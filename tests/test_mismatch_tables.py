@@ -8,7 +8,8 @@ import pytest
 
 from modalvref import netlist, record, tables
 from modalvref.sim import spice
-from modalvref.tables import PnpKey, TableError, mismatch, sweep
+from modalvref.sizing import refine
+from modalvref.tables import MosKey, PnpKey, TableError, mismatch, sweep
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PNP = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
@@ -117,7 +118,7 @@ def _row(lines, start):
 def test_every_unit_once():
     table = tables.read_mismatch(tables.FOLDER)
     assert list(table) == mismatch.UNITS
-    assert len(sweep.MOS) + len(sweep.PNP) == len(table)
+    assert len(sweep.MOS) + len(sweep.PNP) + len(mismatch.STARTUP) == len(table)
 
 
 def test_header_and_seeds():
@@ -128,7 +129,8 @@ def test_header_and_seeds():
     assert {int(row[5]) for row in rows} == {mismatch.SAMPLES}
 
 
-@pytest.mark.parametrize("key", [key for key in sweep.MOS if key.stack == 1], ids=mismatch.name)
+@pytest.mark.parametrize("key", [key for key in mismatch.UNITS if isinstance(key, MosKey) and key.stack == 1],
+                         ids=mismatch.name)
 def test_mos_against_the_closed_form(kit, key):
     ratio = kit.mismatch(*key) / closed_form(key.device, key.w, key.l)
     assert MOS_BAND[0] < ratio < MOS_BAND[1]
@@ -157,6 +159,45 @@ def test_one_unit_regenerates_exactly(tmp_path):
     log = spice.run(mismatch.deck(index), tmp_path / "unit", "unit")
     assert mismatch.row(index, mismatch.voltages(log, mismatch.SAMPLES, "unit")) in (
         tables.FOLDER / "mismatch.csv").read_text().splitlines()
+
+
+# units of the record and the refinement
+
+def _named(sizing):
+    """every unit of the record, and every start-up unit that the refinement can name"""
+    units = [MosKey(unit.device, unit.w, unit.l, unit.stack) for unit in sizing.units.values()]
+    for name, lengths in refine.STARTUP_LENGTHS.items():
+        unit = sizing.units[name]
+        units += [MosKey(unit.device, unit.w, length, unit.stack) for length in lengths]
+    return list(dict.fromkeys(units + [PnpKey(sizing.pnp.device)]))
+
+
+def _untabulated(folder, units):
+    """the units that have no row in the mismatch table of folder"""
+    table = tables.read_mismatch(folder)
+
+    def found(unit):
+        if isinstance(unit, PnpKey):
+            return unit in table
+        return any(isinstance(key, MosKey) and key.device == unit.device and key.stack == unit.stack
+                   and math.isclose(key.w, unit.w) and math.isclose(key.l, unit.l) for key in table)
+
+    return [unit for unit in units if not found(unit)]
+
+
+def test_every_unit_of_the_record_and_the_refinement_has_a_row(sizing):
+    assert _untabulated(tables.FOLDER, _named(sizing)) == []
+
+
+@pytest.mark.parametrize("name, length", [("pullup", 0.5), ("replica", 4.0), ("pulldown", 16.0)])
+def test_a_table_without_a_named_row_is_found_short(sizing, tmp_path, name, length):
+    unit = sizing.units[name]
+    key = MosKey(unit.device, unit.w, length, unit.stack)
+    assert key in _named(sizing)
+    folder = _copy(tmp_path)
+    start = f"{unit.device},{unit.w:g},{length:g},{unit.stack},"
+    _edit(folder, lambda lines: lines[:_row(lines, start)] + lines[_row(lines, start) + 1:])
+    assert _untabulated(folder, _named(sizing)) == [key]
 
 
 # netlist writer

@@ -11,7 +11,7 @@ import numpy as np
 from .. import ROOT
 from ..sim import spice
 from . import FOLDER, MISMATCH_COLUMNS, MISMATCH_FIRST_LINE, MosKey, TableError, read_mismatch
-from .sweep import MOS, NFET_LVT, PNP, is_pmos, subckt, unit_name
+from .sweep import MOS, NFET, NFET_LVT, PFET, PNP, is_pmos, subckt, unit_name
 
 CORNER = "tt"
 TEMP = 27
@@ -20,8 +20,12 @@ SAMPLES = 400
 SUPPLY = 1.8
 WORK = ROOT / "build" / "tables" / "mismatch"
 
+# start-up units at every length the refinement can give the injector, replica and pulldown, and the pullup
+STARTUP = [MosKey(NFET, 0.42, length, 1) for length in (0.5, 1, 2, 4, 8, 16)] + [MosKey(PFET, 1.0, 0.5, 1)]
+
 # a unit added after the first table takes the next seed, so that the rows already tabulated keep theirs
-UNITS = [key for key in MOS if key.device != NFET_LVT] + list(PNP) + [key for key in MOS if key.device == NFET_LVT]
+UNITS = ([key for key in MOS if key.device != NFET_LVT] + list(PNP) + [key for key in MOS if key.device == NFET_LVT]
+         + STARTUP)
 
 _LINE = re.compile(r"^voltage(\d+)\s*=\s*(\S+)\s*$")
 
