@@ -157,7 +157,15 @@ covered yet names the pending row that tracks it.
      - Trials run in rounds of about ten, and each round is told to the
        sampler before the next is asked. ``size`` fixes the ratios found by
        the study, and ``refine`` moves the rest.
-     - Not covered yet (``modal:review:DR-9``).
+     - ``tests/test_refine.py``: a search of 25 trials runs in rounds of 10,
+       10 and 5, numbered in order
+       (``test_rounds_of_ten_and_a_short_last_round``), each trial is asked
+       only once every earlier round is told
+       (``test_each_round_is_told_before_the_next_is_asked``), and with the
+       same seed TPE in rounds of ten beats an equal count of random trials
+       (``test_tpe_beats_an_equal_count_of_random_trials``). The run of the
+       report Refinement of the reference asked and told its 1000 trials in
+       rounds of 10.
    * - DR-10
      - The weak-inversion screen passed n / Ai = 8 with 40% margin, while the
        broken loop at tt showed a fold in which P jumps from 0.02 V to

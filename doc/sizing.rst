@@ -254,10 +254,11 @@ shows.
 Refinement
 ----------
 
-``python -m modalvref.sizing.refine`` searches the sizing with Optuna's TPE
-sampler, a fixed seed and a fixed trial count, in rounds of ten trials. A
-round is asked of the sampler, simulated together and told before the next
-round is asked. Trial 0 is the recorded sizing.
+``python -m modalvref.sizing.refine``, or ``modal-vref refine`` with the same
+options, searches the sizing with Optuna's TPE sampler, a fixed seed and a
+fixed trial count, in rounds of ten trials. A round is asked of the sampler,
+simulated together and told before the next round is asked. Trial 0 is the
+recorded sizing.
 
 .. list-table::
    :header-rows: 1
@@ -290,8 +291,9 @@ kit tables alone, so that the loop solver and both budgets can read every
 trial. The mirrors M3 to M6 stay nfet_01v8. V(X) is VGS7, so the flavour of
 M7 sets the drain room of M8 (H-M5 high): at fs, 100 C an lvt M7 of the
 recorded size moves that margin from -70.4 mV to +24.7 mV on the tables. The
-gate of MC6 stays on R, because a gate on VREF never starts (design review,
-finding DR-14), so MC6's bias is set by its size alone.
+gate of MC6 stays on R, because with its gate on VREF the reference did not
+start from a 10 us ramp (design review, finding DR-14), so MC6's bias is set
+by its size alone.
 
 A trial is first solved on the kit tables at every corner at 0 C and 100 C.
 One that does not solve with one clean falling crossing everywhere is not
@@ -308,7 +310,11 @@ share their inner nodes, so the netlist holds every stack depth at once. M7
 is drawn once in each flavour, each with a resistor in series with its drain
 (1 mOhm for the trial's flavour, 1 POhm for the other). With
 the recorded sizing it gives VREF 0.03 mV from the writer's own netlist at tt,
-27 C and 1.8 V.
+27 C and 1.8 V. Its drift at sf and 1.95 V is 5.879 mV against 5.839 mV on the
+writer's own netlist, on the batch runner and in a process of its own alike.
+The switched M7 moves it by less than 0.001 mV, so the 0.040 mV come from the
+stackable units drawn as three links with bypasses (Refinement of the
+reference, section Chosen sizing).
 
 A trial is feasible when the line, psrr, noise, supply_current and vref rows
 hold at every point run, every headroom margin of the solver is at least
@@ -340,6 +346,8 @@ chases those margins alone and can miss the rows that the record meets.
 recorded and the chosen sizing simulated again on their own netlists at every
 corner and supply and the chosen drift split into its causes as in the
 feasibility study, and ``--write`` writes the chosen sizing over the record.
+The report's last section, Proposal for attempt 3, is written by hand, and
+``--report`` carries it over unchanged from the report it replaces.
 ``tests/test_refine.py`` holds the search on analytic objectives: it beats an
 equal count of random trials with the same seed, a change of every sigma does
 not move the chosen point, and a sizing that does not start is never chosen.

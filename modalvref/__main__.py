@@ -28,7 +28,18 @@ def main(argv=None):
                                               "worst-corner drift (about an hour on five cores)")
     study.add_argument("--jobs", type=int, default=5)
     study.add_argument("--folder", default=str(ROOT / "build" / "study"))
-    args = parser.parse_args(argv)
+    commands.add_parser("refine", add_help=False,
+                        help="refinement of the sizing with Optuna's TPE sampler, with the options of "
+                             "python -m modalvref.sizing.refine (about 100 minutes on eight cores)")
+    args, rest = parser.parse_known_args(argv)
+
+    # refine parses its own options, --help included; a --record before the command goes with them
+    if args.command == "refine":
+        from .sizing import refine
+        given = [] if args.record == str(RECORD) else ["--record", args.record]
+        return refine.main(given + rest, prog=f"{parser.prog} refine")
+    if rest:
+        parser.error(f"unrecognized arguments: {' '.join(rest)}")
 
     try:
         sizing = record.load(args.record)

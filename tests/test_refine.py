@@ -1,6 +1,9 @@
 import dataclasses
+import json
 import math
 import re
+import subprocess
+import sys
 
 import optuna
 import pytest
@@ -84,6 +87,24 @@ def test_rounds_of_ten_and_a_short_last_round():
     results = search(trials=25, progress=lambda results, found, seconds: counts.append((len(results), len(found))))
     assert counts == [(10, 10), (20, 10), (25, 5)]
     assert [result.number for result in results] == list(range(25))
+
+
+class CountingSampler(optuna.samplers.RandomSampler):
+    """a random sampler that notes how many trials were told when each trial is asked"""
+
+    def __init__(self):
+        super().__init__(seed=SEEDS[0])
+        self.told = []
+
+    def before_trial(self, study, trial):
+        self.told.append(len(study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))))
+        super().before_trial(study, trial)
+
+
+def test_each_round_is_told_before_the_next_is_asked():
+    sampler = CountingSampler()
+    search(trials=25, sampler=sampler)
+    assert sampler.told == [0] * 10 + [10] * 10 + [20] * 5
 
 
 def test_first_trial_is_the_given_point():
@@ -583,9 +604,13 @@ def test_a_round_with_an_unfit_temperature_fails(tmp_path, trials):
 
 # report
 
+SPEED = {"trials": 2, "corner": "tt", "batch_s": 30.0, "single_s": 120.0, "processes_batch": 5,
+         "processes_single": 32}
+
+
 def _run_file(tmp_path, results, **changes):
     data = {"command": "python -m modalvref.sizing.refine", "trials": len(results), "round": 10, "seed": 15,
-            "jobs": 8, "wall_s": 60.0, "cpu_s": 480.0, "speed": {}}
+            "jobs": 8, "wall_s": 60.0, "cpu_s": 480.0, "speed": SPEED}
     data.update(changes)
     refine.save(tmp_path / "results.json", results, data)
     return tmp_path / "results.json"
@@ -612,8 +637,157 @@ def test_run_file_missing_garbled_or_unfinished_fails(tmp_path, change):
         refine.load_run(path)
 
 
+@pytest.mark.parametrize("change", [
+    lambda data: data["results"][0].pop("margins"),
+    lambda data: data["speed"].pop("single_s"),
+    lambda data: data["results"][0].update(worst=[5.0, "tt", 27.0, 1.8]),
+    lambda data: data["results"][0]["worst"].update(drift=[5.0, "tt"]),
+    lambda data: data["results"][0].update(sigma="small"),
+    lambda data: data.update(trials="1"),
+    lambda data: data["speed"].update(batch_s="30 s"),
+    lambda data: data.update(results=["trial 0"]),
+], ids=["result without margins", "speed without single_s", "worst as a list", "drift of two fields",
+        "sigma as text", "trials as text", "batch time as text", "result as text"])
+def test_run_file_with_a_missing_or_garbled_key_fails(tmp_path, change):
+    path = _run_file(tmp_path, [_result(0)])
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(refine.RefineError):
+        refine.load_run(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_convergence_takes_the_best_margin_of_every_hundred(order):
+    results = [_result(number, margin=-0.9) for number in range(250)]
+    results[50], results[150] = _result(50, margin=-0.1), _result(150, margin=-0.3)
+    first = -0.1 if order == 1 else -0.3
+    assert refine.convergence(results[::order]) == [(100, first, None), (200, -0.1, None), (250, -0.1, None)]
+
+
 def test_convergence_keeps_the_best_so_far():
     results = [_result(0, drift=5.0, margin=-0.5), _result(1, drift=4.0, margin=0.1),
                _result(2, drift=6.0, margin=-0.2), _result(3, drift=3.0, margin=0.2)]
     assert refine.convergence(results, step=2) == [(2, 0.1, 4.0), (4, 0.2, 3.0)]
     assert refine.convergence(results[:1], step=2) == [(1, -0.5, None)]
+
+
+# progress
+
+def test_progress_line_without_a_feasible_trial():
+    results = [_result(0, margin=-0.3), _result(1, margin=-0.1, miss="no figures"), _result(2, margin=-0.5)]
+    assert refine.progress_line(results, results, 12.4) == (
+        "round 1: 3 trials, 0 feasible, 1 missed, none feasible, best margin -0.300, 12 s")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_progress_line_names_the_least_drift(order):
+    # the higher drift has the lower sigma and the larger margin, so only the drift can pick trial 3
+    low, high = _result(3, drift=4.0, sigma=3e-3, margin=0.2), _result(4, drift=6.0, sigma=1e-3, margin=0.5)
+    results = [_result(0, margin=-0.3)] + [low, high][::order]
+    line = refine.progress_line(results, results[1:], 30.0)
+    assert line == "round 1: 3 trials, 2 feasible, 0 missed, best drift 4.00 mV (trial 3), best margin +0.500, 30 s"
+
+
+# run section
+
+def test_run_section_rates_follow_the_timing(sizing, kit):
+    # batch and single differ by two, so a swap shows 1.00 against 2.00 and a speed-up of 0.5
+    data = {"jobs": 8, "wall_s": 600.0, "cpu_s": 120.0, "speed": dict(SPEED, batch_s=60.0, single_s=120.0)}
+    results = [_result(number) for number in range(8)]
+    assert refine.rates(data, len(results)) == (4.0, 2.0, 1.0, 2.0)
+    lines = refine.run_section(data, results, sizing, kit)
+    assert "| trials per processor minute, whole run | 4.00 |" in lines
+    assert "| trials at tt per processor minute, batch runner (5 processes a corner) | 2.00 |" in lines
+    assert "| the same trials with one ngspice process a bench point (32 processes for 2 trials) | 1.00 |" in lines
+    assert "| speed-up of the batch runner | 2.0 times |" in lines
+
+
+def test_run_section_names_what_the_search_leaves(sizing, kit):
+    assert not any(isinstance(key, tables.MosKey) and key.device == refine.NFET and key.stack > 1
+                   for key in kit.units())
+    assert set(refine.STARTUP_LENGTHS) == {"injector", "replica", "pulldown"}
+    text = refine.held(sizing, kit)
+    assert "the kit tables hold no stacked nfet_01v8 unit" in text
+    assert "only the lengths of S1, S2, S4 and S6 are searched" in text
+    assert "the widths of S1, S2, S4, S5 and S6 and the length of S5 stay as recorded" in text
+    assert "S3 is drawn in the source unit" in text
+    assert "MC6 keeps its gate on R" in text and "DR-14" in text
+
+
+# netlists of the report
+
+@pytest.mark.parametrize("flavour", [refine.NFET, refine.NFET_LVT])
+def test_switched_netlist_draws_m7_as_the_trial_netlist(sizing, flavour):
+    shunt = refine.unit_label(tables.MosKey(flavour, 2.0, 1.0, 1), flavoured=True)
+    found = refine.sizing(sizing, dict(refine.variables_of(sizing), shunt=shunt))
+    own, switched = netlist.bandgap(found).splitlines(), refine.switched_netlist(found).splitlines()
+    on = refine.UNITS["shunt"].index(flavour)
+    assert set(own) - set(switched) == {f"xm7 VREF X VSS VSS {flavour} w=2 l=1 m=2 mult=2"}
+    assert set(switched) - set(own) == {
+        f"xm7_flavour_0 m7_flavour_0 X VSS VSS {refine.NFET} w=2 l=1 m=2 mult=2",
+        f"xm7_flavour_1 m7_flavour_1 X VSS VSS {refine.NFET_LVT} w=2 l=1 m=2 mult=2",
+        f"rm7_flavour_{on} VREF m7_flavour_{on} 1e-3",
+        f"rm7_flavour_{1 - on} VREF m7_flavour_{1 - on} 1e15"}
+
+
+def test_netlists_text_splits_the_difference():
+    text = refine.netlists_text(5.879, 5.839, 5.869, 5.849, "sf", 1.95)[0]
+    assert "At sf and 1.95 V the temp bench gives 5.879 mV on the batch runner, 5.869 mV" in text
+    assert "accounts for +0.010 mV, the switched M7 for +0.010 mV and the stackable units" in text
+    assert text.endswith("for +0.020 mV.")
+
+
+# proposal
+
+def _proposal():
+    text = refine.REPORT.read_bytes()
+    heading = b"\n" + refine.PROPOSAL.encode() + b"\n"
+    assert text.count(heading) == 1
+    return text, text[text.index(heading) + 1:]
+
+
+def test_report_carries_the_proposal_over(tmp_path):
+    text, proposal = _proposal()
+    path = tmp_path / "refine.md"
+    path.write_bytes(text)
+    lines = ["Written by a test.", "", "# Refinement of the reference", ""]
+    for _ in range(2):
+        refine.write_report(lines, path)
+        assert path.read_bytes() == b"Written by a test.\n\n# Refinement of the reference\n\n" + proposal
+
+
+def test_report_without_a_proposal_gets_none(tmp_path):
+    text, proposal = _proposal()
+    lines = ["# Refinement of the reference", ""]
+    path = tmp_path / "refine.md"
+    path.write_bytes(text[:-len(proposal)])
+    refine.write_report(lines, path)
+    assert path.read_bytes() == b"# Refinement of the reference\n\n"
+
+    # a first report
+    first = tmp_path / "first.md"
+    refine.write_report(lines, first)
+    assert first.read_bytes() == b"# Refinement of the reference\n\n"
+
+
+# command line
+
+def _command(*arguments, folder):
+    return subprocess.run([sys.executable, "-m", "modalvref", *arguments], cwd=folder, capture_output=True,
+                          text=True, timeout=120)
+
+
+def test_refine_command_lists_the_options_of_refine(tmp_path):
+    done = _command("refine", "--help", folder=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith("usage: modalvref refine")
+    for option in ("--record", "--trials", "--round", "--seed", "--jobs", "--folder", "--write", "--report"):
+        assert f"  {option}" in done.stdout, option
+
+
+def test_refine_command_with_a_bad_option_fails(tmp_path):
+    # --report on an empty folder stops at once, should the bad option ever get through
+    done = _command("refine", "--no-such-option", "--report", "--folder", str(tmp_path), folder=tmp_path)
+    assert done.returncode != 0
+    assert "modalvref refine: error: unrecognized arguments: --no-such-option" in done.stderr

@@ -20,6 +20,8 @@ from . import equations, mismatch, solver
 
 FOLDER = ROOT / "build" / "refine"
 REPORT = ROOT / "runs" / "refine.md"
+# the hand-written end of the report, which --report carries over
+PROPOSAL = "## Proposal for attempt 3"
 SEED = 15
 TRIALS = 1000
 ROUND = 10
@@ -234,11 +236,8 @@ def trial_netlist(base):
         size = f"w={{w_{unit.name}}} l={{l_{unit.name}}} m={{count_{name.lower()}}} mult={{count_{name.lower()}}}"
         prefix = f"x{name.lower()}"
         if len(UNITS.get(unit.name, ())) > 1:
-            for index, flavour in enumerate(UNITS[unit.name]):
-                inner = f"{name.lower()}_flavour_{index}"
-                lines += [f"{prefix}_flavour_{index} {inner} {gate} {source} {body} {flavour} {size}",
-                          f"r{name.lower()}_flavour_{index} {drain} {inner} "
-                          f"{{flavour_{unit.name} == {index} ? 1e-3 : 1e15}}"]
+            lines += flavour_lines(name, (drain, gate, source, body), UNITS[unit.name], size,
+                                   lambda index: f"{{flavour_{unit.name} == {index} ? 1e-3 : 1e15}}")
             continue
         if unit.name not in STACKED:
             lines.append(f"{prefix} {drain} {gate} {source} {body} {unit.device} {size}")
@@ -254,6 +253,35 @@ def trial_netlist(base):
     lines += netlist.compensation_lines(base)
     lines.append(".ends vref_bandgap")
     return "\n".join(lines) + "\n"
+
+
+def flavour_lines(name, connection, devices, size, switch):
+    """a device drawn once in each flavour of devices, each with a resistor of switch(index) in series with its
+    drain"""
+    drain, gate, source, body = connection
+    lines = []
+    for index, flavour in enumerate(devices):
+        inner = f"{name.lower()}_flavour_{index}"
+        lines += [f"x{name.lower()}_flavour_{index} {inner} {gate} {source} {body} {flavour} {size}",
+                  f"r{name.lower()}_flavour_{index} {drain} {inner} {switch(index)}"]
+    return lines
+
+
+def switched_netlist(found):
+    """the netlist writer's own vref_bandgap of found with every device of a two-flavour unit drawn as the trial
+    netlist draws it, the record's flavour switched in"""
+    text = netlist.bandgap(found)
+    for name, connection in netlist.connections(found).items():
+        unit = found.devices[name].unit
+        devices = UNITS.get(unit.name, ())
+        if len(devices) < 2:
+            continue
+        [line] = netlist.device_lines(name, found.devices[name], *connection)
+        size = line.split(f" {unit.device} ", 1)[1]
+        lines = flavour_lines(name, connection, devices, size,
+                              lambda index: "1e-3" if devices[index] == unit.device else "1e15")
+        text = text.replace(f"{line}\n", "".join(f"{part}\n" for part in lines), 1)
+    return text
 
 
 def write_netlists(base, folder):
@@ -667,6 +695,7 @@ def report(base, folder, jobs, write, path):
     chosen sizing beside the recorded one at every corner and supply, and the split of the chosen drift"""
     data, results = load_run(folder / "results.json")
     rows = limits()
+    kit = tables.load()
     for result in results:
         result.record = sizing(base, result.variables)
     top = written(results, checker(folder / "report"))
@@ -680,15 +709,13 @@ def report(base, folder, jobs, write, path):
     figures = {"recorded": bench_figures(base, folder / "report" / "recorded", jobs)}
     if top.number != before.number:
         figures["chosen"] = bench_figures(top.record, folder / "report" / "chosen", jobs)
-    vdd = top.worst["drift"][3] if top.worst else 1.8
+    _, corner, _, vdd = top.worst["drift"] if top.worst else (None, "tt", None, 1.8)
+    own = figures["chosen" if "chosen" in figures else "recorded"].get(("temp", corner, 27.0, vdd), {})
+    alone, switched = netlist_split(top.record, corner, vdd, folder / "report" / "netlists", jobs)
     split = causes(top.record, folder / "report" / "split", vdd, jobs)
     scatter(results, REPORT.parent / "refine_drift_sigma.png")
     simulated = [result for result in results if result.worst]
     feasible = [result for result in results if result.feasible]
-    speed_row = data["speed"]
-    per_core = len(results) / (data["cpu_s"] / 60)
-    batch_rate = speed_row["trials"] / (speed_row["batch_s"] / 60)
-    single_rate = speed_row["trials"] / (speed_row["single_s"] / 60)
     drift_met = top.feasible and top.drift <= rows.drift
     if top.feasible:
         reason = "the feasible trial with the least drift"
@@ -708,25 +735,10 @@ def report(base, folder, jobs, write, path):
              f"A trial whose loop does not solve with one clean falling crossing on the kit tables at every corner "
              f"at 0 C and 100 C is not simulated. Every other trial runs the temp, line, psrr, noise and op benches "
              f"at the five corners on the batch runner, one ngspice process a corner and bench, with the trial's "
-             f"sizes set by alterparam and the temperature by option temp after each reset.", "",
-             "## Run", "",
-             "| Figure | Value |", "|---|---|",
-             f"| trials | {len(results)} |",
-             f"| wall time | {data['wall_s'] / 60:.1f} min on {data['jobs']} processes of one thread |",
-             f"| processor time | {data['cpu_s'] / 60:.0f} min |",
-             f"| trials per processor minute, whole run | {per_core:.2f} |",
-             f"| trials at {speed_row['corner']} per processor minute, batch runner "
-             f"({speed_row['processes_batch']} processes a corner) | {batch_rate:.2f} |",
-             f"| the same trials with one ngspice process a bench point ({speed_row['processes_single']} processes "
-             f"for {speed_row['trials']} trials) | {single_rate:.2f} |",
-             f"| speed-up of the batch runner | {single_rate and batch_rate / single_rate:.1f} times |",
-             f"| simulated (passed the screen on the tables) | {len(simulated)} |",
-             f"| missed (ngspice fault, guard nan or no start) | {sum(1 for result in results if result.miss)} |",
-             f"| feasible | {len(feasible)} |",
-             f"| run through the ramp check | {sum(1 for result in results if result.starts is not None)}, "
-             f"{sum(1 for result in results if result.starts is False)} did not start |", "",
-             "## Convergence", "",
-             "| Trials | Best margin | Best feasible drift (mV) |", "|---|---|---|"]
+             f"sizes set by alterparam and the temperature by option temp after each reset.", ""]
+    lines += run_section(data, results, base, kit)
+    lines += ["## Convergence", "",
+              "| Trials | Best margin | Best feasible drift (mV) |", "|---|---|---|"]
     lines += [f"| {count} | {margin:+.3f} | {'-' if drift is None else f'{drift:.3f}'} |"
               for count, margin, drift in convergence(results)]
     lines += ["", "A margin is the smallest normalised margin of a trial: the distance to each binding row other "
@@ -751,6 +763,12 @@ def report(base, folder, jobs, write, path):
         new = top.record.devices[name]
         lines.append(f"| {name} | {device.unit.w:g}/{device.unit.l:g} stack {device.unit.stack} x{device.count} | "
                      f"{new.unit.w:g}/{new.unit.l:g} stack {new.unit.stack} x{new.count} |")
+    lines += [""] + netlists_text(top.drift, own.get("vref_pp_mv", math.nan), alone, switched, corner, vdd)
+    if base.compensation is not None:
+        cc = base.compensation
+        lines[-1] += (f" The own netlists are written from the record as it stands when the report is made, so they "
+                      f"hold CC, the follower's compensation from X to VREF ({cc.count} units of "
+                      f"{cc.device.split('__')[-1]}, {cc.w:g} um by {cc.l:g} um), whether or not the run's trials did.")
     for label, found in figures.items():
         title = "Recorded and chosen sizing" if len(figures) == 1 else f"{label.capitalize()} sizing"
         lines += ["", f"### {title} on its own netlist", ""]
@@ -758,15 +776,15 @@ def report(base, folder, jobs, write, path):
     lines += [f"## Drift row", "",
               f"The drift row ({rows.drift:g} mV at every corner and supply) is "
               f"{'met' if drift_met else 'missed'} by the chosen sizing: {top.drift:.3f} mV at "
-              f"{top.worst['drift'][1]} and {top.worst['drift'][3]:g} V. The split of its drift at "
-              f"{vdd:g} V (op bench from 0 C to 100 C in 10 C steps, MOS devices and PNP each at the corner or at "
-              f"tt):", "",
+              f"{corner} and {vdd:g} V in the trial evaluation. The split of its drift at "
+              f"{vdd:g} V on its own netlist (op bench from 0 C to 100 C in 10 C steps, MOS devices and PNP each "
+              f"at the corner or at tt):", "",
               "| Corner | Span (mV) | Curvature of tt | PNP corner | MOS corner | Rest |", "|---|---|---|---|---|---|"]
     for corner, parts in split.items():
         lines.append(f"| {corner} | {parts['span']:.3f} | {parts['curvature']:.3f} | {parts['pnp']:.3f} | "
                      f"{parts['mos']:.3f} | {parts['rest']:.3f} |")
     lines.append("")
-    REPORT.write_text("\n".join(lines) + "\n")
+    write_report(lines)
     print("\n".join(lines))
     if write:
         write_record(path, top.record, f"The sizing chosen by the refinement (runs/refine.md), trial {top.number} "
@@ -775,6 +793,121 @@ def report(base, folder, jobs, write, path):
                                        f"normalised margin {top.margin:+.3f}. The misses are on the pending list.")
         print(f"wrote {path}")
     return 0
+
+
+def rates(data, count):
+    """trials per processor minute of the whole run, of the batch runner and of one ngspice process a bench
+    point, and the batch runner's speed-up, from a run's timing"""
+    speed_row = data["speed"]
+    batch_rate = speed_row["trials"] / (speed_row["batch_s"] / 60)
+    single_rate = speed_row["trials"] / (speed_row["single_s"] / 60)
+    return count / (data["cpu_s"] / 60), batch_rate, single_rate, batch_rate / single_rate
+
+
+def run_section(data, results, base, kit):
+    """markdown lines of the report's Run section: the run's figures and what the search leaves as recorded"""
+    speed_row = data["speed"]
+    per_core, batch_rate, single_rate, speedup = rates(data, len(results))
+    return ["## Run", "",
+            "| Figure | Value |", "|---|---|",
+            f"| trials | {len(results)} |",
+            f"| wall time | {data['wall_s'] / 60:.1f} min on {data['jobs']} processes of one thread |",
+            f"| processor time | {data['cpu_s'] / 60:.0f} min |",
+            f"| trials per processor minute, whole run | {per_core:.2f} |",
+            f"| trials at {speed_row['corner']} per processor minute, batch runner "
+            f"({speed_row['processes_batch']} processes a corner) | {batch_rate:.2f} |",
+            f"| the same trials with one ngspice process a bench point ({speed_row['processes_single']} processes "
+            f"for {speed_row['trials']} trials) | {single_rate:.2f} |",
+            f"| speed-up of the batch runner | {speedup:.1f} times |",
+            f"| simulated (passed the screen on the tables) | {len([result for result in results if result.worst])} |",
+            f"| missed (ngspice fault, guard nan or no start) | {sum(1 for result in results if result.miss)} |",
+            f"| feasible | {sum(1 for result in results if result.feasible)} |",
+            f"| run through the ramp check | {sum(1 for result in results if result.starts is not None)}, "
+            f"{sum(1 for result in results if result.starts is False)} did not start |", "",
+            held(base, kit), ""]
+
+
+def _listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def held(base, kit):
+    """the paragraph of the report that names what the search leaves as recorded"""
+    stacked = any(isinstance(key, tables.MosKey) and key.device in UNITS["sink"] and key.stack > 1
+                  for key in kit.units())
+    sentences = ["The search leaves part of the sizing as recorded.",
+                 "The sink unit is searched among its single devices alone." if stacked else
+                 f"The sink unit is never a stack, because the kit tables hold no stacked "
+                 f"{UNITS['sink'][0].split('__')[-1]} unit, so only its W and L are searched."]
+    startup = base.startup
+    unit = {name: base.devices[name].unit.name for name in startup}
+    searched = [name for name in startup if unit[name] in STARTUP_LENGTHS]
+    shared = [name for name in startup if unit[name] in UNITS]
+    fixed = [name for name in startup if name not in searched and name not in shared]
+    widths = [name for name in startup if name not in shared]
+    if searched:
+        lengths = f" and the length of {_listed(fixed)}" if fixed else ""
+        sentences.append(f"Of the start-up devices only the lengths of {_listed(searched)} are searched "
+                         f"(the {_listed(dict.fromkeys(unit[name] for name in searched))} units), so the counts of "
+                         f"{_listed(startup)}, the widths of {_listed(widths)}{lengths} stay as recorded.")
+    for name in shared:
+        others = [other for other, device in base.devices.items()
+                  if other not in startup and device.unit.name == unit[name]]
+        sentences.append(f"{name} is drawn in the {unit[name]} unit, so its width and length move with "
+                         f"{_listed(others)} and are not searched on their own.")
+    if record_mod.CASCODE in base.devices:
+        sentences.append(f"{record_mod.CASCODE} keeps its gate on R, because with its gate on VREF the reference "
+                         f"did not start from a 10 us ramp (design review, finding DR-14), so its bias is not searched and moves only with its count and "
+                         f"the {base.devices[record_mod.CASCODE].unit.name} unit.")
+    return " ".join(sentences)
+
+
+def netlist_split(found, corner, vdd, folder, jobs=2):
+    """the temp bench's drift (mV) of found at one corner and supply, in one ngspice process each, on the trial
+    netlist and on the netlist writer's own netlist with M7 drawn as the trial netlist draws it"""
+    folder = Path(folder)
+    trial = write_netlists(found, folder / "trial")
+    switched = netlist.write(found, folder / "switched")[0].parent
+    (switched / "vref_bandgap.spice").write_text(switched_netlist(found))
+    with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
+        futures = [pool.submit(bench.run, "temp", folder / f"{label}_run", corner, 27.0, vdd, ["vref_pp_mv"],
+                               netlists=netlists) for label, netlists in (("trial", trial), ("switched", switched))]
+        return tuple(future.result()["vref_pp_mv"] for future in futures)
+
+
+def netlists_text(batched, own, alone, switched, corner, vdd):
+    """the paragraph of the report that names the netlist behind each drift and splits their difference"""
+    return [f"The drift, margins and figures of a trial above come from its trial evaluation, the trial netlist on "
+            f"the batch runner. The tables below come from each sizing's own netlist as the netlist writer draws "
+            f"it, one ngspice process a point. Both take the same temp bench, whose own .dc sweep steps the "
+            f"temperature, but the trial netlist draws every size as a parameter, each conveyor, follower and "
+            f"source stack as three links with a bypass across every link beyond the stack's depth, and M7 as one "
+            f"device of each flavour with a switch in series. At {corner} and {vdd:g} V the temp bench gives "
+            f"{batched:.3f} mV on the batch runner, {alone:.3f} mV on the trial netlist in a process of its own, "
+            f"{switched:.3f} mV on the own netlist with M7 drawn as in the trial netlist and {own:.3f} mV on the "
+            f"own netlist. The batch runner therefore accounts for {batched - alone:+.3f} mV, the switched M7 for "
+            f"{switched - own:+.3f} mV and the stackable units drawn as three links, the rest of the trial netlist, "
+            f"for {alone - switched:+.3f} mV."]
+
+
+def carried(path):
+    """the hand-written end of a report, from its proposal heading to the end of the file; nothing where the
+    report or the heading is absent, as before the first proposal"""
+    path = Path(path)
+    if not path.is_file():
+        return ""
+    text = path.read_text()
+    heading = re.search(rf"^{re.escape(PROPOSAL)}$", text, re.M)
+    return text[heading.start():] if heading else ""
+
+
+def write_report(lines, path=REPORT):
+    """the report's lines over path, followed by the proposal carried over from the report they replace"""
+    path = Path(path)
+    kept = carried(path)
+    path.write_text("\n".join(lines) + "\n" + kept)
+
 
 REPORT_POINTS = (("temp", "vref_pp_mv", "drift (mV)", tuple((27.0, vdd) for vdd in SUPPLIES)),
                  ("line", "dvref_line_mv", "line (mV)", tuple((temp, 1.8) for temp in TEMPERATURES)),
@@ -785,6 +918,29 @@ REPORT_POINTS = (("temp", "vref_pp_mv", "drift (mV)", tuple((27.0, vdd) for vdd 
                  ("op", "vref", "VREF (V)", tuple((temp, 1.8) for temp in TEMPERATURES)))
 
 
+def _positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def _read_result(row, index, path):
+    try:
+        worst = {name: tuple(value) for name, value in row["worst"].items()}
+        result = Result(row["number"], dict(row["variables"]), margins=dict(row["margins"]), worst=worst,
+                        sigma=row["sigma"], miss=row["miss"], starts=row["starts"])
+    except KeyError as error:
+        raise RefineError(f"{path}: result {index} has no {error.args[0]}") from None
+    except (TypeError, AttributeError, ValueError) as error:
+        raise RefineError(f"{path}: result {index} is garbled: {error}") from None
+    numbers = [*result.margins.values(), *(value[0] for value in worst.values() if value)]
+    numbers += [] if result.sigma is None else [result.sigma]
+    if (isinstance(result.number, bool) or not isinstance(result.number, int)
+            or any(len(value) != 4 for value in worst.values())
+            or any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in numbers)
+            or result.starts not in (None, True, False) or not isinstance(result.miss, (str, type(None)))):
+        raise RefineError(f"{path}: result {index} is garbled")
+    return result
+
+
 def load_run(path):
     path = Path(path)
     if not path.is_file():
@@ -793,15 +949,26 @@ def load_run(path):
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise RefineError(f"{path}: {error}") from None
+    if not isinstance(data, dict):
+        raise RefineError(f"{path}: not a table of results")
     for key in ("command", "trials", "round", "seed", "jobs", "wall_s", "cpu_s", "speed", "results"):
         if key not in data:
             raise RefineError(f"{path}: no {key}; the run did not finish")
-    results = []
-    for row in data["results"]:
-        result = Result(row["number"], row["variables"], margins=row["margins"],
-                        worst={name: tuple(value) for name, value in row["worst"].items()}, sigma=row["sigma"],
-                        miss=row["miss"], starts=row["starts"])
-        results.append(result)
+    for key in ("trials", "round", "jobs", "wall_s", "cpu_s"):
+        if not _positive(data[key]):
+            raise RefineError(f"{path}: {key} = {data[key]!r} is not a positive number")
+
+    # the speed comparison
+    speed_row = data["speed"]
+    if not isinstance(speed_row, dict) or not isinstance(speed_row.get("corner"), str):
+        raise RefineError(f"{path}: speed is not a timing of the batch runner at one corner")
+    for key in ("trials", "batch_s", "single_s", "processes_batch", "processes_single"):
+        if not _positive(speed_row.get(key)):
+            raise RefineError(f"{path}: speed {key} = {speed_row.get(key)!r} is not a positive number")
+
+    if not isinstance(data["results"], list):
+        raise RefineError(f"{path}: results is not a list")
+    results = [_read_result(row, index, path) for index, row in enumerate(data["results"])]
     if len(results) != data["trials"]:
         raise RefineError(f"{path}: {len(results)} results for {data['trials']} trials")
     return data, results
@@ -895,8 +1062,8 @@ def scatter(results, path):
     plt.close(figure)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m modalvref.sizing.refine")
+def main(argv=None, prog="python -m modalvref.sizing.refine"):
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("--record", default=str(RECORD))
     parser.add_argument("--trials", type=int, default=TRIALS)
     parser.add_argument("--round", type=int, default=ROUND)

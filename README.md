@@ -22,7 +22,7 @@ The package is grouped by concern. `modalvref/sim` holds the ngspice plumbing (d
 | `make check-ramp` | starts the reference from 1 us, 10 us and 1 ms supply ramps at ss, sf and fs at 0 C and 1.6 V and at ff at 100 C and 1.95 V (`python -m modalvref.ramp`, with `--collapse` for the restart after the mirror is held off); part of `make test` |
 | `.venv/bin/python -m modalvref.sizing.choose --device M5 --counts 39:50` | sweeps the units of one device over the temp bench at every corner and at 1.6 V, 1.8 V and 1.95 V with the batch runner and names the count with the smallest worst-corner drift (runs/supply_path.md) |
 | `.venv/bin/python -m modalvref.supply --before COMMIT` | drift, line, PSRR and start-up figures of an earlier commit and of the working tree with today's benches, as the tables of runs/supply_path.md (about a minute) |
-| `.venv/bin/python -m modalvref.sizing.refine` | the refinement: Optuna's TPE sampler over whole-unit counts, units, MC6 and the start-up lengths, 1000 trials in rounds of ten on the batch runner at every corner and supply, each round's best run through the supply ramp (97 minutes on eight cores in the run of runs/refine.md); `--report` writes runs/refine.md from the last run and `--write` writes its best over the record |
+| `.venv/bin/modal-vref refine` | the refinement (also `python -m modalvref.sizing.refine`, with the same options): Optuna's TPE sampler over whole-unit counts, units, MC6 and the start-up lengths, 1000 trials in rounds of ten on the batch runner at every corner and supply, each round's best run through the supply ramp (97 minutes on eight cores in the run of runs/refine.md); `--report` writes runs/refine.md from the last run, keeping its hand-written proposal, and `--write` writes its best over the record |
 | `.venv/bin/python -m modalvref.sizing.mismatch` | the mismatch budget alone; `--check` also holds the five largest sensitivities against gate offsets in ngspice at tt and 27 C within 10% |
 | `.venv/bin/python -m modalvref.sizing.compensation` | sizes CC, the follower's MIM compensation from X to VREF: runs the rout bench at the stability row's 20 points for MIM arrays of one to four square units, smallest area first, and names the first whose overshoot and ring decrement hold 20 % at every point (about 4 minutes on six cores); `--write` writes it into the record, and `--report` writes runs/load_step.md at the recorded sizing |
 | `.venv/bin/python -m modalvref.sizing.follower` | the loop gain of the super source follower by voltage and current injection at the gate of M7, with its unity-gain frequency, phase margin and the overshoot of a second-order loop with that margin (`--corner`, `--temp`, `--cload`) |

@@ -1,4 +1,4 @@
-Written by `python -m modalvref.sizing.refine --report` from the results of `python -m modalvref.sizing.refine --trials 1000 --round 10 --jobs 8` (build/refine/results.json), with the benches run again on the recorded and the chosen sizing in 43 s.
+Written by `python -m modalvref.sizing.refine --report` from the results of `python -m modalvref.sizing.refine --trials 1000 --round 10 --jobs 8` (build/refine/results.json), with the benches run again on the recorded and the chosen sizing in 51 s.
 
 # Refinement of the reference
 
@@ -19,6 +19,8 @@ Optuna's TPE sampler (seed 15) ran 1000 trials in rounds of 10, each round asked
 | missed (ngspice fault, guard nan or no start) | 117 |
 | feasible | 0 |
 | run through the ramp check | 24, 4 did not start |
+
+The search leaves part of the sizing as recorded. The sink unit is never a stack, because the kit tables hold no stacked nfet_01v8 unit, so only its W and L are searched. Of the start-up devices only the lengths of S1, S2, S4 and S6 are searched (the injector, replica and pulldown units), so the counts of S1, S2, S3, S4, S5 and S6, the widths of S1, S2, S4, S5 and S6 and the length of S5 stay as recorded. S3 is drawn in the source unit, so its width and length move with M9, M10, M11, M12 and M13 and are not searched on their own. MC6 keeps its gate on R, because with its gate on VREF the reference did not start from a 10 us ramp (design review, finding DR-14), so its bias is not searched and moves only with its count and the sink unit.
 
 ## Convergence
 
@@ -79,6 +81,8 @@ Trial 0 is chosen, because no trial is feasible, as the started trial with the l
 | S5 | 1/0.5 stack 1 x1 | 1/0.5 stack 1 x1 |
 | S6 | 0.42/8 stack 1 x1 | 0.42/8 stack 1 x1 |
 
+The drift, margins and figures of a trial above come from its trial evaluation, the trial netlist on the batch runner. The tables below come from each sizing's own netlist as the netlist writer draws it, one ngspice process a point. Both take the same temp bench, whose own .dc sweep steps the temperature, but the trial netlist draws every size as a parameter, each conveyor, follower and source stack as three links with a bypass across every link beyond the stack's depth, and M7 as one device of each flavour with a switch in series. At sf and 1.95 V the temp bench gives 5.879 mV on the batch runner, 5.879 mV on the trial netlist in a process of its own, 5.839 mV on the own netlist with M7 drawn as in the trial netlist and 5.839 mV on the own netlist. The batch runner therefore accounts for +0.000 mV, the switched M7 for +0.000 mV and the stackable units drawn as three links, the rest of the trial netlist, for +0.040 mV. The own netlists are written from the record as it stands when the report is made, so they hold CC, the follower's compensation from X to VREF (3 units of cap_mim_m3_1, 20 um by 20 um), whether or not the run's trials did.
+
 ### Recorded and chosen sizing on its own netlist
 
 | drift (mV) | 1.6 V | 1.8 V | 1.95 V |
@@ -99,11 +103,11 @@ Trial 0 is chosen, because no trial is feasible, as the started trial with the l
 
 | PSRR (dB) | 0 C, 1.6 V | 0 C, 1.95 V | 100 C, 1.6 V | 100 C, 1.95 V |
 |---|---|---|---|---|
-| tt | 75.43 | 92.38 | 52.48 | 54.94 |
-| ss | 76.21 | 91.06 | 51.24 | 53.22 |
-| ff | 74.23 | 89.96 | 53.23 | 56.08 |
-| sf | 68.64 | 73.14 | 50 | 51.52 |
-| fs | 76.36 | 95.18 | 51.83 | 54.28 |
+| tt | 75.38 | 90.56 | 52.48 | 54.94 |
+| ss | 76.13 | 89.38 | 51.24 | 53.22 |
+| ff | 74.19 | 88.95 | 53.23 | 56.08 |
+| sf | 68.63 | 73.11 | 50 | 51.52 |
+| fs | 76.28 | 91.85 | 51.83 | 54.28 |
 
 | noise (uV/rtHz) | 0 C, 1.8 V | 27 C, 1.8 V | 100 C, 1.8 V |
 |---|---|---|---|
@@ -131,7 +135,7 @@ Trial 0 is chosen, because no trial is feasible, as the started trial with the l
 
 ## Drift row
 
-The drift row (3 mV at every corner and supply) is missed by the chosen sizing: 5.879 mV at sf and 1.95 V. The split of its drift at 1.95 V (op bench from 0 C to 100 C in 10 C steps, MOS devices and PNP each at the corner or at tt):
+The drift row (3 mV at every corner and supply) is missed by the chosen sizing: 5.879 mV at sf and 1.95 V in the trial evaluation. The split of its drift at 1.95 V on its own netlist (op bench from 0 C to 100 C in 10 C steps, MOS devices and PNP each at the corner or at tt):
 
 | Corner | Span (mV) | Curvature of tt | PNP corner | MOS corner | Rest |
 |---|---|---|---|---|---|
