@@ -36,6 +36,27 @@ if low_low ge 0.5 and low_high le 1.2
 else
   let dvref_low_mv = nan
 end
+
+* newton reaches the live state from the node sets whether the start-up path works or not, so a figure
+* stands only if the circuit also comes up from the zero state in a transient with the supplies ramped over
+* 10 us (ngspice's optran)
+set figures = $curplot
+optran 0 0 0 100n 100u 10u
+op
+set started = 0
+if v(VREF) ge 0.5 and v(VREF) le 1.2
+  set started = 1
+end
+
+* ngspice's default again; after the ramp the sources stay scaled to zero until the next reset, so
+* nothing is solved after this
+optran 1 1 1 100n 10u 0
+setplot $figures
+if $started eq 0
+  let dvref_line_mv = nan
+  let dvref_low_mv = nan
+end
+
 print dvref_line_mv dvref_low_mv
 .endc
 .end

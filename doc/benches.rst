@@ -108,19 +108,34 @@ solve from the dead state of the core. Each holds one ``.nodeset`` line with
 M9 rests when it carries nothing. A node set acts on the first point of a
 sweep, which the later points continue from, so ``line`` sets G to 1.4 V, the
 supply of its first point. The noise or AC run of ``noise`` and ``psrr``
-solves its own operating point from the same set. The set is there so that a
-reference without a working start-up path lands in its dead state and reads
-nan in every DC bench, and the drift and line entries of the planted fault
-``startup_disabled`` can catch it once their rows pass.
+solves its own operating point from the same set.
 
-On the schematic the set does not reach that aim. ngspice finds the live state
-without the start-up path too, with or without the node set: ``op`` at tt,
-27 C and 1.8 V reads VREF 1.0362 V in both cases, and the operating point
-without the start-up path is also live at tt, ss and sf at 0 C and 100 C and
-1.6 V. The schematic has no dead DC state that ngspice lands in, so an
-operating point, a ``.dc`` or an ``.ac`` run cannot show that the reference
-starts, and only the ramp of ``startup`` does. The test of both outcomes at
-tt, 27 C and 1.8 V is a listed miss (``modal:bench:dc_dead_state``).
+The set alone does not make a reference without a working start-up path read
+nan. ngspice's Newton iteration finds the live state of the schematic without
+the start-up path too, with or without the set (``op`` at tt, 27 C and 1.8 V
+reads VREF 1.0362 V in both cases). Each DC bench therefore ends with a start
+check. Once its figures are taken, it solves the operating point again with
+ngspice's ``optran``: a transient from the zero state, the supplies ramped
+from 0 V over 10 us and run to 100 us, whose last point is the operating
+point. Unless VREF then lies in the live band, every figure of the bench reads
+nan. A reference that cannot start stays dead in that transient, so the drift
+and line entries of the planted fault ``startup_disabled`` can catch it once
+their rows pass.
+
+The check comes last because ngspice leaves every source scaled to zero after
+a ramped ``optran`` until the next ``reset``, which would void a later solve.
+It also sets ``optran`` back to ngspice's default (Newton first, then Gmin and
+source stepping), which the next trial of the batch runner needs. The check
+changes no figure of a live reference: ``op`` and ``noise`` at sf, 100 C and
+1.6 V print the same digits with and without it, and two trials of the
+batch runner at sf, at 0 C and 100 C, print the digits of single runs
+(``tests/test_supply.py``).
+
+Without the start-up path, ``op`` reads nan at every corner at 0 C and 27 C,
+at 1.6 V and 1.95 V, and at ss and sf at 100 C. At tt, ff and fs at 100 C the
+core comes up from the ramp by itself and the bench reads a live VREF, so the
+fault can be caught only at the other points (``tests/test_supply.py``, which
+runs ``op`` at those points and every DC bench at tt, 27 C and 1.8 V).
 
 The nodes N, P, R, S, X, G6 and G must be labelled in the top cell of the
 layout of ``vref_bandgap``, so that the extracted netlist keeps them as

@@ -112,14 +112,18 @@ covered yet names the pending row that tracks it.
        between the dead and latched states, Testbenches, section Guard). A planted fault
        disables the start-up path and must fail drift and line, not only
        settle.
-     - Every DC bench has the guard, and its solve starts from the dead
-       state (node sets on the core's nodes). The fault startup_disabled is
-       planted by ``signoff run`` with three entries, and settle catches it
-       on the schematic. ngspice still lands in the live state without the
-       start-up path at every point run, node sets or not, because the
-       schematic has no dead DC state that its solver settles in, so drift
-       and line cannot catch the fault (``tests/test_supply.py``, a listed
-       miss, ``modal:bench:dc_dead_state`` and ``modal:review:DR-6``).
+     - Every DC bench has the guard, its solve starts from the node sets of
+       the dead state, and it ends with a transient operating point from the
+       zero state with the supplies ramped over 10 us, which voids every
+       figure unless VREF is then live (Testbenches, section Node sets).
+       Without the start-up path ``op`` reads nan at every corner at 0 C and
+       27 C and at ss and sf at 100 C, and every DC bench reads nan at tt,
+       27 C and 1.8 V, while Newton alone still finds the live state there
+       (``tests/test_supply.py``). At tt, ff and fs at 100 C the core comes
+       up by itself. The fault startup_disabled is planted by ``signoff run``
+       with three entries, and settle catches it on the schematic. The drift
+       and line entries are judged once their rows pass on the extracted
+       netlist (``vref:faults:startup_disabled*`` on the pending list).
    * - DR-7
      - The super source follower rings with 10 pF on VREF (damping 0.18 to
        0.3, ringing near 2.9 MHz), and no bench would show it. A 1 uA load

@@ -108,7 +108,12 @@ to settle within 1% at ss and sf, 0 C (``python -m modalvref.ramp
 
 An operating point, a ``.dc`` or an ``.ac`` run of the schematic finds the
 live state with or without the start-up path, so only a ramp transient shows
-that the reference starts (Testbenches, section Settling time).
+that the reference starts (Testbenches, section Settling time). Each DC bench
+therefore ends with a transient operating point from the zero state with the
+supplies ramped over 10 us, and reads nan unless VREF is then live
+(Testbenches, section Node sets). Without the start-up path the core stays
+dead in it at every corner at 0 C and 27 C and at ss and sf at 100 C, and
+comes up by itself at tt, ff and fs at 100 C (``tests/test_supply.py``).
 
 Checks
 ------

@@ -34,3 +34,13 @@ def edit_gds(path, cell, change):
     layout.read(str(path))
     change(layout, layout.cell(cell))
     layout.write(str(path))
+
+
+def without_start_check(text):
+    """a DC bench's text without its closing start check, the ramped transient operating point"""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith("* newton reaches the live state")]
+    assert len(starts) == 1
+    last = lines.index("end", lines.index("if $started eq 0"))
+    del lines[starts[0]:last + 1]
+    return "\n".join(lines) + "\n"

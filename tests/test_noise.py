@@ -10,6 +10,8 @@ from modalvref.sim import bench, spice
 from modalvref.sizing import compare, noise, solver
 from modalvref.tables import FOLDER
 
+from conftest import without_start_check
+
 CASES = Path(__file__).parent / "cases"
 MOS = "onoise.m.xdut.{}.msky130_fd_pr__nfet_01v8"
 PNP = "onoise_q.xdut.xpnp.{}.qsky130_fd_pr__pnp_05v5_w0p68l0p68"
@@ -271,10 +273,12 @@ def test_budget_scaled_below_the_noise_table_against_ngspice(kit, tmp_path):
     netlists = tmp_path / "netlists"
     netlist.write(first, netlists)
 
-    # the bench may set and read every node of the cascoded core, and the first sizing has no G6
+    # the bench may set and read every node of the cascoded core, and the first sizing has no G6; its start-up
+    # path leaves it dead in the ramp of the start check at fs, 0 C (design review, finding DR-14), and only its
+    # noise is read here
     benches = tmp_path / "benches"
     benches.mkdir()
-    text = (bench.BENCHES / f"{compare.NOISE_BENCH}.sp").read_text()
+    text = without_start_check((bench.BENCHES / f"{compare.NOISE_BENCH}.sp").read_text())
     for cascode in (" v(xdut.G6)=0", " + v(xdut.G6)"):
         assert text.count(cascode) <= 1
         text = text.replace(cascode, "")
