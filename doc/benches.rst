@@ -118,9 +118,10 @@ check. Once its figures are taken, it solves the operating point again with
 ngspice's ``optran``: a transient from the zero state, the supplies ramped
 from 0 V over 10 us and run to 100 us, whose last point is the operating
 point. Unless VREF then lies in the live band, every figure of the bench reads
-nan. A reference that cannot start stays dead in that transient, so the drift
-and line entries of the planted fault ``startup_disabled`` can catch it once
-their rows pass.
+nan. A reference that cannot start stays dead in that transient, so the DC
+entries of the planted fault ``startup_disabled`` can catch it. In ``signoff
+run`` the line entry catches it on the schematic, where 12 of the row's 15
+points read no value, and the drift entry waits for the drift row to pass.
 
 The check comes last because ngspice leaves every source scaled to zero after
 a ramped ``optran`` until the next ``reset``, which would void a later solve.

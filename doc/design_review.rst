@@ -121,9 +121,10 @@ covered yet names the pending row that tracks it.
        27 C and 1.8 V, while Newton alone still finds the live state there
        (``tests/test_supply.py``). At tt, ff and fs at 100 C the core comes
        up by itself. The fault startup_disabled is planted by ``signoff run``
-       with three entries, and settle catches it on the schematic. The drift
-       and line entries are judged once their rows pass on the extracted
-       netlist (``vref:faults:startup_disabled*`` on the pending list).
+       with three entries, and settle and line catch it on the schematic
+       (line at 12 of its 15 points). The drift entry is judged once the
+       drift row passes (``vref:faults:startup_disabled_drift`` on the
+       pending list).
    * - DR-7
      - The super source follower rings with 10 pF on VREF (damping 0.18 to
        0.3, ringing near 2.9 MHz), and no bench would show it. A 1 uA load
