@@ -89,7 +89,7 @@ read nan there and a figure on the committed schematic.
      - at every point of the range of each figure, each figure on its own
    * - noise, psrr, core_ac
      - at the operating point solved before the noise or AC run
-   * - startup, ramp, collapse
+   * - startup, ramp, collapse, cycle
      - at the end of the run, the value that settling is counted against
    * - rout
      - at the settled value ahead of the step and at the end of each edge
@@ -191,9 +191,10 @@ Benches
      - ``.ac`` with the AC source on VDD
      - ``psrr_1khz_db``
    * - startup
-     - ``.tran``, VDD ramps from 0 V in 10 us
-     - ``t_settle_us``, ``isu_na`` (current in VDD_START and VSS_START,
-       averaged over the last 10 us)
+     - ``.tran``, VDD ramps from 0 V in 10 us from a discharged chip and
+       again after each of three short power-downs
+     - ``t_settle_us``, the slowest of the four starts, ``isu_na`` (current
+       in VDD_START and VSS_START, averaged over the last 10 us)
    * - rout
      - ``.tran``, 0.2 uA drawn from VREF at 5 us and released at 25 us, load
        ``{cload}`` (10 pF unless a row sets it)
@@ -258,22 +259,68 @@ so a VREF that leaves the window only below 1.6 V voids ``dvref_low_mv`` alone.
 Settling time
 ~~~~~~~~~~~~~
 
-``startup`` ramps VDD from 0 V to ``{vdd}`` in 10 us and runs 200 us in
-0.1 us steps. ``t_settle_us`` counts from the start of the ramp until VREF
-stays within 1% of its final value, the value at the end of the run, which the
-guard checks. A core that has not started by the end rests below 0.5 V and
-prints nan, so it misses the settle row. A VREF still outside the 1% band at
-the last step but one prints a time near 200 us, past the 100 us of the row.
+``startup`` ramps VDD from 0 V to ``{vdd}`` in 10 us four times in one
+transient of 1026 us in 0.1 us steps. The first ramp starts from a discharged
+chip. Each later one follows a power-down of the settled reference, a fall to
+0 V and a short time at 0 V, which leaves charge on the core and the start-up
+path that a discharged chip does not have.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 18 24
+
+   * - Start
+     - Fall
+     - Time at 0 V
+     - Ramp starts
+     - Figure
+   * - from a discharged chip
+     - -
+     - -
+     - 0 us
+     - ``t_start_us``
+   * - first power-down
+     - 1 us
+     - 1 us
+     - 252 us
+     - ``t_restart1_us``
+   * - second power-down
+     - 1 us
+     - 10 us
+     - 513 us
+     - ``t_restart2_us``
+   * - third power-down
+     - 10 us
+     - 3 us
+     - 776 us
+     - ``t_restart3_us``
+
+Each start is timed in its own window, from the start of its ramp to the next
+fall, at least 250 us later. Its figure counts from the start of the ramp
+until VREF stays within 1% of its final value, the value at the end of the
+run, which the guard checks. A start whose window ends outside the band has
+not settled and reads nan. ``t_settle_us`` is the slowest of the four, and
+nan when any start has not settled or the reference ends outside the band, so
+it misses the settle row. A core that has not started by the end rests below
+0.5 V. The settle row names no earlier state of the chip, so it holds for a
+ramp that follows a short power-down as well as for one from a discharged
+chip.
+
+A stand-in that starts again from 0 V at each ramp with a time constant of its
+own tests the windows. The slowest start is the figure whether it is the first,
+the third or the fourth, and a start that has not settled by the next fall
+reads nan and voids ``t_settle_us``.
 
 ``isu_na`` is the start-up current once settled. ``meas tran ... avg``
 averages the current of ``vdd_start`` and of ``vss_start`` over the last 10 us
-of the run (190 us to 200 us), and the two magnitudes are summed, so a leak
+of the run (1016 us to 1026 us), and the two magnitudes are summed, so a leak
 from VDD_START to VSS_START counts twice. The last point alone is not read,
 because the trapezoidal rule leaves a ringing that alternates in sign from
 point to point long after the ramp (design review, finding DR-13). The two
 ``meas`` lines also print ``isu_vdd_start`` and ``isu_vss_start`` in A, ahead
 of the guard, and no row reads them. At sf, 0 C and 1.6 V on the schematic the
-bench and a second run of it under the gear method read:
+bench of a single ramp and 200 us that came before the power-downs, and a
+second run of it under the gear method, read:
 
 .. list-table::
    :header-rows: 1

@@ -106,6 +106,15 @@ restarts within 25 us at fs, 0 C and at ff, 100 C, but takes 210 us to 231 us
 to settle within 1% at ss and sf, 0 C (``python -m modalvref.ramp
 --collapse``). That is a listed miss.
 
+A short power-down also defeats the path. The fall couples G, K, X, G6 and P
+below VSS, and at 0 C the charge stays through a few microseconds at 0 V. On
+the ramp back G then lags VDD by about 0.2 V, S3 conducts with no current in
+the core, Z rises with the supply and K never follows VDD_START, so the core
+is left in the zero state that the path is meant to release. At ff and fs,
+0 C, 18 of the 24 power cycles of ``python -m modalvref.ramp --cycle`` settle
+after more than 100 us (up to 219.6 us at ff, 1.6 V, a fall of 10 us and
+10 us at 0 V). That is a listed miss of the settle row on the schematic.
+
 An operating point, a ``.dc`` or an ``.ac`` run of the schematic finds the
 live state with or without the start-up path, so only a ramp transient shows
 that the reference starts (Testbenches, section Settling time). Each DC bench
@@ -118,14 +127,19 @@ comes up by itself at tt, ff and fs at 100 C (``tests/test_supply.py``).
 Checks
 ------
 
-The settle and startup_current rows judge the 10 us ramp at every corner, at
-0 C and 100 C and at 1.6 V and 1.95 V. ``make check-ramp`` (``python -m
-modalvref.ramp``, part of ``make test``) also starts the reference from
-1 us, 10 us and 1 ms ramps at ss, sf and fs at 0 C and 1.6 V and at ff at
-100 C and 1.95 V, the points of the architecture's section Start-up, and
-fails when VREF has not settled within 1% by 100 us after the end of the
-ramp. ``--collapse`` adds the restart after the mirror is held off, and
-``--ramp`` takes other ramp times. The benches ``ramp`` and ``collapse`` run
-under the tool's header and are not benches of the sign-off. The figures
-before and after the change, at every corner and supply, are in the record
-Supply path and start-up (``runs/supply_path.md``).
+The settle and startup_current rows judge the startup bench at every corner,
+at 0 C and 100 C and at 1.6 V and 1.95 V, a 10 us ramp from a discharged chip
+and three ramps that each follow a short power-down (Testbenches, section
+Settling time). ``make check-ramp`` (``python -m modalvref.ramp``, part of
+``make test``) also starts the reference from 1 us, 10 us and 1 ms ramps at
+ss, sf and fs at 0 C and 1.6 V and at ff at 100 C and 1.95 V, the points of
+the architecture's section Start-up, and fails when VREF has not settled
+within 1% by 100 us after the end of the ramp. ``--cycle`` adds a power-down
+at ff and fs, 0 C, 1.6 V and 1.95 V, with falls of 1 us and 10 us and 1 us,
+3 us or 10 us at 0 V, and holds the settling from the start of the 10 us ramp
+back to the settle row's 100 us (bench ``cycle``). ``--collapse`` adds the
+restart after the mirror is held off, and ``--ramp`` takes other ramp times.
+The benches ``ramp``, ``cycle`` and ``collapse`` run under the tool's header
+and are not benches of the sign-off. The figures before and after the change,
+at every corner and supply, are in the record Supply path and start-up
+(``runs/supply_path.md``).

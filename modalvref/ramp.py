@@ -10,6 +10,10 @@ from .sim import bench, spice
 # where a start-up path is weakest, after the architecture's section Start-up
 POINTS = (("ss", 0.0, 1.6), ("sf", 0.0, 1.6), ("fs", 0.0, 1.6), ("ff", 100.0, 1.95))
 RAMPS = ("1u", "10u", "1m")
+# a power-down and a 10 us ramp back, where the charge that a short fall leaves on the core lasts longest
+CYCLE_POINTS = (("ff", 0.0, 1.6), ("ff", 0.0, 1.95), ("fs", 0.0, 1.6), ("fs", 0.0, 1.95))
+FALLS = ("1u", "10u")
+OFF_TIMES = ("1u", "3u", "10u")
 SETTLE_US = 100.0
 AFTER_US = 200.0
 JOBS = 4
@@ -38,7 +42,8 @@ def seconds(text):
 
 @dataclass(frozen=True)
 class Run:
-    """one start from a ramp, or one restart after the mirror was held off (ramp None)"""
+    """one start from a ramp, one restart after the mirror was held off (ramp None), or one start after a
+    power-down (fall and off set, ramp None)"""
     corner: str
     temp: float
     vdd: float
@@ -46,11 +51,24 @@ class Run:
     settle_us: float = None
     level: float = None
     fault: str = None
+    fall: str = None
+    off: str = None
+
+    @property
+    def cycle(self):
+        return self.fall is not None
 
     @property
     def limit_us(self):
-        """settling allowed from the start of the ramp, or from the release of the mirror"""
+        """settling allowed from the start of the ramp, from the release of the mirror, or from the start of
+        the ramp back, which the settle row counts from"""
         return SETTLE_US + (0.0 if self.ramp is None else seconds(self.ramp) * 1e6)
+
+    @property
+    def case(self):
+        if self.cycle:
+            return f"fall {self.fall}, {self.off} off"
+        return f"ramp {self.ramp}" if self.ramp else "restart at 152 us"
 
     @property
     def passes(self):
@@ -68,37 +86,48 @@ class Run:
         return "passes"
 
 
-def judge(corner, temp, vdd, ramp, found):
+def judge(corner, temp, vdd, ramp, found, fall=None, off=None):
     """a Run from the figures a deck printed; a missing figure is a fault, nan is a reference that did not start"""
-    names = ("t_settle_us", "vref_end") if ramp is not None else ("t_restart_us", "vref_held")
+    if fall is not None:
+        names = ("t_cycle_us", "vref_end")
+    else:
+        names = ("t_settle_us", "vref_end") if ramp is not None else ("t_restart_us", "vref_held")
     missing = [name for name in names if name not in found]
     if missing:
-        return Run(corner, temp, vdd, ramp, fault=f"printed no {missing[0]}")
-    return Run(corner, temp, vdd, ramp, found[names[0]], found[names[1]])
+        return Run(corner, temp, vdd, ramp, fault=f"printed no {missing[0]}", fall=fall, off=off)
+    return Run(corner, temp, vdd, ramp, found[names[0]], found[names[1]], fall=fall, off=off)
 
 
-def _deck(name, corner, temp, vdd, ramp, netlists):
-    settings = ()
-    if ramp is not None:
-        run_time = seconds(ramp) + AFTER_US * 1e-6
-        settings = (f".param ramp_time={seconds(ramp):g} run_time={run_time:g}",)
-    return bench.deck(name, corner, temp, vdd, netlists, settings=settings)
+def _deck(corner, temp, vdd, ramp, netlists, fall=None, off=None):
+    if fall is not None:
+        settings = (f".param fall_time={seconds(fall):g} off_time={seconds(off):g}",)
+        return bench.deck("cycle", corner, temp, vdd, netlists, settings=settings)
+    if ramp is None:
+        return bench.deck("collapse", corner, temp, vdd, netlists)
+    run_time = seconds(ramp) + AFTER_US * 1e-6
+    settings = (f".param ramp_time={seconds(ramp):g} run_time={run_time:g}",)
+    return bench.deck("ramp", corner, temp, vdd, netlists, settings=settings)
 
 
-def _name(corner, temp, vdd, ramp):
-    return f"{corner}_{temp:g}_{vdd:g}_{ramp or 'collapse'}"
+def _name(corner, temp, vdd, ramp, fall=None, off=None):
+    case = f"fall{fall}_off{off}" if fall is not None else ramp or "collapse"
+    return f"{corner}_{temp:g}_{vdd:g}_{case}"
 
 
-def run(folder, netlists=bench.NETLISTS, points=POINTS, ramps=RAMPS, collapse=False, jobs=JOBS):
-    """every ramp at every point, and the restart after a collapse, each in a folder of its own"""
+def run(folder, netlists=bench.NETLISTS, points=POINTS, ramps=RAMPS, collapse=False, cycle=False, jobs=JOBS,
+        cycle_points=CYCLE_POINTS, falls=FALLS, off_times=OFF_TIMES):
+    """every ramp at every point, the restart after a collapse, and the start after every power-down at the
+    cycle points, each in a folder of its own"""
     folder = Path(folder)
-    cases = [(point, ramp) for point in points for ramp in ramps]
+    cases = [(point, ramp, None, None) for point in points for ramp in ramps]
     if collapse:
-        cases += [(point, None) for point in points]
+        cases += [(point, None, None, None) for point in points]
+    if cycle:
+        cases += [(point, None, fall, off) for point in cycle_points for fall in falls for off in off_times]
     decks = {}
-    for (corner, temp, vdd), ramp in cases:
-        name = _name(corner, temp, vdd, ramp)
-        decks[name] = _deck("ramp" if ramp else "collapse", corner, temp, vdd, ramp, netlists)
+    for (corner, temp, vdd), ramp, fall, off in cases:
+        name = _name(corner, temp, vdd, ramp, fall, off)
+        decks[name] = _deck(corner, temp, vdd, ramp, netlists, fall, off)
         (folder / name / f"{name}.log").unlink(missing_ok=True)
 
     failed = None
@@ -108,8 +137,8 @@ def run(folder, netlists=bench.NETLISTS, points=POINTS, ramps=RAMPS, collapse=Fa
         failed = error
 
     found = []
-    for (corner, temp, vdd), ramp in cases:
-        name = _name(corner, temp, vdd, ramp)
+    for (corner, temp, vdd), ramp, fall, off in cases:
+        name = _name(corner, temp, vdd, ramp, fall, off)
         log = folder / name / f"{name}.log"
         try:
             if not log.is_file():
@@ -118,9 +147,9 @@ def run(folder, netlists=bench.NETLISTS, points=POINTS, ramps=RAMPS, collapse=Fa
             faults = spice.faults(text)
             if faults:
                 raise spice.SpiceError(f"{log}: {'; '.join(faults[:3])}")
-            found.append(judge(corner, temp, vdd, ramp, spice.values(text)))
+            found.append(judge(corner, temp, vdd, ramp, spice.values(text), fall, off))
         except spice.SpiceError as error:
-            found.append(Run(corner, temp, vdd, ramp, fault=str(error)))
+            found.append(Run(corner, temp, vdd, ramp, fault=str(error), fall=fall, off=off))
     if failed is not None and all(item.fault is None for item in found):
         raise failed
     return found
@@ -133,20 +162,21 @@ def worst(runs):
 
     def key(item):
         settle = item.settle_us if item.settle_us is not None and math.isfinite(item.settle_us) else math.inf
-        return (item.passes, item.fault is None, -settle, item.corner, item.temp, item.vdd, item.ramp or "")
+        return (item.passes, item.fault is None, -settle, item.corner, item.temp, item.vdd, item.case)
     return min(runs, key=key)
 
 
 def report(runs):
-    lines = [f"{'corner':<8}{'T (C)':>6}{'VDD (V)':>8}  {'case':<16}{'settle (us)':>12}{'VREF (V)':>10}  verdict"]
+    lines = [f"{'corner':<8}{'T (C)':>6}{'VDD (V)':>8}  {'case':<20}{'settle (us)':>12}{'VREF (V)':>10}  verdict"]
     for item in runs:
-        case = f"ramp {item.ramp}" if item.ramp else "restart at 152 us"
         settle = "-" if item.settle_us is None or not math.isfinite(item.settle_us) else f"{item.settle_us:.2f}"
         level = "-" if item.level is None or not math.isfinite(item.level) else f"{item.level:.4f}"
-        lines.append(f"{item.corner:<8}{item.temp:>6g}{item.vdd:>8g}  {case:<16}{settle:>12}{level:>10}  {item.verdict}")
+        lines.append(f"{item.corner:<8}{item.temp:>6g}{item.vdd:>8g}  {item.case:<20}{settle:>12}{level:>10}  "
+                     f"{item.verdict}")
     item = worst(runs)
-    lines.append(f"worst: {item.corner}, {item.temp:g} C, {item.vdd:g} V, "
-                 f"{'ramp ' + item.ramp if item.ramp else 'restart'}: {item.verdict}")
+    lines.append(f"worst: {item.corner}, {item.temp:g} C, {item.vdd:g} V, {item.case}: {item.verdict}")
+    missed = sum(not item.passes for item in runs)
+    lines.append(f"{missed} of {len(runs)} missed")
     return lines
 
 
@@ -159,13 +189,16 @@ def main(argv=None):
     parser.add_argument("--ramp", action="append", help="ramp time such as 10u or 1m (default 1u, 10u and 1m)")
     parser.add_argument("--collapse", action="store_true",
                         help="also hold the mirror off for 2 us once settled and time the restart")
+    parser.add_argument("--cycle", action="store_true",
+                        help="also power the supply down (falls of 1 us and 10 us, 1 us to 10 us at 0 V) at ff and "
+                             "fs, 0 C, and time the start from a 10 us ramp back")
     parser.add_argument("--jobs", type=int, default=JOBS)
     args = parser.parse_args(argv)
     try:
         ramps = tuple(args.ramp or RAMPS)
         for ramp in ramps:
             seconds(ramp)
-        runs = run(args.folder, args.netlists, ramps=ramps, collapse=args.collapse, jobs=args.jobs)
+        runs = run(args.folder, args.netlists, ramps=ramps, collapse=args.collapse, cycle=args.cycle, jobs=args.jobs)
     except spice.SpiceError as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 2

@@ -145,15 +145,55 @@ def test_startup_guard_on_the_end_value(tmp_path, final):
 
 
 def test_startup_that_never_settles(tmp_path):
-    # still ringing by 2% at the end of the run, so it settles only at the end, past the 100 us of the row
+    # ringing by 2% to the end, so a window settles at best in its last few points, past the 100 us of the row
     found = stand_in(tmp_path, "startup", ["bvref VREF 0 v=1.1 * (1 + 0.02 * cos(time * 1e6))"])
-    assert found["t_settle_us"] > 190.0
+    assert math.isnan(found["t_settle_us"])
+    assert any(math.isnan(found[name]) for name in RESTARTS)
+    assert all(math.isnan(found[name]) or found[name] > 240.0 for name in RESTARTS)
+
+
+# the starts of the bench's supply, each a 10 us ramp from 0 V, and the time constant of a stand-in that starts
+# again from 0 V at each of them
+STARTS = ("0", "252u", "513u", "776u")
+RESTARTS = ("t_start_us", "t_restart1_us", "t_restart2_us", "t_restart3_us")
+
+
+def restarting(taus):
+    start = "0"
+    tau = taus[0]
+    for edge, value in zip(STARTS[1:], taus[1:]):
+        start = f"(time >= {edge} ? {edge} : {start})"
+        tau = f"(time >= {edge} ? {value} : {tau})"
+    return [f"bvref VREF 0 v=1.1 * (1 - exp(-(time - {start}) / {tau}))"]
+
+
+def test_every_start_is_timed_in_its_own_window(tmp_path):
+    found = stand_in(tmp_path, "startup", restarting(["5u"] * 4))
+    for name in RESTARTS:
+        assert found[name] == pytest.approx(5 * math.log(100), abs=0.15)
+    assert found["t_settle_us"] == pytest.approx(5 * math.log(100), abs=0.15)
+
+
+@pytest.mark.parametrize("taus, slowest", [(["20u", "5u", "5u", "5u"], "t_start_us"),
+                                           (["5u", "5u", "20u", "5u"], "t_restart2_us"),
+                                           (["5u", "5u", "5u", "20u"], "t_restart3_us")])
+def test_the_slowest_start_is_the_figure(tmp_path, taus, slowest):
+    found = stand_in(tmp_path, "startup", restarting(taus))
+    assert found[slowest] == pytest.approx(20 * math.log(100), abs=0.15)
+    assert found["t_settle_us"] == pytest.approx(found[slowest])
+
+
+def test_a_restart_that_has_not_settled_by_the_next_fall(tmp_path):
+    # 60 us ln 100 is 276 us, past the 250 us window of the second power-down
+    found = stand_in(tmp_path, "startup", restarting(["5u", "5u", "60u", "5u"]))
+    assert math.isnan(found["t_restart2_us"]) and math.isnan(found["t_settle_us"])
+    assert found["t_restart3_us"] == pytest.approx(5 * math.log(100), abs=0.15)
 
 
 # 0.5 nA into VDD_START and 0.5 nA out of VSS_START, and 10 fF on VDD_START driven by a ramp that stops at
-# 150.03 us; the stop is no breakpoint, so the trapezoidal rule rings by 1.2 nA from point to point to the end
+# 976.03 us; the stop is no breakpoint, so the trapezoidal rule rings by 1.2 nA from point to point to the end
 RINGING = ["bvref VREF 0 v=1.1 * (1 - exp(-time / 5u))", "rstart VDD_START 0 3.6g", "rreturn VDD VSS_START 3.6g",
-           "bring RING 0 v=2e5 * (min(max(time, 140u), 150.03u) - 140u)", "cring VDD_START RING 10f"]
+           "bring RING 0 v=2e5 * (min(max(time, 966u), 976.03u) - 966u)", "cring VDD_START RING 10f"]
 LAST_POINT = "let isu_last_na = (abs(i(vdd_start)[last]) + abs(i(vss_start)[last])) * 1e9\nprint isu_last_na\n.endc"
 
 

@@ -68,3 +68,31 @@ def test_sizing_without_a_start_up_path_does_not_start(tmp_path):
 def test_restart_after_the_mirror_is_held_off(tmp_path):
     runs = ramp.run(tmp_path, points=ramp.POINTS[:1], ramps=(), collapse=True, jobs=1)
     assert runs[0].passes, "\n".join(ramp.report(runs))
+
+
+@pytest.mark.parametrize("settle, passes", [(99.9, True), (100.0, True), (100.1, False)])
+def test_start_after_a_power_down_counts_from_the_ramp_back(settle, passes):
+    found = ramp.judge("fs", 0.0, 1.6, None, {"t_cycle_us": settle, "vref_end": 1.03}, fall="1u", off="10u")
+    assert found.passes is passes and found.cycle and found.case == "fall 1u, 10u off"
+
+
+def test_power_down_without_its_figure_or_start_fails():
+    missing = ramp.judge("ff", 0.0, 1.6, None, {"t_settle_us": 12.0, "vref_end": 1.03}, fall="10u", off="3u")
+    assert not missing.passes and "printed no t_cycle_us" in missing.verdict
+    dead = ramp.judge("ff", 0.0, 1.6, None, {"t_cycle_us": math.nan, "vref_end": math.nan}, fall="10u", off="3u")
+    assert not dead.passes and "did not start" in dead.verdict
+
+
+def test_worst_power_down_in_any_order():
+    slow = ramp.Run("fs", 0.0, 1.6, None, 98.0, 1.03, fall="1u", off="10u")
+    quick = ramp.Run("ff", 0.0, 1.95, None, 11.0, 1.04, fall="10u", off="1u")
+    late = ramp.Run("ff", 0.0, 1.6, None, 120.0, 1.04, fall="1u", off="3u")
+    assert ramp.worst([slow, quick]) is slow and ramp.worst([quick, slow]) is slow
+    assert ramp.worst([slow, late, quick]) is late and ramp.worst([quick, slow, late]) is late
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss vref:spec:settle/schematic, see signoff/pending")
+def test_starts_after_a_short_power_down(tmp_path):
+    runs = ramp.run(tmp_path, ramps=(), cycle=True, jobs=4)
+    assert len(runs) == len(ramp.CYCLE_POINTS) * len(ramp.FALLS) * len(ramp.OFF_TIMES)
+    assert all(item.passes for item in runs), "\n".join(ramp.report(runs))
