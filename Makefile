@@ -38,9 +38,10 @@ check-rings:
 check-loop: netlists
 	$(PYTHON) -m modalvref.sizing.loop
 
-# the reference starts from 1 us, 10 us and 1 ms supply ramps where a start-up path is weakest
+# the reference starts from 1 us, 10 us and 1 ms supply ramps where a start-up path is weakest, and from a
+# 10 us ramp after a short power-down
 check-ramp: netlists
-	$(PYTHON) -m modalvref.ramp
+	$(PYTHON) -m modalvref.ramp --cycle
 
 # VREF and its drift in 300 mismatch samples at tt, with the report and histograms in runs/
 mc: netlists

@@ -318,9 +318,8 @@ from VDD_START to VSS_START counts twice. The last point alone is not read,
 because the trapezoidal rule leaves a ringing that alternates in sign from
 point to point long after the ramp (design review, finding DR-13). The two
 ``meas`` lines also print ``isu_vdd_start`` and ``isu_vss_start`` in A, ahead
-of the guard, and no row reads them. At sf, 0 C and 1.6 V on the schematic the
-bench of a single ramp and 200 us that came before the power-downs, and a
-second run of it under the gear method, read:
+of the guard, and no row reads them. At sf, 0 C and 1.6 V on the schematic
+with S7 the bench and a second run of it under the gear method read:
 
 .. list-table::
    :header-rows: 1
@@ -329,8 +328,8 @@ second run of it under the gear method, read:
    * - Reading
      - Start-up current (nA)
    * - last point, trapezoidal rule
-     - 0.293
-   * - average over 190 us to 200 us, trapezoidal rule (``isu_na``)
+     - 0.0136
+   * - average over 1016 us to 1026 us, trapezoidal rule (``isu_na``)
      - 0.0149
    * - last point, ``.option method=gear``
      - 0.0149

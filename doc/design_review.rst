@@ -444,3 +444,9 @@ yet.
        cascodes, a ring and a schematic of its own.
      - Not covered yet: the bias block is not built
        (``modal:layout:vref_bias``).
+   * - DR-23
+     - A short power-down left G below VSS, so S3 lifted Z during the ramp
+       back and the path did not arm.
+     - high
+     - S7, gate capacitance from Z to VSS_START.
+     - The startup bench's three power-downs; ``tests/test_ramp.py``.

@@ -70,6 +70,10 @@ on VDD or VSS.
      - nfet_01v8, W = 0.42 um, L = 8 um
      - K, Z, VSS_START, VSS_START
      - inverter from Z to K, pull-down
+   * - S7
+     - nfet_01v8, four units of W = 4 um, L = 4 um
+     - VSS_START, Z, VSS_START, VSS_START
+     - gate capacitance from Z to VSS_START, holds Z low while VDD ramps
 
 While VDD ramps, Z rests low and K follows VDD_START. S1 and S2 inject until
 the current of M6 passes MC6 and M9 pulls G down. The path senses that
@@ -79,6 +83,18 @@ carries more than a fixed share of what is injected. Z then turns the inverter
 over, K falls to VSS_START, S1, S2 and S4 turn off with their gates below their
 sources, and the path holds its state through S3 alone. Once settled the path
 carries only the leakage of its off devices.
+
+Z rests low during the ramp only while S3 is off, and S3 is off only if G
+starts the ramp at VSS. A power-down of a few microseconds does not leave G
+there. The fall couples G, K, X, G6 and P below VSS, and at 0 C the charge
+stays through the time at 0 V. On the ramp back G then lags VDD by about
+0.2 V and S3 conducts with no current in the core. Without S7, Z rose with the
+supply, K never followed VDD_START, and the core stayed in the zero state with
+P floating up until leakage released it some 200 us later. S7 puts 64 um2 of
+gate on Z, which holds Z low through a 10 us ramp against that current, so K
+follows VDD_START and S4 latches Z low on every ramp from 0 V. With the loop
+closed, the current of S3 still lifts Z within about 1 us, and K falls 0.8 us
+later than without S7 at fs, 0 C and 1.6 V. S7 carries no DC current.
 
 With the loop closed, M9 carries about the whole current of N (M6 mirrors M3,
 which takes the current of M1 and all that S1 and S4 inject), and S3 carries
@@ -91,7 +107,7 @@ the larger leakage of S3 lifted Z during a 100 us ramp at fs, 0 C and 1.6 V,
 and the reference did not start. S6 is long so that the inverter turns over
 well above the level at which S4 holds Z.
 
-S1, S2, S4 and S6 have their bodies on VSS_START. In the layout they need a
+S1, S2, S4, S6 and S7 have their bodies on VSS_START. In the layout they need a
 p-well isolated from the substrate (deep n-well), because a body on the
 substrate is VSS and two grounds that tap the substrate are shorted in
 extraction.
@@ -99,21 +115,20 @@ extraction.
 Limits of the path
 ------------------
 
-The path is set by the supply ramp. Once K is low it stays low while VDD
-stays up, so a core that collapses later restarts only by the growth of its
-own loop. With the mirror held off for 2 us after settling, the reference
-restarts within 25 us at fs, 0 C and at ff, 100 C, but takes 210 us to 231 us
-to settle within 1% at ss and sf, 0 C (``python -m modalvref.ramp
---collapse``). That is a listed miss.
+The path is set by the supply ramp. It arms on every 10 us ramp from 0 V,
+from a discharged chip and after a short power-down alike. The startup bench
+starts the reference once from a discharged chip and three times after a
+power-down at each of the settle row's 20 points, and ``python -m
+modalvref.ramp --cycle`` runs 24 power-downs at ff and fs, 0 C. In the
+``signoff run`` of the change that added S7 every start settled within 8.2 us
+to 14.3 us of the start of its ramp, and the 24 power-downs within 9.9 us to
+12.8 us (section Checks).
 
-A short power-down also defeats the path. The fall couples G, K, X, G6 and P
-below VSS, and at 0 C the charge stays through a few microseconds at 0 V. On
-the ramp back G then lags VDD by about 0.2 V, S3 conducts with no current in
-the core, Z rises with the supply and K never follows VDD_START, so the core
-is left in the zero state that the path is meant to release. At ff and fs,
-0 C, 18 of the 24 power cycles of ``python -m modalvref.ramp --cycle`` settle
-after more than 100 us (up to 219.6 us at ff, 1.6 V, a fall of 10 us and
-10 us at 0 V). That is a listed miss of the settle row on the schematic.
+Once K is low it stays low while VDD stays up, so a core that collapses later
+restarts only by the growth of its own loop. With the mirror held off for 2 us
+after settling, the reference restarts within 24 us at fs, 0 C and at ff,
+100 C, but takes 201 us to 224 us to settle within 1% at ss and sf, 0 C
+(``python -m modalvref.ramp --collapse``). That is a listed miss.
 
 An operating point, a ``.dc`` or an ``.ac`` run of the schematic finds the
 live state with or without the start-up path, so only a ramp transient shows
@@ -130,14 +145,14 @@ Checks
 The settle and startup_current rows judge the startup bench at every corner,
 at 0 C and 100 C and at 1.6 V and 1.95 V, a 10 us ramp from a discharged chip
 and three ramps that each follow a short power-down (Testbenches, section
-Settling time). ``make check-ramp`` (``python -m modalvref.ramp``, part of
-``make test``) also starts the reference from 1 us, 10 us and 1 ms ramps at
-ss, sf and fs at 0 C and 1.6 V and at ff at 100 C and 1.95 V, the points of
-the architecture's section Start-up, and fails when VREF has not settled
-within 1% by 100 us after the end of the ramp. ``--cycle`` adds a power-down
-at ff and fs, 0 C, 1.6 V and 1.95 V, with falls of 1 us and 10 us and 1 us,
-3 us or 10 us at 0 V, and holds the settling from the start of the 10 us ramp
-back to the settle row's 100 us (bench ``cycle``). ``--collapse`` adds the
+Settling time). ``make check-ramp`` (``python -m modalvref.ramp --cycle``,
+part of ``make test``) also starts the reference from 1 us, 10 us and 1 ms
+ramps at ss, sf and fs at 0 C and 1.6 V and at ff at 100 C and 1.95 V, the
+points of the architecture's section Start-up, and fails when VREF has not
+settled within 1% by 100 us after the end of the ramp. ``--cycle`` adds a
+power-down at ff and fs, 0 C, 1.6 V and 1.95 V, with falls of 1 us and 10 us
+and 1 us, 3 us or 10 us at 0 V, and holds the settling from the start of the
+10 us ramp back to the settle row's 100 us (bench ``cycle``). ``--collapse`` adds the
 restart after the mirror is held off, and ``--ramp`` takes other ramp times.
 The benches ``ramp``, ``cycle`` and ``collapse`` run under the tool's header
 and are not benches of the sign-off. The figures before and after the change,

@@ -362,9 +362,9 @@ which is the gate offset of the unit. For a PNP unit it is the standard
 deviation of VEB at a fixed emitter current. The start-up devices are off at
 the operating point and outside the budget, but their units are tabulated as
 well, at every length that the refinement can give the injector, replica and
-pulldown (nfet_01v8, W = 0.42 um, L = 0.5 um to 16 um) and for the pullup
-(pfet_01v8, W = 1 um, L = 0.5 um), so that every unit of a sizing record has
-a row.
+pulldown (nfet_01v8, W = 0.42 um, L = 0.5 um to 16 um), for the pullup
+(pfet_01v8, W = 1 um, L = 0.5 um) and for the hold capacitor (nfet_01v8,
+W = 4 um, L = 4 um), so that every unit of a sizing record has a row.
 
 The kit draws one threshold shift for every MOS instance, with a standard
 deviation of sw_mm_vth0 / sqrt(W L mult), W and L in um. For nfet_01v8 the
@@ -502,8 +502,10 @@ processes (3), ``--folder`` the work folder (``build/tables/mismatch``) and
 the first 26 decks ran in 41 s on this machine, and 45 s in a second run that
 wrote the same file byte for byte. The 32 decks of the table before the
 start-up units ran in 26 s with ``--jobs 8``, and the 26 rows of the first
-table came out unchanged. The 39 decks of today's table ran in 96 s with
-``--jobs 2``, and the 32 rows already tabulated came out unchanged.
+table came out unchanged. The 39 decks of the table before the hold
+capacitor ran in 96 s with ``--jobs 2``, and the 40 decks of today's table in
+71 s with ``--jobs 8``, in which the 39 rows already tabulated came out
+unchanged.
 
 Regenerating
 ------------

@@ -21,6 +21,7 @@ xs3 Z G VDD_START VDD_START sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=1 mult=1
 xs4 Z K N VSS_START sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1 mult=1
 xs5 K Z VDD_START VDD_START sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=1 mult=1
 xs6 K Z VSS_START VSS_START sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=1 mult=1
+xs7 VSS_START Z VSS_START VSS_START sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4
 xcc_0 X VREF sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc_1 X VREF sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc_2 X VREF sky130_fd_pr__cap_mim_m3_1 w=20 l=20

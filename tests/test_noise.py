@@ -130,7 +130,7 @@ def test_budget_knows_every_device(sizing, typical):
     names = {item.device for item in typical.contributions}
     assert names == set(sizing.devices) - set(sizing.startup) | {"Q1", "Q2"}
     assert "MC6" in names
-    assert typical.left_out == list(sizing.startup) == ["S1", "S2", "S3", "S4", "S5", "S6"]
+    assert typical.left_out == list(sizing.startup) == ["S1", "S2", "S3", "S4", "S5", "S6", "S7"]
 
 
 def test_model_nodes_follow_the_cascode(sizing):

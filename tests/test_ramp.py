@@ -91,7 +91,6 @@ def test_worst_power_down_in_any_order():
     assert ramp.worst([slow, late, quick]) is late and ramp.worst([quick, slow, late]) is late
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss vref:spec:settle/schematic, see signoff/pending")
 def test_starts_after_a_short_power_down(tmp_path):
     runs = ramp.run(tmp_path, ramps=(), cycle=True, jobs=4)
     assert len(runs) == len(ramp.CYCLE_POINTS) * len(ramp.FALLS) * len(ramp.OFF_TIMES)

@@ -46,13 +46,14 @@ def test_garbled_record_fails_naming_the_field(case, field):
 
 def test_record_without_a_start_up_path_or_cascode_loads(tmp_path):
     lines = RECORD.read_text().splitlines(keepends=True)
-    kept = [line for line in lines if not line.startswith(("S1 =", "S2 =", "S3 =", "S4 =", "S5 =", "S6 =", "MC6 ="))]
-    assert len(lines) - len(kept) == 7
+    dropped = ("S1 =", "S2 =", "S3 =", "S4 =", "S5 =", "S6 =", "S7 =", "MC6 =")
+    kept = [line for line in lines if not line.startswith(dropped)]
+    assert len(lines) - len(kept) == 8
     path = tmp_path / "vref_bandgap.toml"
     path.write_text("".join(kept))
     bare = record.load(path)
     assert bare.startup == () and record.CASCODE not in bare.devices
-    assert record.load(RECORD).startup == ("S1", "S2", "S3", "S4", "S5", "S6")
+    assert record.load(RECORD).startup == ("S1", "S2", "S3", "S4", "S5", "S6", "S7")
 
 
 def test_start_up_names():

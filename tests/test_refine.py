@@ -710,7 +710,7 @@ def test_run_section_names_what_the_search_leaves(sizing, kit):
     text = refine.held(sizing, kit)
     assert "the kit tables hold no stacked nfet_01v8 unit" in text
     assert "only the lengths of S1, S2, S4 and S6 are searched" in text
-    assert "the widths of S1, S2, S4, S5 and S6 and the length of S5 stay as recorded" in text
+    assert "the widths of S1, S2, S4, S5, S6 and S7 and the lengths of S5 and S7 stay as recorded" in text
     assert "S3 is drawn in the source unit" in text
     assert "MC6 keeps its gate on R" in text and "DR-14" in text
 

@@ -847,7 +847,7 @@ def held(base, kit):
     fixed = [name for name in startup if name not in searched and name not in shared]
     widths = [name for name in startup if name not in shared]
     if searched:
-        lengths = f" and the length of {_listed(fixed)}" if fixed else ""
+        lengths = f" and the length{'s' if len(fixed) > 1 else ''} of {_listed(fixed)}" if fixed else ""
         sentences.append(f"Of the start-up devices only the lengths of {_listed(searched)} are searched "
                          f"(the {_listed(dict.fromkeys(unit[name] for name in searched))} units), so the counts of "
                          f"{_listed(startup)}, the widths of {_listed(widths)}{lengths} stay as recorded.")

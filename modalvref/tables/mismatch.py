@@ -20,8 +20,10 @@ SAMPLES = 400
 SUPPLY = 1.8
 WORK = ROOT / "build" / "tables" / "mismatch"
 
-# start-up units at every length the refinement can give the injector, replica and pulldown, and the pullup
-STARTUP = [MosKey(NFET, 0.42, length, 1) for length in (0.5, 1, 2, 4, 8, 16)] + [MosKey(PFET, 1.0, 0.5, 1)]
+# start-up units at every length the refinement can give the injector, replica and pulldown, the pullup and
+# the hold capacitor
+STARTUP = ([MosKey(NFET, 0.42, length, 1) for length in (0.5, 1, 2, 4, 8, 16)] + [MosKey(PFET, 1.0, 0.5, 1)]
+           + [MosKey(NFET, 4.0, 4.0, 1)])
 
 # a unit added after the first table takes the next seed, so that the rows already tabulated keep theirs
 UNITS = ([key for key in MOS if key.device != NFET_LVT] + list(PNP) + [key for key in MOS if key.device == NFET_LVT]

@@ -107,6 +107,15 @@ device = "sky130_fd_pr__nfet_01v8"
 w = 0.42
 l = 8.0
 
+# gate capacitance from Z to VSS_START. A short power-down leaves G below VSS, so S3 conducts while VDD
+# ramps back with no current in the core; S7 holds Z low through the ramp against that current, so that K
+# follows VDD_START on every ramp from 0 V, and the current of S3 with the loop closed still lifts Z within
+# about 1 us
+[unit.hold]
+device = "sky130_fd_pr__nfet_01v8"
+w = 4.0
+l = 4.0
+
 [devices]
 M1 = {unit = "conveyor", count = 4}
 M2 = {unit = "conveyor", count = 12}
@@ -127,6 +136,7 @@ S3 = {unit = "source", count = 1, nodes = ["Z", "G", "VDD_START", "VDD_START"]}
 S4 = {unit = "replica", count = 1, nodes = ["Z", "K", "N", "VSS_START"]}
 S5 = {unit = "pullup", count = 1, nodes = ["K", "Z", "VDD_START", "VDD_START"]}
 S6 = {unit = "pulldown", count = 1, nodes = ["K", "Z", "VSS_START", "VSS_START"]}
+S7 = {unit = "hold", count = 4, nodes = ["VSS_START", "Z", "VSS_START", "VSS_START"]}
 
 # CC, the follower's compensation from X to VREF, in units of the kit's MIM capacitor; written by
 # python -m modalvref.sizing.compensation --write

@@ -19,7 +19,7 @@ The package is grouped by concern. `modalvref/sim` holds the ngspice plumbing (d
 | `.venv/bin/python -m modalvref.sim.batch --benchmark` | trials per minute of the batch ngspice runner against one process per trial (runs/batch_benchmark.md) |
 | `.venv/bin/python -m modalvref.layout.report` | writes runs/layout_banks.md: area, pitch, pattern and the DRC, LVS and extraction items of each mirror bank from the last `signoff run`, and the drain currents of M4, M5 and M10 in each extracted bank against its schematic with the ports held at the reference's operating point |
 | `make check-loop` | the single-crossing check of the committed sizing on the outer loop broken at the drain of M1 and at G, at every corner and at 0 C, 27 C and 100 C; part of `make test` |
-| `make check-ramp` | starts the reference from 1 us, 10 us and 1 ms supply ramps at ss, sf and fs at 0 C and 1.6 V and at ff at 100 C and 1.95 V (`python -m modalvref.ramp`, with `--collapse` for the restart after the mirror is held off and `--cycle` for a 10 us ramp back after a short power-down at ff and fs, 0 C); part of `make test` |
+| `make check-ramp` | starts the reference from 1 us, 10 us and 1 ms supply ramps at ss, sf and fs at 0 C and 1.6 V and at ff at 100 C and 1.95 V, and from a 10 us ramp back after 24 short power-downs at ff and fs, 0 C (`python -m modalvref.ramp --cycle`, with `--collapse` for the restart after the mirror is held off); part of `make test` |
 | `.venv/bin/python -m modalvref.sizing.choose --device M5 --counts 39:50` | sweeps the units of one device over the temp bench at every corner and at 1.6 V, 1.8 V and 1.95 V with the batch runner and names the count with the smallest worst-corner drift (runs/supply_path.md) |
 | `.venv/bin/python -m modalvref.supply --before COMMIT` | drift, line, PSRR and start-up figures of an earlier commit and of the working tree with today's benches, as the tables of runs/supply_path.md (about a minute) |
 | `.venv/bin/modal-vref refine` | the refinement (also `python -m modalvref.sizing.refine`, with the same options): Optuna's TPE sampler over whole-unit counts, units, MC6 and the start-up lengths, 1000 trials in rounds of ten on the batch runner at every corner and supply, each round's best run through the supply ramp (97 minutes on eight cores in the run of runs/refine.md); `--report` writes runs/refine.md from the last run, keeping its hand-written proposal, and `--write` writes its best over the record |
@@ -43,7 +43,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, LVS
 | `vref_pnp_array` | common-centroid array of Q1 and the ten Q2 units, with a ring of dummy units and a substrate guard ring; DRC, LVS and extraction pass in the run of runs/ci_wall_time.md |
 | `vref_nmirror` | M3 to M6 interdigitated in 10 : 5 : 44 : 10 units with a common centroid, MC6 and M7 in rows of their own, dummies at both ends of every row, a substrate ring; DRC, LVS and extraction pass (runs/layout_banks.md) |
 | `vref_pmirror` | M9 to M12 interdigitated in 2 : 3 : 22 : 20 units with a common centroid, M13 at the row ends, dummies, one n-well inside an ntap ring; DRC, LVS and extraction pass (runs/layout_banks.md) |
-| `vref_bandgap` | schematic written from the sizing record (`netlists/vref_bandgap.spice`), the point of the feasibility study (runs/feasibility.md) with the cascode MC6 and its start-up path (runs/supply_path.md); CC, a MIM capacitor of three 20 um by 20 um units from X to VREF, compensates the follower (runs/load_step.md); `signoff run` judges the op, temp, line, noise, psrr, startup, rout and mc benches on the schematic, where every binding row but drift and settle is met (settle is missed when the 10 us ramp follows a short power-down of the supply, at ff and fs, 0 C), and the spread and drift_mismatch stretch rows are missed over 40 mismatch samples (doc/mismatch.rst); the refinement of runs/refine.md found no better sizing; not laid out yet |
+| `vref_bandgap` | schematic written from the sizing record (`netlists/vref_bandgap.spice`), the point of the feasibility study (runs/feasibility.md) with the cascode MC6 and its start-up path (runs/supply_path.md); CC, a MIM capacitor of three 20 um by 20 um units from X to VREF, compensates the follower (runs/load_step.md); `signoff run` judges the op, temp, line, noise, psrr, startup, rout and mc benches on the schematic, where every binding row but drift is met, settle also after a short power-down of the supply, and the spread and drift_mismatch stretch rows are missed over 40 mismatch samples (doc/mismatch.rst); the refinement of runs/refine.md found no better sizing; not laid out yet |
 | `vref_bias` | not built yet |
 
 The design review table is in `doc/design_review.rst`, the bench definitions in `doc/benches.rst`, the design equations, loop solver and headroom margins in `doc/sizing.rst`, the cascode of M6 and the start-up path in `doc/startup.rst`, the follower, its compensation and the load step in `doc/follower.rst`, the mirror banks and the MOS templates in `doc/banks.rst`, the noise budget in `doc/noise.rst`, the mismatch budget in `doc/mismatch.rst`, and the device tables in `doc/tables.rst`.
