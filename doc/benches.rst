@@ -311,6 +311,13 @@ own tests the windows. The slowest start is the figure whether it is the first,
 the third or the fourth, and a start that has not settled by the next fall
 reads nan and voids ``t_settle_us``.
 
+The tool bench ``cycle`` holds one power-down for ``python -m modalvref.ramp
+--cycle``. VDD ramps up in 10 us, falls at 60 us in ``fall_time``, stays at
+0 V for ``off_time`` and ramps back in 10 us. ``t_cycle_us`` counts from the
+start of the ramp back, against the value at the end of the run, 300 us after
+that start. It reads nan unless VREF ends in the band and has left its 1%
+band after the power-down. Stand-ins test both.
+
 ``isu_na`` is the start-up current once settled. ``meas tran ... avg``
 averages the current of ``vdd_start`` and of ``vss_start`` over the last 10 us
 of the run (1016 us to 1026 us), and the two magnitudes are summed, so a leak

@@ -88,13 +88,10 @@ Z rests low during the ramp only while S3 is off, and S3 is off only if G
 starts the ramp at VSS. A power-down of a few microseconds does not leave G
 there. The fall couples G, K, X, G6 and P below VSS, and at 0 C the charge
 stays through the time at 0 V. On the ramp back G then lags VDD by about
-0.2 V and S3 conducts with no current in the core. Without S7, Z rose with the
-supply, K never followed VDD_START, and the core stayed in the zero state with
-P floating up until leakage released it some 200 us later. S7 puts 64 um2 of
-gate on Z, which holds Z low through a 10 us ramp against that current, so K
-follows VDD_START and S4 latches Z low on every ramp from 0 V. With the loop
-closed, the current of S3 still lifts Z within about 1 us, and K falls 0.8 us
-later than without S7 at fs, 0 C and 1.6 V. S7 carries no DC current.
+0.2 V and S3 conducts with no current in the core. S7 puts 64 um2 of gate on
+Z, which holds Z low through a 10 us ramp against that current, so K follows
+VDD_START and S4 latches Z low on every ramp from 0 V. With the loop closed,
+the current of S3 still lifts Z within about 1 us. S7 carries no DC current.
 
 With the loop closed, M9 carries about the whole current of N (M6 mirrors M3,
 which takes the current of M1 and all that S1 and S4 inject), and S3 carries

@@ -190,6 +190,26 @@ def test_a_restart_that_has_not_settled_by_the_next_fall(tmp_path):
     assert found["t_restart3_us"] == pytest.approx(5 * math.log(100), abs=0.15)
 
 
+# the tool bench of one power-down: a fall of 1 us at 60 us and 10 us at 0 V, so the ramp back starts at 71 us
+def power_down(text):
+    return text.replace(".tran", ".param fall_time=1u off_time=10u\n.tran", 1)
+
+
+@pytest.mark.parametrize("tau", [5e-6, 20e-6])
+def test_power_down_counts_from_the_ramp_back(tmp_path, tau):
+    found = stand_in(tmp_path, "cycle", [f"bvref VREF 0 v=time < 71u ? 1.1 : 1.1 * (1 - exp(-(time - 71u) / {tau}))"],
+                     change=power_down)
+    assert found["t_cycle_us"] == pytest.approx(tau * math.log(100) * 1e6, abs=0.15)
+    assert found["vref_end"] == pytest.approx(1.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("line", ["bvref VREF 0 v=1.1", "bvref VREF 0 v=0.45", "bvref VREF 0 v=1.25"],
+                         ids=["never_left", "dead", "high"])
+def test_power_down_without_a_start_reads_nan(tmp_path, line):
+    found = stand_in(tmp_path, "cycle", [line], change=power_down)
+    assert math.isnan(found["t_cycle_us"]) and math.isnan(found["vref_end"])
+
+
 # 0.5 nA into VDD_START and 0.5 nA out of VSS_START, and 10 fF on VDD_START driven by a ramp that stops at
 # 976.03 us; the stop is no breakpoint, so the trapezoidal rule rings by 1.2 nA from point to point to the end
 RINGING = ["bvref VREF 0 v=1.1 * (1 - exp(-time / 5u))", "rstart VDD_START 0 3.6g", "rreturn VDD VSS_START 3.6g",
