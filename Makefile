@@ -2,9 +2,10 @@ PYTHON_BIN ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
-RING_CELLS := vref_pnp_array vref_nmirror vref_pmirror
+LAID_CELLS := vref_pnp_array vref_nmirror vref_pmirror
+RING_CELLS := $(LAID_CELLS)
 
-.PHONY: all env netlists layout size compare signoff check-rings check-loop check-ramp mc pytest test clean
+.PHONY: all env netlists layout size compare signoff check-rings check-implants check-loop check-ramp mc pytest test clean
 
 all: netlists layout size signoff
 
@@ -34,6 +35,12 @@ check-rings:
 	$(PYTHON) -m modalvref ringcheck --gds build/gds/$$cell.gds --cell $$cell || status=1; \
 	done; exit $$status
 
+# n/psd.5a and n/psd.5b, which neither of the decks that signoff runs holds
+check-implants:
+	@status=0; for cell in $(LAID_CELLS); do \
+	$(PYTHON) -m modalvref implantcheck --gds build/gds/$$cell.gds --cell $$cell || status=1; \
+	done; exit $$status
+
 # one falling crossing of the broken outer loop with M4 saturated, at every corner and 0, 27 and 100 C
 check-loop: netlists
 	$(PYTHON) -m modalvref.sizing.loop
@@ -57,6 +64,7 @@ test: netlists layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory check-rings || status=1; \
+	$(MAKE) --no-print-directory check-implants || status=1; \
 	$(MAKE) --no-print-directory check-loop || status=1; \
 	$(MAKE) --no-print-directory check-ramp || status=1; \
 	$(SIGNOFF) run signoff/vref.toml || status=1; \

@@ -61,6 +61,10 @@ the source and drain contacts sit in a column at each side, brought up to met1.
 A stack of two or three gates shares one diffusion. The template's width is
 the unit pitch, and implants, n-well and lvtn cover the whole width, so that
 units placed side by side abut with every rule met and their layers merge.
+The diffusion ends 95 nm short of the pitch on the drain side, under the
+125 nm by which nsdm or psdm must enclose it (n/psd.5a), so the implant runs
+on 30 nm past the pitch there and the end column of a row keeps the enclosure
+too.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +164,21 @@ and LVS matched 6 devices and 8 ports of ``vref_nmirror`` and 5 devices and
 6 ports of ``vref_pmirror``. Before the banks, the templates passed both decks
 and LVS at the first and last build of a test cell of twelve rows of three
 units, one for each flavour and stack, in a run of the sign-off that CI does
-not repeat. ``vref_nmirror`` takes 3619 um2 (82.4 um by 43.9 um) and
-``vref_pmirror`` 2846 um2 (102.0 um by 27.9 um).
+not repeat. Neither deck holds n/psd.5a or n/psd.5b of the SkyWater SKY130
+design rules (Periphery Rules, n/psd), by which nsdm or psdm must enclose
+diffusion and tap by 0.125 um, except on an edge where diffusion butts tap.
+``make check-implants`` (``modalvref.checks.implants``, part of ``make
+test``) checks both on the flattened GDS of the PNP array and the two banks,
+and reports each rule with its count and places in um. A copy of each bank
+whose dummy implants are pulled in by 5 nm on the right fails it once for
+each row, at the right end (``tests/test_implants.py``). The kit's older
+KLayout deck, ``sky130A.lydrc``, holds both rules in a group of front-end
+checks that the file leaves switched off. A copy of it with the group switched
+on finds no violation in the three cells either, in a run that CI does not
+repeat.
+
+``vref_nmirror`` takes 3619 um2 (82.4 um by 43.9 um) and ``vref_pmirror``
+2846 um2 (102.0 um by 27.9 um).
 
 Extracted currents
 ------------------

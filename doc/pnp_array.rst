@@ -70,6 +70,10 @@ Checks
      - a ring of the record that is missing, not closed around the PNP units,
        narrower than its width, or with a point more than 1 um from a licon
        covered by li1
+   * - implant check (``make check-implants``)
+     - diffusion or tap enclosed by its nsdm or psdm by less than 0.125 um
+       off a butting edge, or outside both (n/psd.5a, n/psd.5b), which
+       neither deck of ``signoff run`` holds
    * - array check (``modalvref.checks.pnp_array``, run by pytest)
      - unit counts other than the record's, a Q1 centroid a placement step or
        more from the Q2 centroid, a gap in the dummy ring, or an emitter that

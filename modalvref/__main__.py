@@ -16,6 +16,10 @@ def main(argv=None):
     ring = commands.add_parser("ringcheck", help="check the guard rings of a built layout")
     ring.add_argument("--gds", required=True)
     ring.add_argument("--cell", required=True)
+    implant = commands.add_parser("implantcheck", help="check the implant enclosure of diffusion and tap "
+                                                       "(n/psd.5a, n/psd.5b) in a built layout")
+    implant.add_argument("--gds", required=True)
+    implant.add_argument("--cell", required=True)
     size = commands.add_parser("size", help="solve the recorded sizing on the kit tables at every corner and temperature")
     size.add_argument("--noise-target", type=float, default=10.0,
                       help="output density at 100 Hz in uV/rtHz that the gate areas are sized for")
@@ -60,6 +64,15 @@ def main(argv=None):
             if faults:
                 return 1
             print(f"ringcheck: every ring of {args.cell} is present, closed, contacted and tied to its net")
+        elif args.command == "implantcheck":
+            from .checks import implants
+            faults = implants.check(args.gds, args.cell)
+            for fault in faults:
+                print(f"implantcheck: {args.cell}: {fault}")
+            if faults:
+                return 1
+            print(f"implantcheck: every diffusion and tap of {args.cell} lies in its implant, enclosed by "
+                  f"{implants.ENCLOSURE_NM / 1000:g} um except on butting edges")
         elif args.command == "study":
             from .sizing import study
             _, lines = study.main(sizing, args.jobs, Path(args.folder), log=lambda text: print(text, flush=True))

@@ -68,7 +68,11 @@ def test_implants_wells_and_lvtn(flavour, w, l, stack):
     width, height = _size(column)
     implant = "psdm" if flavour.startswith("pmos") else "nsdm"
     other = "nsdm" if implant == "psdm" else "psdm"
-    assert [box[0::2] for box in _boxes(column, implant)] == [[0, width]]
+    boxes = _boxes(column, implant)
+    diff = _boxes(column, "diff")[0]
+    select = TECH["implant"]["select_enclosure"]
+    assert len(boxes) == 1 and boxes[0][0] <= 0 and boxes[0][2] >= width
+    assert boxes[0][0] == min(0, diff[0] - select) and boxes[0][2] == max(width, diff[2] + select)
     assert not _boxes(column, other)
     if flavour.startswith("pmos"):
         assert _boxes(column, "nwell") == [[0, 0, width, height]]
@@ -126,6 +130,15 @@ def test_units_abut_in_a_row(flavour, w, l, stack):
         for template, x in row:
             region += _region(template, layer, x)
         assert region.merged().count() in (0, 1), layer
+    implant = "psdm" if flavour.startswith("pmos") else "nsdm"
+    select = TECH["implant"]["select_enclosure"]
+    diff, cover = db.Region(), db.Region()
+    for template, x in row:
+        diff += _region(template, "diff", x)
+        cover += _region(template, implant, x)
+    # n/psd.5a on the row: the end dummies keep the select enclosure at the row's ends as well
+    assert cover.merged().enclosing_check(diff, select).is_empty()
+    assert cover.merged().enclosing_check(diff, select + 10).count() > 0
 
 
 @pytest.mark.parametrize("flavour, w, l, stack", UNITS)

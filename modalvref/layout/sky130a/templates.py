@@ -281,8 +281,9 @@ def mos(flavour, w, l, stack=1, dummy=False):
         li1_head[0], li1_head[2] = source_x0, drain_x0 + licon
     shapes.append(("li1", li1_head))
 
-    # implants over the whole pitch, so that neighbours merge
-    implant = [0, diff_y0 - select, pitch, diff_y1 + select]
+    # implants over the whole pitch, so that neighbours merge, and past it where the diffusion lies nearer the
+    # edge than the select enclosure, so that the end columns of a row keep it too
+    implant = [min(0, diff_x0 - select), diff_y0 - select, max(pitch, diff_x1 + select), diff_y1 + select]
     shapes.append(("psdm" if pmos else "nsdm", implant))
     if pmos:
         shapes.append(("nwell", [0, 0, pitch, height]))
