@@ -1,6 +1,6 @@
 # Layout of the two mirror banks
 
-Written by `python -m modalvref.layout.report` at commit bb2096c from the layouts that `python -m modalvref layout` builds from design/vref_bandgap.toml, the items of `signoff run signoff/vref.toml --only drc,lvs,pex` in build/signoff/vref/report.json, and ngspice runs at tt, 27 C and 1.8 V.
+Written by `python -m modalvref.layout.report` at commit 1119289 from the layouts that `python -m modalvref layout` builds from design/vref_bandgap.toml, the items of `signoff run signoff/vref.toml --only drc,lvs,pex` in build/signoff/vref/report.json, and ngspice runs at tt, 27 C and 1.8 V.
 
 ## Cells
 
@@ -59,7 +59,7 @@ Each bank alone, with every port held at the node voltages of the whole referenc
 | device | whole reference (uA) | schematic bank (uA) | extracted bank (uA) | extracted - schematic |
 |---|---|---|---|---|
 | M4 | 0.15291 | 0.15291 | 0.15281 | -0.069 % |
-| M5 | 1.44334 | 1.44337 | 1.44238 | -0.068 % |
+| M5 | 1.44335 | 1.44337 | 1.44238 | -0.068 % |
 | M10 | 0.46931 | 0.46931 | 0.46884 | -0.100 % |
 
 Node voltages held: N 0.4793 V, P 0.2486 V, X 0.6063 V, G6 0.2434 V, G 1.2167 V, R 0.7751 V, S 0.6489 V, VREF 1.0362 V, IBIAS 0.5081 V.
