@@ -24,7 +24,7 @@ def _um(value, dbu):
 
 def _places(boxes, dbu):
     """'at (x, y), ...' of the centres of boxes in um, in order of x then y, the first few and a count of the rest"""
-    centres = sorted({((box.left + box.right) / 2, (box.bottom + box.top) / 2) for box in boxes})
+    centres = sorted(((box.left + box.right) / 2, (box.bottom + box.top) / 2) for box in boxes)
     shown = ", ".join(f"({_um(x, dbu)}, {_um(y, dbu)})" for x, y in centres[:SHOWN])
     rest = len(centres) - SHOWN
     return f"at {shown}" + (f" and {rest} more" if rest > 0 else "")
