@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from modalvref import record
-from modalvref.checks import guard_ring
+from modalvref.checks import guard_ring, merged
 from modalvref.layout import banks
 from modalvref.layout.sky130a import LAYERS
 from modalvref.layout.sky130a.templates import ring_segments
@@ -161,7 +161,7 @@ def test_ring_of_the_built_array_is_tied_through_its_met1(built, sizing):
     pin, label = _port(layout, top, "VSS")
     ring = next(ring for ring in sizing.rings if ring.cell == CELL)
     assert ring.net == "VSS"
-    start = guard_ring._all(layout, top, "tap") & guard_ring._all(layout, top, "psdm")
+    start = merged(layout, top, "tap") & merged(layout, top, "psdm")
     reached = guard_ring.trace(layout, top, start)
     assert not reached["met1"].interacting(db.Region(pin.box)).is_empty()
 

@@ -2,6 +2,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..layout.sky130a import LAYERS
+
+KIT_CELLS = "sky130_fd_pr__*"
+
 
 class InputError(Exception):
     pass
@@ -20,3 +24,13 @@ def open_top(gds, cell):
     if not layout.has_cell(cell):
         raise InputError(f"top cell {cell} is not in {path}")
     return layout, layout.cell(cell)
+
+
+def merged(layout, top, name, kit=True):
+    """merged shapes of a layer through the hierarchy, with or without the kit's cells"""
+    shapes = top.begin_shapes_rec(layout.layer(*LAYERS[name]))
+    if not kit:
+        shapes.unselect_cells(KIT_CELLS)
+    region = db.Region(shapes)
+    region.merged_semantics = True
+    return region.merged()

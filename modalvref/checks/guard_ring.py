@@ -1,9 +1,7 @@
 import klayout.db as db
 
 from ..layout.sky130a import LAYERS
-from . import InputError, open_top
-
-KIT_CELLS = "sky130_fd_pr__*"
+from . import InputError, merged, open_top
 
 # a ring point further than this from every contact counts as uncontacted
 CONTACT_REACH_NM = 1000
@@ -15,18 +13,8 @@ STACK = ("tap", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3")
 PORT_METALS = ("met1", "met2", "met3")
 
 
-def _all(layout, top, name, kit=True):
-    """merged shapes of a layer through the hierarchy, with or without the kit's cells"""
-    shapes = top.begin_shapes_rec(layout.layer(*LAYERS[name]))
-    if not kit:
-        shapes.unselect_cells(KIT_CELLS)
-    region = db.Region(shapes)
-    region.merged_semantics = True
-    return region.merged()
-
-
 def _own(layout, top, name):
-    return _all(layout, top, name, kit=False)
+    return merged(layout, top, name, kit=False)
 
 
 def _targets(layout, top, encloses):
@@ -39,9 +27,9 @@ def _targets(layout, top, encloses):
             if cell.name.startswith("sky130_fd_pr__") and encloses in cell.name:
                 target += _placed_box(instance)
         return target
-    diff = _all(layout, top, "diff")
-    gates = _all(layout, top, "poly") & diff
-    well = _all(layout, top, "nwell")
+    diff = merged(layout, top, "diff")
+    gates = merged(layout, top, "poly") & diff
+    well = merged(layout, top, "nwell")
     gates = gates & well if encloses == "pfet" else gates - well
     if gates.is_empty():
         return target
@@ -64,10 +52,10 @@ def _labels(layout, top, net):
 
 def trace(layout, top, start):
     """{layer: region} of every shape of STACK conducting to the tap region start"""
-    layers = {name: _all(layout, top, name) for name in STACK}
+    layers = {name: merged(layout, top, name) for name in STACK}
 
     # a tap conducts within its own implant only
-    layers["tap"] = (layers["tap"] & _all(layout, top, "psdm")) + (layers["tap"] & _all(layout, top, "nsdm"))
+    layers["tap"] = (layers["tap"] & merged(layout, top, "psdm")) + (layers["tap"] & merged(layout, top, "nsdm"))
     reached = {name: db.Region() for name in STACK}
     reached["tap"] = layers["tap"].interacting(start) + start
     grown = True

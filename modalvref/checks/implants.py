@@ -1,7 +1,7 @@
 import klayout.db as db
 
-from ..layout.sky130a import LAYERS, TECH
-from . import InputError, open_top
+from ..layout.sky130a import TECH
+from . import InputError, merged, open_top
 
 # n/psd.5a and n/psd.5b of the SkyWater SKY130 design rules (Periphery Rules, n/psd): diffusion and tap lie in
 # their implant, enclosed by 0.125 um except on an edge where diffusion butts tap. sky130A_mr.drc and Magic's
@@ -10,12 +10,6 @@ ENCLOSURE_NM = TECH["implant"]["select_enclosure"]
 RULES = {"diff": ("5a", "diffusion"), "tap": ("5b", "tap")}
 IMPLANTS = {"nsdm": "nsd", "psdm": "psd"}
 SHOWN = 3
-
-
-def _region(layout, top, name):
-    region = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
-    region.merged_semantics = True
-    return region.merged()
 
 
 def _um(value, dbu):
@@ -37,7 +31,7 @@ def _butting(layer, other):
 
 def check_layout(layout, top, enclosure=ENCLOSURE_NM):
     """faults of n/psd.5a and n/psd.5b in top, flattened; an empty list passes"""
-    regions = {name: _region(layout, top, name) for name in ("diff", "tap", "nsdm", "psdm")}
+    regions = {name: merged(layout, top, name) for name in ("diff", "tap", "nsdm", "psdm")}
     if regions["diff"].is_empty() and regions["tap"].is_empty():
         return [f"{top.name} holds no diffusion or tap, so there is nothing to check"]
     dbu = layout.dbu
