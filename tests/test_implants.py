@@ -52,6 +52,14 @@ def test_butting_edge_is_exempt(tmp_path):
     assert _faults(tmp_path, shapes) == []
 
 
+def test_butting_edge_is_exempt_where_the_implant_runs_on_past_it(tmp_path):
+    # nsdm ends 100 nm into the tap, so the tap faults on both implants, but the diffusion's edge is a butting one
+    shapes = [("diff", (0, 0, 1000, 1000)), ("nsdm", (-125, -125, 1100, 1125)),
+              ("tap", (1000, 0, 1600, 1000)), ("psdm", (1100, -125, 1725, 1125))]
+    faults = _faults(tmp_path, shapes)
+    assert [fault.split(":")[0] for fault in faults] == ["nsd.5b", "psd.5b"]
+
+
 def test_flush_edge_without_a_butting_tap_fails(tmp_path):
     faults = _faults(tmp_path, [("diff", (0, 0, 1000, 1000)), ("nsdm", (-125, -125, 1000, 1125))])
     assert len(faults) == 1 and faults[0].startswith("nsd.5a: 1 of")
